@@ -1,0 +1,43 @@
+CELLS := LSUP_X1
+CONFIG := signoff/ucross.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON312 := PYENV_VERSION=3.12.1 python3.12
+
+.PHONY: all venv cells lef extract views test pytest signoff clean
+
+all: cells lef extract
+
+$(VENV)/.done: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON312) -m venv $(VENV)
+	$(VENV)/bin/pip install -q uv
+	$(VENV)/bin/uv pip install -q -p $(PYTHON) -r requirements.txt
+	$(VENV)/bin/uv pip install -q -p $(PYTHON) --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
+venv: $(VENV)/.done
+
+cells: venv
+	$(PYTHON) layout/build.py --out build/gds $(CELLS)
+
+lef: cells
+	$(PYTHON) layout/lef.py --gds build/gds --out build/lef $(CELLS)
+
+extract: cells
+	signoff extract $(CONFIG) $(CELLS)
+
+# copy the rebuilt views over the committed ones
+views: lef
+	cp build/lef/*.lef lef/
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,435 @@
+import argparse
+import math
+import os
+import sys
+import time as clock
+from dataclasses import dataclass, field
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from stresslib import (BenchError, instance_line, kit_subckts, lv_devices, lv_max,  # noqa: E402
+                       read_netlist, run_ngspice, spice_number)
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = ("vdd", "vddq", "frac")
+
+
+@dataclass
+class Phase:
+    label: str
+    start: float
+    stop: float
+    levels: dict
+    check: bool = False
+
+
+@dataclass
+class Timeline:
+    name: str
+    vdd: float
+    vddq: float
+    edge_step: float
+    edge_window: float
+    time: float = 0.0
+    points: dict = field(default_factory=lambda: {source: [(0.0, 0.0)] for source in SOURCES})
+    guards: list = field(default_factory=list)
+    phases: list = field(default_factory=list)
+
+    def level(self, source):
+        return self.points[source][-1][1]
+
+    def _move(self, source, value, duration):
+        last_time, last_value = self.points[source][-1]
+        if last_time < self.time:
+            self.points[source].append((self.time, last_value))
+        self.points[source].append((self.time + duration, value))
+
+    def _phase(self, label, duration, check=False):
+        levels = {source: self.level(source) for source in SOURCES}
+        self.phases.append(Phase(label, self.time, self.time + duration, levels, check))
+        self.time += duration
+
+    def ramp(self, source, up, duration):
+        target = {"vdd": self.vdd, "vddq": self.vddq}[source] if up else 0.0
+        self._move(source, target, duration)
+        self._phase(f"{source.upper()} {'up' if up else 'down'} in {duration * 1e6:g} us", duration)
+
+    def hold(self, duration, label=None, check=None):
+        powered = self.level("vdd") > 0 and self.level("vddq") > 0
+        state = "high" if self.level("frac") > 0.5 else "low"
+        off = [name.upper() for name in ("vdd", "vddq") if self.level(name) == 0]
+        label = label or (f"hold A {state}" + (f", {' and '.join(off)} off" if off else ""))
+        self._phase(label, duration, powered if check is None else check)
+
+    def edge(self, high, duration):
+        self._move("frac", 1.0 if high else 0.0, duration)
+        self.guards.append((self.time, self.time + duration + self.edge_window))
+        self._phase(f"A {'rises' if high else 'falls'} in {duration * 1e12:g} ps", duration)
+
+    def burst(self, period, edge, cycles):
+        start = self.time
+        for _ in range(cycles):
+            for high in (self.level("frac") < 0.5, self.level("frac") >= 0.5):
+                last = self.points["frac"][-1][0]
+                if last < self.time:
+                    self.points["frac"].append((self.time, self.level("frac")))
+                self.points["frac"].append((self.time + edge, 1.0 if high else 0.0))
+                self.time += period / 2
+        self.guards.append((start, self.time + self.edge_window))
+        self.time = start
+        self._phase(f"toggle A at {1e-6 / period:g} MHz, {edge * 1e12:g} ps edges, {cycles} cycles",
+                    cycles * period)
+
+    def guard_points(self):
+        """Breakpoints that bound the time step near every edge of A."""
+        times = []
+        for start, stop in self.guards:
+            count = int(math.ceil((stop - start) / self.edge_step))
+            times += [start + index * self.edge_step for index in range(count + 1)]
+        times = sorted(set(round(value, 15) for value in times))
+        return [(value, index % 2 * 1e-3) for index, value in enumerate(times)]
+
+
+def pwl(points):
+    return " ".join(f"{time:.15g} {value:.15g}" for time, value in points)
+
+
+def scenarios(vdd, vddq, hold_up, hold_state, edge_step, edge_window, settle_hold):
+    """The power sequences and input patterns, each as its own transient."""
+    made = []
+
+    def timeline(name):
+        line = Timeline(name, vdd, vddq, edge_step, edge_window)
+        made.append(line)
+        return line
+
+    def bursts(line):
+        line.burst(20e-9, 1e-9, 4)
+        line.burst(4e-9, 100e-12, 8)
+        line.burst(1e-9, 20e-12, 8)
+
+    line = timeline("settle")
+    line.ramp("vdd", True, 5e-6)
+    line.ramp("vddq", True, 5e-6)
+    line.hold(settle_hold, "settle A low after power-up", False)
+    line.edge(True, 1e-9)
+    line.hold(settle_hold, "settle A high", False)
+    line.edge(False, 1e-9)
+    line.hold(settle_hold, "settle A low", False)
+
+    line = timeline("vdd_first")
+    line.ramp("vdd", True, 5e-6)
+    line.hold(2e-6)
+    line.ramp("vddq", True, 5e-6)
+    line.hold(hold_up)
+    line.edge(True, 20e-12)
+    line.hold(hold_state)
+    line.edge(False, 20e-12)
+    line.hold(hold_state)
+    bursts(line)
+    line.hold(hold_state)
+
+    line = timeline("vddq_first")
+    line.edge(True, 1e-9)
+    line.ramp("vddq", True, 5e-6)
+    line.hold(2e-6)
+    line.ramp("vdd", True, 5e-6)
+    line.hold(hold_up)
+    line.edge(False, 1e-9)
+    line.hold(hold_state)
+    line.edge(True, 100e-12)
+    line.hold(hold_state)
+    bursts(line)
+    line.hold(hold_state)
+
+    line = timeline("vdd_off")
+    line.edge(True, 1e-9)
+    line.ramp("vdd", True, 50e-9)
+    line.ramp("vddq", True, 50e-9)
+    line.hold(hold_up)
+    line.ramp("vdd", False, 2e-6)
+    line.hold(hold_state)
+    line.ramp("vdd", True, 2e-6)
+    line.hold(hold_up)
+    line.edge(False, 20e-12)
+    line.hold(hold_state)
+    line.ramp("vdd", False, 50e-9)
+    line.hold(hold_state)
+    line.ramp("vdd", True, 50e-9)
+    line.hold(hold_up)
+    line.edge(True, 20e-12)
+    line.hold(hold_state)
+
+    line = timeline("vddq_off")
+    line.ramp("vdd", True, 5e-6)
+    line.ramp("vddq", True, 5e-6)
+    line.hold(hold_up)
+    line.edge(True, 20e-12)
+    line.hold(hold_state)
+    line.ramp("vddq", False, 2e-6)
+    line.hold(hold_state)
+    line.edge(False, 20e-12)
+    line.hold(hold_state)
+    line.ramp("vddq", True, 2e-6)
+    line.hold(hold_up)
+    line.edge(True, 20e-12)
+    line.hold(hold_state)
+    line.ramp("vddq", False, 50e-9)
+    line.hold(hold_state)
+    line.ramp("vddq", True, 50e-9)
+    line.hold(hold_up)
+    line.edge(False, 20e-12)
+    line.hold(hold_state)
+    return made
+
+
+@dataclass
+class Bench:
+    header: Path
+    netlist: Path
+    cell: str
+    bias: Path | None
+    bias_cell: str
+    load: float
+    settle_nets: list
+    spiceinit: Path
+
+    def prepare(self):
+        kit = kit_subckts(self.header)
+        subckts = read_netlist(self.netlist)
+        if self.cell.lower() not in subckts:
+            raise BenchError(f"{self.netlist} holds no .subckt {self.cell}")
+        self.dut = subckts[self.cell.lower()]
+        ports = {port.lower() for port in self.dut.ports}
+        nets = {port: port for port in ("a", "x", "vdd", "vddq", "vss")}
+        if "vbias" in ports:
+            nets["vbias"] = "vbias"
+        self.dut_line = instance_line("xdut", self.dut, nets)
+        self.devices = lv_devices(subckts, self.cell, "xdut", nets, kit)
+        if not self.devices:
+            raise BenchError(f"{self.cell} in {self.netlist} holds no 1.2 V device")
+        self.bias_devices = []
+        self.bias_line = None
+        if "vbias" in ports:
+            if self.bias is None:
+                raise BenchError(f"{self.cell} has a VBIAS port, so the bench needs --bias")
+            bias_subckts = read_netlist(self.bias)
+            if self.bias_cell.lower() not in bias_subckts:
+                raise BenchError(f"{self.bias} holds no .subckt {self.bias_cell}")
+            bias = bias_subckts[self.bias_cell.lower()]
+            bias_nets = {port: port for port in ("vbias", "vdd", "vddq", "vss")}
+            self.bias_line = instance_line("xbias", bias, bias_nets)
+            self.bias_devices = lv_devices(bias_subckts, self.bias_cell, "xbias", bias_nets, kit)
+        self.settle_waves = []
+        for net in self.settle_nets:
+            if net.lower() not in {node.lower() for element in self.dut.elements
+                                   for node in element.nodes}:
+                raise BenchError(f"{self.cell} has no net {net} to watch for settling")
+            self.settle_waves.append(f"xdut.{net.lower()}")
+
+    def saved(self):
+        nets = {"vdd", "vddq", "a", "x", "vss"}
+        if self.bias_line:
+            nets.add("vbias")
+        nets.update(self.settle_waves)
+        for device in self.devices + self.bias_devices:
+            nets.update(net for net in device.nodes.values() if net != "0")
+        return sorted(nets)
+
+    def deck(self, line, max_step):
+        """The ngspice deck of one timeline."""
+        text = [f"* stress {self.cell} {line.name}",
+                f".include {self.header.resolve()}",
+                f".include {self.netlist.resolve()}"]
+        if self.bias_line:
+            text.append(f".include {self.bias.resolve()}")
+        text += [
+            "",
+            "* supplies",
+            "vvss vss 0 0",
+            f"vvdd vdd 0 pwl {pwl(line.points['vdd'])}",
+            f"vvddq vddq 0 pwl {pwl(line.points['vddq'])}",
+            "",
+            "* input as a fraction of vdd",
+            f"vfrac frac 0 pwl {pwl(line.points['frac'])}",
+            "ba a 0 v = v(vdd) * v(frac)",
+        ]
+        guard = line.guard_points()
+        if guard:
+            text += ["",
+                     "* guard breakpoints bound the step near edges of a",
+                     f"vguard guard 0 pwl {pwl(guard)}"]
+        text += ["", "* cells", self.dut_line]
+        if self.bias_line:
+            text.append(self.bias_line)
+        text += [f"cload x 0 {self.load:.6g}", ""]
+        text.append(".save " + " ".join(f"v({net})" for net in self.saved()))
+        text.append(f".tran {line.edge_step:.6g} {line.time:.9g} 0 {max_step:.6g}")
+        text.append(".end")
+        return "\n".join(text) + "\n"
+
+    def simulate(self, line, folder, max_step):
+        deck = folder / f"stress_{line.name}.sp"
+        deck.write_text(self.deck(line, max_step))
+        return run_ngspice(deck, folder, self.spiceinit, stop_time=line.time)
+
+
+def settle_time(waves, nets, start, stop, tolerance):
+    """Time after start until every net stays within tolerance of its value at stop."""
+    time = waves["time"]
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise BenchError(f"no time points between {start:.3g} s and {stop:.3g} s")
+    longest = 0.0
+    for net in nets:
+        wave = waves[net][inside]
+        away = (abs(wave - wave[-1]) > tolerance).nonzero()[0]
+        if len(away):
+            longest = max(longest, time[inside][away[-1]] - start)
+    return longest
+
+
+def check_holds(line, waves, nets, vddq, tolerance):
+    """Every powered hold must end settled, with X at the level of A."""
+    time = waves["time"]
+    for phase in line.phases:
+        if not phase.check:
+            continue
+        end = (abs(time - phase.stop)).argmin()
+        quarter = (abs(time - (phase.stop - (phase.stop - phase.start) / 4))).argmin()
+        for net in nets:
+            drift = abs(waves[net][end] - waves[net][quarter])
+            if drift > tolerance:
+                raise BenchError(f"{line.name}: {net} still moves by {drift * 1e3:.1f} mV in the last"
+                                 f" quarter of '{phase.label}' ending at {phase.stop * 1e6:.3f} us;"
+                                 " lengthen the holds")
+        output = waves["x"][end]
+        high = phase.levels["frac"] > 0.5
+        if (high and output < 0.9 * vddq) or (not high and output > 0.1 * vddq):
+            raise BenchError(f"{line.name}: X is {output:.3f} V at the end of '{phase.label}'"
+                             f" ({phase.stop * 1e6:.3f} us), so the cell does not follow A")
+
+
+def phase_at(line, time):
+    for phase in line.phases:
+        if phase.start <= time <= phase.stop:
+            return phase.label
+    return "after the last phase"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="1.2 V device stress of a level-up shifter")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--bias", type=Path)
+    parser.add_argument("--bias-cell", default="LSBIAS_X1")
+    parser.add_argument("--load", default="10f")
+    parser.add_argument("--settle-nets", default="INT1,INT2")
+    parser.add_argument("--min-hold", default="10u")
+    parser.add_argument("--settle-hold", default="200u")
+    parser.add_argument("--settle-tolerance", default="10m")
+    parser.add_argument("--edge-step", default="10p")
+    parser.add_argument("--edge-window", default="2n")
+    parser.add_argument("--max-step", default="200n")
+    parser.add_argument("--spiceinit", type=Path, default=ROOT / ".spiceinit")
+    return parser.parse_args(argv)
+
+
+def run(argv):
+    options = arguments(argv)
+    folder = Path(environment("SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = spice_number(environment("SIGNOFF_VDD"))
+    vddq = spice_number(environment("SIGNOFF_VDDQ"))
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    tolerance = spice_number(options.settle_tolerance)
+    min_hold = spice_number(options.min_hold)
+    edge_step = spice_number(options.edge_step)
+    edge_window = spice_number(options.edge_window)
+    max_step = spice_number(options.max_step)
+    settle_hold = spice_number(options.settle_hold)
+
+    bench = Bench(Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST")),
+                  options.cell, options.bias, options.bias_cell, spice_number(options.load),
+                  [net for net in options.settle_nets.split(",") if net], options.spiceinit)
+    log = []
+
+    def note(text=""):
+        log.append(text)
+        (folder / "stress.log").write_text("\n".join(log) + "\n")
+
+    note(f"stress bench of {options.cell} at {corner}, VDD {vdd:g} V, VDDQ {vddq:g} V")
+    note(f"cell netlist {bench.netlist}")
+    note(f"bias netlist {bench.bias if bench.bias else 'none, the cell has no VBIAS'}")
+    bench.prepare()
+    note(f"1.2 V devices: {len(bench.devices)} in {options.cell},"
+         f" {len(bench.bias_devices)} in {options.bias_cell if bench.bias_line else 'no bias cell'}")
+
+    # settling of the watched nets
+    plan = scenarios(vdd, vddq, min_hold, min_hold, edge_step, edge_window, settle_hold)
+    started = clock.monotonic()
+    runs = {}
+    settle = plan[0]
+    runs[settle.name] = bench.simulate(settle, folder, settle_hold / 400)
+    holds = [phase for phase in settle.phases if phase.label.startswith("settle")]
+    for phase in holds:
+        if settle_time(runs[settle.name], bench.settle_waves, phase.start, phase.stop,
+                       tolerance) > 0.75 * settle_hold:
+            raise BenchError(f"{', '.join(bench.settle_nets)} not settled within"
+                             f" {settle_hold * 1e6:g} us in '{phase.label}'")
+    settled = [settle_time(runs[settle.name], bench.settle_waves, phase.start, phase.stop, tolerance)
+               for phase in holds]
+    hold_up = max(min_hold, math.ceil(1.5 * settled[0] * 1e6) * 1e-6)
+    hold_state = max(min_hold, math.ceil(1.5 * max(settled[1:]) * 1e6) * 1e-6)
+    note(f"settling to {tolerance * 1e3:g} mV of {', '.join(bench.settle_nets)}:"
+         f" {settled[0] * 1e6:.2f} us after power-up,"
+         f" {max(settled[1:]) * 1e6:.2f} us after an edge of A")
+    note(f"holds: {hold_up * 1e6:g} us after a supply comes up, {hold_state * 1e6:g} us otherwise")
+
+    plan = scenarios(vdd, vddq, hold_up, hold_state, edge_step, edge_window, settle_hold)
+    for line in plan[1:]:
+        waves = bench.simulate(line, folder, max_step)
+        check_holds(line, waves, bench.settle_waves, vddq, tolerance)
+        runs[line.name] = waves
+        note(f"scenario {line.name}: {line.time * 1e6:.3f} us, {len(waves['time'])} points")
+        for phase in line.phases:
+            note(f"  {phase.start * 1e6:10.4f} to {phase.stop * 1e6:10.4f} us  {phase.label}")
+    note(f"simulation time {clock.monotonic() - started:.1f} s")
+
+    top, peaks = lv_max(bench.devices + bench.bias_devices, runs)
+    lines = {line.name: line for line in plan}
+    note()
+    note(f"{'device':<28} {'pair':<5} {'volts':>8}  scenario     time (us)  phase")
+    for peak in peaks:
+        note(f"{peak.device:<28} v{peak.pair:<4} {peak.value:8.4f}  {peak.scenario:<12}"
+             f" {peak.time * 1e6:9.4f}  {phase_at(lines[peak.scenario], peak.time)}")
+    summary = (f"worst: {top.device} |v{top.pair}| = {top.value:.4f} V in {top.scenario} at"
+               f" {top.time * 1e6:.4f} us ({phase_at(lines[top.scenario], top.time)})")
+    note()
+    note(summary)
+    note(f"lv_max_v = {top.value:.4f}")
+    print(f"stress {options.cell} at {corner}, bias netlist"
+          f" {bench.bias if bench.bias else 'none'}", file=sys.stderr)
+    print(summary, file=sys.stderr)
+    return top.value
+
+
+def main(argv=None):
+    try:
+        value = run(sys.argv[1:] if argv is None else argv)
+    except BenchError as error:
+        print(f"stress: {error}", file=sys.stderr)
+        return 1
+    print(f"lv_max_v = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
