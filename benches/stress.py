@@ -221,12 +221,15 @@ class Bench:
             bias_nets = {port: port for port in ("vbias", "vdd", "vddq", "vss")}
             self.bias_line = instance_line("xbias", bias, bias_nets)
             self.bias_devices = lv_devices(bias_subckts, self.bias_cell, "xbias", bias_nets, kit)
-        self.settle_waves = []
-        for net in self.settle_nets:
-            if net.lower() not in {node.lower() for element in self.dut.elements
-                                   for node in element.nodes}:
-                raise BenchError(f"{self.cell} has no net {net} to watch for settling")
-            self.settle_waves.append(f"xdut.{net.lower()}")
+        # a fault copy may lack one of the nets, so watch those that exist
+        present = {node.lower() for element in self.dut.elements for node in element.nodes}
+        self.settle_nets = [net for net in self.settle_nets if net.lower() in present]
+        if not self.settle_nets:
+            raise BenchError(f"{self.cell} has none of the nets to watch for settling")
+        self.settle_waves = [f"xdut.{net.lower()}" for net in self.settle_nets]
+        if self.bias_line:
+            self.settle_nets.append("VBIAS")
+            self.settle_waves.append("vbias")
 
     def saved(self):
         nets = {"vdd", "vddq", "a", "x", "vss"}
@@ -314,7 +317,12 @@ def check_holds(line, waves, nets, vddq, tolerance):
 def phase_at(line, time):
     for phase in line.phases:
         if phase.start <= time <= phase.stop:
-            return phase.label
+            offset = time - phase.start
+            if offset < 1e-9:
+                return f"{phase.label}, +{offset * 1e12:.0f} ps"
+            if offset < 1e-6:
+                return f"{phase.label}, +{offset * 1e9:.2f} ns"
+            return f"{phase.label}, +{offset * 1e6:.2f} us"
     return "after the last phase"
 
 
@@ -331,7 +339,7 @@ def arguments(argv):
     parser.add_argument("--bias", type=Path)
     parser.add_argument("--bias-cell", default="LSBIAS_X1")
     parser.add_argument("--load", default="10f")
-    parser.add_argument("--settle-nets", default="INT1,INT2")
+    parser.add_argument("--settle-nets", default="INT1,INT2,M1,M2")
     parser.add_argument("--min-hold", default="10u")
     parser.add_argument("--settle-hold", default="200u")
     parser.add_argument("--settle-tolerance", default="10m")
@@ -392,6 +400,11 @@ def run(argv):
          f" {settled[0] * 1e6:.2f} us after power-up,"
          f" {max(settled[1:]) * 1e6:.2f} us after an edge of A")
     note(f"holds: {hold_up * 1e6:g} us after a supply comes up, {hold_state * 1e6:g} us otherwise")
+    rest = bench.settle_waves
+    for phase in holds:
+        end = (abs(runs[settle.name]["time"] - phase.stop)).argmin()
+        values = ", ".join(f"{net} {runs[settle.name][net][end]:.4f} V" for net in rest)
+        note(f"at the end of '{phase.label}': {values}")
 
     plan = scenarios(vdd, vddq, hold_up, hold_state, edge_step, edge_window, settle_hold)
     for line in plan[1:]:

@@ -55,6 +55,7 @@ def build():
     inv_n = (0.31, 6.58)
     cell.place(devices.lv_pmos(1.0), *inv_p)
     cell.place(devices.lv_nmos(0.5), *inv_n)
+    rect(PSD, -0.07, 3.96, 1.30, 5.80)
     gate_x = (0.65, 0.78)
     rect(GATPOLY, gate_x[0], 0.70, gate_x[1], 7.34)
     rect(METAL1, 0.38, VDD_RAIL_Y + 0.22, 0.54, inv_p[1])
