@@ -20,6 +20,7 @@ venv: $(VENV)/.done
 
 cells: venv
 	$(PYTHON) layout/build.py --out build/gds $(CELLS)
+	for cell in $(CELLS); do $(PYTHON) layout/template_check.py build/gds/$$cell.gds $$cell || exit 1; done
 
 lef: cells
 	$(PYTHON) layout/lef.py --gds build/gds --out build/lef $(CELLS)

@@ -30,6 +30,7 @@ class Timeline:
     vdd: float
     vddq: float
     edge_step: float
+    fine_step: float
     edge_window: float
     time: float = 0.0
     points: dict = field(default_factory=lambda: {source: [(0.0, 0.0)] for source in SOURCES})
@@ -62,45 +63,55 @@ class Timeline:
         label = label or (f"hold A {state}" + (f", {' and '.join(off)} off" if off else ""))
         self._phase(label, duration, powered if check is None else check)
 
+    def _guard(self, duration):
+        # the worst stress comes within tens of ps of the end of a fast edge, so step finely there
+        start = self.time
+        self.guards.append((start, start + duration, duration / 10))
+        self.guards.append((start + duration, start + duration + 50 * self.fine_step, self.fine_step))
+        self.guards.append((start + duration, start + duration + self.edge_window, self.edge_step))
+
     def edge(self, high, duration):
+        self._guard(duration)
         self._move("frac", 1.0 if high else 0.0, duration)
-        self.guards.append((self.time, self.time + duration + self.edge_window))
         self._phase(f"A {'rises' if high else 'falls'} in {duration * 1e12:g} ps", duration)
 
     def burst(self, period, edge, cycles):
         start = self.time
         for _ in range(cycles):
             for high in (self.level("frac") < 0.5, self.level("frac") >= 0.5):
-                last = self.points["frac"][-1][0]
-                if last < self.time:
-                    self.points["frac"].append((self.time, self.level("frac")))
-                self.points["frac"].append((self.time + edge, 1.0 if high else 0.0))
+                self._guard(edge)
+                self._move("frac", 1.0 if high else 0.0, edge)
                 self.time += period / 2
-        self.guards.append((start, self.time + self.edge_window))
         self.time = start
         self._phase(f"toggle A at {1e-6 / period:g} MHz, {edge * 1e12:g} ps edges, {cycles} cycles",
                     cycles * period)
 
     def guard_points(self):
         """Breakpoints that bound the time step near every edge of A."""
+        if not self.guards:
+            return []
         times = []
-        for start, stop in self.guards:
-            count = int(math.ceil((stop - start) / self.edge_step))
-            times += [start + index * self.edge_step for index in range(count + 1)]
-        times = sorted(set(round(value, 15) for value in times))
-        return [(value, index % 2 * 1e-3) for index, value in enumerate(times)]
+        for start, stop, step in self.guards:
+            count = int(math.ceil((stop - start) / step - 1e-6))
+            times += [start + index * step for index in range(count + 1)]
+        closest = 0.25 * min(step for _, _, step in self.guards)
+        kept = []
+        for value in sorted(times):
+            if not kept or value - kept[-1] > closest:
+                kept.append(value)
+        return [(value, index % 2 * 1e-3) for index, value in enumerate(kept)]
 
 
 def pwl(points):
     return " ".join(f"{time:.15g} {value:.15g}" for time, value in points)
 
 
-def scenarios(vdd, vddq, hold_up, hold_state, edge_step, edge_window, settle_hold):
+def scenarios(vdd, vddq, hold_up, hold_state, steps, settle_hold):
     """The power sequences and input patterns, each as its own transient."""
     made = []
 
     def timeline(name):
-        line = Timeline(name, vdd, vddq, edge_step, edge_window)
+        line = Timeline(name, vdd, vddq, *steps)
         made.append(line)
         return line
 
@@ -109,14 +120,14 @@ def scenarios(vdd, vddq, hold_up, hold_state, edge_step, edge_window, settle_hol
         line.burst(4e-9, 100e-12, 8)
         line.burst(1e-9, 20e-12, 8)
 
-    line = timeline("settle")
-    line.ramp("vdd", True, 5e-6)
-    line.ramp("vddq", True, 5e-6)
-    line.hold(settle_hold, "settle A low after power-up", False)
-    line.edge(True, 1e-9)
-    line.hold(settle_hold, "settle A high", False)
-    line.edge(False, 1e-9)
-    line.hold(settle_hold, "settle A low", False)
+    for name, high in (("settle_low", False), ("settle_high", True)):
+        line = timeline(name)
+        line.edge(high, 1e-9)
+        line.ramp("vdd", True, 5e-6)
+        line.ramp("vddq", True, 5e-6)
+        line.hold(settle_hold, f"settle A {'high' if high else 'low'} after power-up")
+        line.edge(not high, 1e-9)
+        line.hold(settle_hold, f"settle A {'low' if high else 'high'} after an edge")
 
     line = timeline("vdd_first")
     line.ramp("vdd", True, 5e-6)
@@ -268,7 +279,7 @@ class Bench:
             text.append(self.bias_line)
         text += [f"cload x 0 {self.load:.6g}", ""]
         text.append(".save " + " ".join(f"v({net})" for net in self.saved()))
-        text.append(f".tran {line.edge_step:.6g} {line.time:.9g} 0 {max_step:.6g}")
+        text.append(f".tran {line.fine_step:.6g} {line.time:.9g} 0 {max_step:.6g}")
         text.append(".end")
         return "\n".join(text) + "\n"
 
@@ -342,8 +353,9 @@ def arguments(argv):
     parser.add_argument("--settle-nets", default="INT1,INT2,M1,M2")
     parser.add_argument("--min-hold", default="10u")
     parser.add_argument("--settle-hold", default="200u")
-    parser.add_argument("--settle-tolerance", default="10m")
+    parser.add_argument("--settle-tolerance", default="5m")
     parser.add_argument("--edge-step", default="10p")
+    parser.add_argument("--fine-step", default="2p")
     parser.add_argument("--edge-window", default="2n")
     parser.add_argument("--max-step", default="200n")
     parser.add_argument("--spiceinit", type=Path, default=ROOT / ".spiceinit")
@@ -359,8 +371,8 @@ def run(argv):
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     tolerance = spice_number(options.settle_tolerance)
     min_hold = spice_number(options.min_hold)
-    edge_step = spice_number(options.edge_step)
-    edge_window = spice_number(options.edge_window)
+    steps = [spice_number(value) for value in (options.edge_step, options.fine_step,
+                                               options.edge_window)]
     max_step = spice_number(options.max_step)
     settle_hold = spice_number(options.settle_hold)
 
@@ -381,33 +393,34 @@ def run(argv):
          f" {len(bench.bias_devices)} in {options.bias_cell if bench.bias_line else 'no bias cell'}")
 
     # settling of the watched nets
-    plan = scenarios(vdd, vddq, min_hold, min_hold, edge_step, edge_window, settle_hold)
+    plan = scenarios(vdd, vddq, min_hold, min_hold, steps, settle_hold)
     started = clock.monotonic()
     runs = {}
-    settle = plan[0]
-    runs[settle.name] = bench.simulate(settle, folder, settle_hold / 400)
-    holds = [phase for phase in settle.phases if phase.label.startswith("settle")]
-    for phase in holds:
-        if settle_time(runs[settle.name], bench.settle_waves, phase.start, phase.stop,
-                       tolerance) > 0.75 * settle_hold:
-            raise BenchError(f"{', '.join(bench.settle_nets)} not settled within"
-                             f" {settle_hold * 1e6:g} us in '{phase.label}'")
-    settled = [settle_time(runs[settle.name], bench.settle_waves, phase.start, phase.stop, tolerance)
-               for phase in holds]
-    hold_up = max(min_hold, math.ceil(1.5 * settled[0] * 1e6) * 1e-6)
-    hold_state = max(min_hold, math.ceil(1.5 * max(settled[1:]) * 1e6) * 1e-6)
-    note(f"settling to {tolerance * 1e3:g} mV of {', '.join(bench.settle_nets)}:"
-         f" {settled[0] * 1e6:.2f} us after power-up,"
-         f" {max(settled[1:]) * 1e6:.2f} us after an edge of A")
-    note(f"holds: {hold_up * 1e6:g} us after a supply comes up, {hold_state * 1e6:g} us otherwise")
-    rest = bench.settle_waves
-    for phase in holds:
-        end = (abs(runs[settle.name]["time"] - phase.stop)).argmin()
-        values = ", ".join(f"{net} {runs[settle.name][net][end]:.4f} V" for net in rest)
-        note(f"at the end of '{phase.label}': {values}")
+    power_up = []
+    after_edge = []
+    for line in plan[:2]:
+        waves = bench.simulate(line, folder, settle_hold / 400)
+        check_holds(line, waves, bench.settle_waves, vddq, tolerance)
+        runs[line.name] = waves
+        for phase in line.phases:
+            if not phase.label.startswith("settle"):
+                continue
+            settled = settle_time(waves, bench.settle_waves, phase.start, phase.stop, tolerance)
+            if settled > 0.75 * settle_hold:
+                raise BenchError(f"{', '.join(bench.settle_nets)} not settled within"
+                                 f" {settle_hold * 1e6:g} us in '{phase.label}'")
+            (power_up if "power-up" in phase.label else after_edge).append(settled)
+            end = (abs(waves["time"] - phase.stop)).argmin()
+            values = ", ".join(f"{net} {waves[net][end]:.4f} V" for net in bench.settle_waves)
+            note(f"'{phase.label}' settles in {settled * 1e6:.2f} us, ending at {values}")
+    hold_up = max(min_hold, math.ceil(1.5 * max(power_up) * 1e6) * 1e-6)
+    hold_state = max(min_hold, math.ceil(1.5 * max(after_edge) * 1e6) * 1e-6)
+    note(f"settling to {tolerance * 1e3:g} mV of {', '.join(bench.settle_nets)},"
+         f" holds of {hold_up * 1e6:g} us after a supply comes up and {hold_state * 1e6:g} us"
+         " otherwise")
 
-    plan = scenarios(vdd, vddq, hold_up, hold_state, edge_step, edge_window, settle_hold)
-    for line in plan[1:]:
+    plan = scenarios(vdd, vddq, hold_up, hold_state, steps, settle_hold)
+    for line in plan[2:]:
         waves = bench.simulate(line, folder, max_step)
         check_holds(line, waves, bench.settle_waves, vddq, tolerance)
         runs[line.name] = waves

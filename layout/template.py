@@ -2,7 +2,6 @@
 
 import math
 
-import gdsfactory as gf
 import klayout.db as db
 
 # kit layers (SG13G2 Layout Rules, layer table)
@@ -67,6 +66,9 @@ class Cell:
     """A double-height cell under construction."""
 
     def __init__(self, name, sites):
+        # gdsfactory is imported here, so that the rule check can read this module without it
+        import gdsfactory as gf
+
         self.name = name
         self.sites = sites
         self.width = snap(sites * SITE_WIDTH)
