@@ -1,0 +1,53 @@
+# ucross-level
+
+ucross-level is a library of 1.2 V to 3.3 V interface cells for the IHP SG13G2 process: level-up and level-down shifters, the bias cell of the level-up shifter, 3.3 V pre-drivers in double guard rings, termination, decoupling and tap cells. The cells are double-height and sit in ordinary sg13g2_stdcell rows next to kit cells, on the site DoubleCoreSite (0.48 by 7.56 um) with VSS on both outer rails, VDD on the middle rail and VDDQ on a Metal3 rail in the upper half.
+
+The level-up shifter LSUP_X1 is a port of the protected shifter of Fig. 6 of "Level Shifters for High-Speed 1-V to 3.3-V Interfaces in a 0.13-um Cu-Interconnection/Low-k CMOS Technology". Its 1.2 V switches are guarded by 1.2 V cascodes and 3.3 V clamps whose gate bias VBIAS comes from the bias cell LSBIAS_X1.
+
+## Cells
+
+| Cell | Function | Supplies | State |
+|---|---|---|---|
+| LSUP_X1 | level-up shifter, X = A, A at VDD, X at VDDQ | VDD, VDDQ, VSS, VBIAS | schematic, layout, LEF, extraction, stress bench |
+| LSBIAS_X1 | clamp gate bias for up to 8 LSUP inputs | VDD, VDDQ, VSS | schematic |
+
+Every other cell of the plan, and every view and check still missing, is listed with its reason in signoff/pending, which CI prints.
+
+## Corners
+
+| Corner | Process | VDD | VDDQ | Temperature |
+|---|---|---|---|---|
+| typ_1p20V_3p30V_25C | tt | 1.20 V | 3.30 V | 25 C |
+| slow_1p08V_3p00V_125C | ss, resistors and capacitors wcs | 1.08 V | 3.00 V | 125 C |
+
+## Use
+
+Two commands do the whole set-up on a fresh machine, from the repository's root:
+
+    make          # every cell's views rebuilt from source: GDS, LEF, extracted netlists
+    make test     # the tests, then the whole sign-off
+
+`make` creates a Python 3.12 virtual environment in build/venv with uv, builds each cell's GDS in build/gds, checks it against the cell template, writes its LEF to build/lef and its extracted netlist to build/extracted. `make views` copies the rebuilt LEF over the committed files in lef/. `.ci/run` is the CI job: it installs what is missing, runs both commands and prints signoff/pending.
+
+## Tools
+
+The sign-off is `signoff run signoff/ucross.toml`, a tool that must be installed on the machine (`signoff help` describes it). It runs the kit's KLayout DRC deck, Magic and Netgen for LVS and extraction, and ngspice for the benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+The other tools are KLayout, Magic, Netgen, ngspice and, for the demonstrator block, OpenROAD-flow-scripts, all as installed on the machine, with the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2. ngspice reads the project's own .spiceinit, which loads the kit's OSDI models from $PDK_ROOT/ihp-sg13g2, because the environment's PDK variable names another kit.
+
+The Python 3.12 packages are gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema, scikit-rf and pytest, with ihp-gdsfactory 2.0.1 installed without its dependencies. Every package that the plan names is served from PyPI, so none is replaced.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | schematics, written by hand |
+| layout/ | the template module, one layout generator a cell, the LEF writer, the template check |
+| lef/ | committed LEF of each cell and of the site, made by layout/lef.py |
+| benches/ | the project's own benches run by the sign-off |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, their inputs (tests/cases) and the planted faults (tests/faults) |
+| doc/ | specification and design review tables |
+| studies/ | design studies with the decks that produced their figures |
+
+The locked specification in signoff/ucross.limits.toml is a copy of the shared lock, taken with `rsync -rl --exclude pending ../shared/lock/ .` from the repository's root; it is never edited here.
