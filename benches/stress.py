@@ -8,8 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from stresslib import (BenchError, instance_line, kit_subckts, lv_devices, lv_max,  # noqa: E402
-                       read_netlist, run_ngspice, spice_number)
+from stresslib import (BenchError, ConvergenceError, instance_line, kit_subckts,  # noqa: E402
+                       lv_devices, lv_max, read_netlist, run_ngspice, spice_number)
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("vdd", "vddq", "frac")
@@ -22,6 +22,7 @@ class Phase:
     stop: float
     levels: dict
     check: bool = False
+    period: float = 0.0
 
 
 @dataclass
@@ -46,29 +47,35 @@ class Timeline:
             self.points[source].append((self.time, last_value))
         self.points[source].append((self.time + duration, value))
 
-    def _phase(self, label, duration, check=False):
+    def _phase(self, label, duration, check=False, period=0.0):
         levels = {source: self.level(source) for source in SOURCES}
-        self.phases.append(Phase(label, self.time, self.time + duration, levels, check))
+        self.phases.append(Phase(label, self.time, self.time + duration, levels, check, period))
         self.time += duration
 
     def ramp(self, source, up, duration):
         target = {"vdd": self.vdd, "vddq": self.vddq}[source] if up else 0.0
+        # with large steps on a ramp a weakly held node overshot and the time step collapsed
+        self.guards.append((self.time, self.time + duration, duration / 50))
         self._move(source, target, duration)
         self._phase(f"{source.upper()} {'up' if up else 'down'} in {duration * 1e6:g} us", duration)
 
     def hold(self, duration, label=None, check=None):
         powered = self.level("vdd") > 0 and self.level("vddq") > 0
         state = "high" if self.level("frac") > 0.5 else "low"
-        off = [name.upper() for name in ("vdd", "vddq") if self.level(name) == 0]
-        label = label or (f"hold A {state}" + (f", {' and '.join(off)} off" if off else ""))
+        if not label and self.level("vdd") == 0:
+            off = "VDD and VDDQ" if self.level("vddq") == 0 else "VDD"
+            label = f"hold {off} off, A at 0 V, set {state}"
+        elif not label:
+            label = f"hold A {state}" + (", VDDQ off" if self.level("vddq") == 0 else "")
         self._phase(label, duration, powered if check is None else check)
 
     def _guard(self, duration):
         # the worst stress comes within tens of ps of the end of a fast edge, so step finely there
         start = self.time
         self.guards.append((start, start + duration, duration / 10))
-        self.guards.append((start + duration, start + duration + 50 * self.fine_step, self.fine_step))
-        self.guards.append((start + duration, start + duration + self.edge_window, self.edge_step))
+        end = start + duration
+        self.guards.append((end, end + 50 * self.fine_step, self.fine_step))
+        self.guards.append((end, end + self.edge_window, self.edge_step))
 
     def edge(self, high, duration):
         self._guard(duration)
@@ -84,10 +91,10 @@ class Timeline:
                 self.time += period / 2
         self.time = start
         self._phase(f"toggle A at {1e-6 / period:g} MHz, {edge * 1e12:g} ps edges, {cycles} cycles",
-                    cycles * period)
+                    cycles * period, period=period)
 
     def guard_points(self):
-        """Breakpoints that bound the time step near every edge of A."""
+        """Breakpoints that bound the time step on edges and ramps."""
         if not self.guards:
             return []
         times = []
@@ -205,6 +212,7 @@ class Bench:
     load: float
     settle_nets: list
     spiceinit: Path
+    options: str
 
     def prepare(self):
         kit = kit_subckts(self.header)
@@ -228,6 +236,9 @@ class Bench:
             bias_subckts = read_netlist(self.bias)
             if self.bias_cell.lower() not in bias_subckts:
                 raise BenchError(f"{self.bias} holds no .subckt {self.bias_cell}")
+            shared = sorted(set(bias_subckts) & set(subckts))
+            if shared:
+                raise BenchError(f"{self.netlist} and {self.bias} both define {', '.join(shared)}")
             bias = bias_subckts[self.bias_cell.lower()]
             bias_nets = {port: port for port in ("vbias", "vdd", "vddq", "vss")}
             self.bias_line = instance_line("xbias", bias, bias_nets)
@@ -272,21 +283,32 @@ class Bench:
         guard = line.guard_points()
         if guard:
             text += ["",
-                     "* guard breakpoints bound the step near edges of a",
+                     "* breakpoints that bound the time step on edges and ramps",
                      f"vguard guard 0 pwl {pwl(guard)}"]
         text += ["", "* cells", self.dut_line]
         if self.bias_line:
             text.append(self.bias_line)
         text += [f"cload x 0 {self.load:.6g}", ""]
         text.append(".save " + " ".join(f"v({net})" for net in self.saved()))
+        if self.options:
+            text += ["", f".option {self.options}"]
         text.append(f".tran {line.fine_step:.6g} {line.time:.9g} 0 {max_step:.6g}")
         text.append(".end")
         return "\n".join(text) + "\n"
 
-    def simulate(self, line, folder, max_step):
+    def simulate(self, line, folder, max_step, note):
         deck = folder / f"stress_{line.name}.sp"
         deck.write_text(self.deck(line, max_step))
-        return run_ngspice(deck, folder, self.spiceinit, stop_time=line.time)
+        try:
+            return run_ngspice(deck, folder, self.spiceinit, stop_time=line.time)
+        except ConvergenceError as error:
+            # ngspice now and then stalls the time step on the psp models in a quiet stretch;
+            # a second run with another maximum step moves the time points and gets through
+            note(f"{line.name}: {error}; running again with a maximum step of"
+                 f" {0.7 * max_step * 1e9:.4g} ns")
+            (folder / f"stress_{line.name}.log").rename(folder / f"stress_{line.name}_first.log")
+            deck.write_text(self.deck(line, 0.7 * max_step))
+            return run_ngspice(deck, folder, self.spiceinit, stop_time=line.time)
 
 
 def settle_time(waves, nets, start, stop, tolerance):
@@ -315,9 +337,9 @@ def check_holds(line, waves, nets, vddq, tolerance):
         for net in nets:
             drift = abs(waves[net][end] - waves[net][quarter])
             if drift > tolerance:
-                raise BenchError(f"{line.name}: {net} still moves by {drift * 1e3:.1f} mV in the last"
-                                 f" quarter of '{phase.label}' ending at {phase.stop * 1e6:.3f} us;"
-                                 " lengthen the holds")
+                raise BenchError(f"{line.name}: {net} still moves by {drift * 1e3:.1f} mV in the"
+                                 f" last quarter of '{phase.label}', which ends at"
+                                 f" {phase.stop * 1e6:.3f} us; lengthen the holds")
         output = waves["x"][end]
         high = phase.levels["frac"] > 0.5
         if (high and output < 0.9 * vddq) or (not high and output > 0.1 * vddq):
@@ -325,16 +347,37 @@ def check_holds(line, waves, nets, vddq, tolerance):
                              f" ({phase.stop * 1e6:.3f} us), so the cell does not follow A")
 
 
-def phase_at(line, time):
-    for phase in line.phases:
+def phase_at(line, time, window):
+    """Where a time falls, counted from the edge or ramp that it follows closely."""
+    for index, phase in enumerate(line.phases):
         if phase.start <= time <= phase.stop:
+            if phase.label.startswith("hold") and index and time - phase.start < window:
+                phase = line.phases[index - 1]
             offset = time - phase.start
+            where = f"'{phase.label}'"
+            if phase.period:
+                edge = int(offset // (phase.period / 2))
+                offset -= edge * phase.period / 2
+                where = f"edge {edge + 1} of {where}"
             if offset < 1e-9:
-                return f"{phase.label}, +{offset * 1e12:.0f} ps"
+                return f"{offset * 1e12:.0f} ps into {where}"
             if offset < 1e-6:
-                return f"{phase.label}, +{offset * 1e9:.2f} ns"
-            return f"{phase.label}, +{offset * 1e6:.2f} us"
+                return f"{offset * 1e9:.2f} ns into {where}"
+            return f"{offset * 1e6:.2f} us into {where}"
     return "after the last phase"
+
+
+def title(path):
+    try:
+        first = Path(path).read_text(errors="replace").splitlines()[:1]
+    except OSError:
+        return "(unreadable)"
+    return f"({first[0].strip()})" if first and first[0].startswith("*") else ""
+
+
+def figure_line(value):
+    # six decimals, so that rounding never carries a figure across the 1.65 V limit
+    return f"lv_max_v = {value:.6f}"
 
 
 def environment(name):
@@ -357,8 +400,9 @@ def arguments(argv):
     parser.add_argument("--edge-step", default="10p")
     parser.add_argument("--fine-step", default="2p")
     parser.add_argument("--edge-window", default="2n")
-    parser.add_argument("--max-step", default="200n")
+    parser.add_argument("--max-step", default="150n")
     parser.add_argument("--spiceinit", type=Path, default=ROOT / ".spiceinit")
+    parser.add_argument("--spice-options", default="method=gear")
     return parser.parse_args(argv)
 
 
@@ -378,7 +422,8 @@ def run(argv):
 
     bench = Bench(Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST")),
                   options.cell, options.bias, options.bias_cell, spice_number(options.load),
-                  [net for net in options.settle_nets.split(",") if net], options.spiceinit)
+                  [net for net in options.settle_nets.split(",") if net], options.spiceinit,
+                  options.spice_options)
     log = []
 
     def note(text=""):
@@ -386,11 +431,13 @@ def run(argv):
         (folder / "stress.log").write_text("\n".join(log) + "\n")
 
     note(f"stress bench of {options.cell} at {corner}, VDD {vdd:g} V, VDDQ {vddq:g} V")
-    note(f"cell netlist {bench.netlist}")
-    note(f"bias netlist {bench.bias if bench.bias else 'none, the cell has no VBIAS'}")
+    note(f"cell netlist {bench.netlist} {title(bench.netlist)}")
+    note(f"bias netlist {bench.bias} {title(bench.bias)}" if bench.bias else
+         "bias netlist none")
     bench.prepare()
+    bias_cell = options.bias_cell if bench.bias_line else "no bias cell"
     note(f"1.2 V devices: {len(bench.devices)} in {options.cell},"
-         f" {len(bench.bias_devices)} in {options.bias_cell if bench.bias_line else 'no bias cell'}")
+         f" {len(bench.bias_devices)} in {bias_cell}")
 
     # settling of the watched nets
     plan = scenarios(vdd, vddq, min_hold, min_hold, steps, settle_hold)
@@ -399,7 +446,7 @@ def run(argv):
     power_up = []
     after_edge = []
     for line in plan[:2]:
-        waves = bench.simulate(line, folder, settle_hold / 400)
+        waves = bench.simulate(line, folder, settle_hold / 400, note)
         check_holds(line, waves, bench.settle_waves, vddq, tolerance)
         runs[line.name] = waves
         for phase in line.phases:
@@ -419,30 +466,41 @@ def run(argv):
          f" holds of {hold_up * 1e6:g} us after a supply comes up and {hold_state * 1e6:g} us"
          " otherwise")
 
+    # scenarios
     plan = scenarios(vdd, vddq, hold_up, hold_state, steps, settle_hold)
     for line in plan[2:]:
-        waves = bench.simulate(line, folder, max_step)
+        waves = bench.simulate(line, folder, max_step, note)
         check_holds(line, waves, bench.settle_waves, vddq, tolerance)
         runs[line.name] = waves
         note(f"scenario {line.name}: {line.time * 1e6:.3f} us, {len(waves['time'])} points")
         for phase in line.phases:
-            note(f"  {phase.start * 1e6:10.4f} to {phase.stop * 1e6:10.4f} us  {phase.label}")
+            note(f"  {phase.start * 1e6:12.6f} to {phase.stop * 1e6:12.6f} us  {phase.label}")
     note(f"simulation time {clock.monotonic() - started:.1f} s")
 
-    top, peaks = lv_max(bench.devices + bench.bias_devices, runs)
+    # figure
+    devices = bench.devices + bench.bias_devices
+    top, peaks = lv_max(devices, runs)
     lines = {line.name: line for line in plan}
     note()
-    note(f"{'device':<28} {'pair':<5} {'volts':>8}  scenario     time (us)  phase")
-    for peak in peaks:
-        note(f"{peak.device:<28} v{peak.pair:<4} {peak.value:8.4f}  {peak.scenario:<12}"
-             f" {peak.time * 1e6:9.4f}  {phase_at(lines[peak.scenario], peak.time)}")
+    for name, waves in runs.items():
+        worst, _ = lv_max(devices, {name: waves})
+        note(f"worst in {name:<12} {worst.value:.4f} V, {worst.device} v{worst.pair}"
+             f" at {worst.time * 1e6:.6f} us")
+    note()
+    note(f"{'device':<20} {'d g s b':<28} {'pair':<5} {'volts':>7}  {'scenario':<12}"
+         f" {'time (us)':>11}  phase")
+    for item, peak in zip(devices, peaks):
+        terminals = " ".join(net.rpartition(".")[2] for net in item.nodes.values())
+        note(f"{peak.device:<20} {terminals:<28} v{peak.pair:<4} {peak.value:7.4f}"
+             f"  {peak.scenario:<12} {peak.time * 1e6:11.6f}"
+             f"  {phase_at(lines[peak.scenario], peak.time, steps[2])}")
     summary = (f"worst: {top.device} |v{top.pair}| = {top.value:.4f} V in {top.scenario} at"
-               f" {top.time * 1e6:.4f} us ({phase_at(lines[top.scenario], top.time)})")
+               f" {top.time * 1e6:.6f} us ({phase_at(lines[top.scenario], top.time, steps[2])})")
     note()
     note(summary)
-    note(f"lv_max_v = {top.value:.4f}")
-    print(f"stress {options.cell} at {corner}, bias netlist"
-          f" {bench.bias if bench.bias else 'none'}", file=sys.stderr)
+    note(figure_line(top.value))
+    print(f"stress {options.cell} at {corner}, bias netlist {bench.bias or 'none'},"
+          f" log {folder / 'stress.log'}", file=sys.stderr)
     print(summary, file=sys.stderr)
     return top.value
 
@@ -453,7 +511,7 @@ def main(argv=None):
     except BenchError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
-    print(f"lv_max_v = {value:.4f}")
+    print(figure_line(value))
     return 0
 
 

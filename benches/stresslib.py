@@ -19,6 +19,10 @@ class BenchError(Exception):
     pass
 
 
+class ConvergenceError(BenchError):
+    pass
+
+
 def spice_number(text):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
                          text.strip().lower())
@@ -123,6 +127,8 @@ def read_netlist(path):
         elif head == ".ends":
             if current is None:
                 raise BenchError(f"{path}:{number}: .ends without .subckt")
+            if current.name.lower() in subckts:
+                raise BenchError(f"{path}:{number}: .subckt {current.name} is defined twice")
             subckts[current.name.lower()] = current
             current = None
         elif head in (".param", ".end"):
@@ -149,6 +155,10 @@ def _element(tokens, path, number):
     if tokens[0][0].lower() != "x":
         if len(tokens) < 3:
             raise BenchError(f"{path}:{number}: element {tokens[0]} has too few fields")
+        # a 1.2 V device written as anything but a subcircuit call would escape the measurement
+        if any(re.match(r"sg13(g2)?_lv_", token.lower()) for token in tokens):
+            raise BenchError(f"{path}:{number}: {tokens[0]} is a 1.2 V device that is not an"
+                             " X instance, which the stress bench does not read")
         return Element(tokens[0], tokens[1:3], "", number)
     plain = [token for token in tokens if _plain(token)]
     count = len(plain)
@@ -164,7 +174,11 @@ def _element(tokens, path, number):
 def kit_subckts(header):
     """Names of every .subckt in the model folders that the header loads."""
     folders = set()
-    for line in Path(header).read_text().splitlines():
+    try:
+        text = Path(header).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read header {header}: {error}") from None
+    for line in text.splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() in (".lib", ".include", ".inc"):
             folders.add(Path(os.path.expandvars(words[1].strip("'\""))).parent)
@@ -199,14 +213,15 @@ def lv_devices(subckts, top, instance, port_nets, kit_names, label=None):
         model = element.model.lower()
         if model in LV_MODELS:
             if len(nets) != 4:
-                raise BenchError(f"{cell.path}:{element.line}: {element.name} has {len(nets)} nodes,"
-                                 f" {model} needs drain, gate, source and bulk")
-            devices.append(Device(f"{label}:{element.name}", label, model, dict(zip("dgsb", nets))))
+                raise BenchError(f"{cell.path}:{element.line}: {element.name} has {len(nets)}"
+                                 f" nodes, {model} needs drain, gate, source and bulk")
+            devices.append(Device(f"{label}:{element.name}", label, model,
+                                  dict(zip("dgsb", nets))))
         elif model in subckts:
             child = subckts[model]
             if len(nets) != len(child.ports):
-                raise BenchError(f"{cell.path}:{element.line}: {element.name} has {len(nets)} nodes,"
-                                 f" {child.name} has {len(child.ports)} ports")
+                raise BenchError(f"{cell.path}:{element.line}: {element.name} has {len(nets)}"
+                                 f" nodes, {child.name} has {len(child.ports)} ports")
             child_nets = {port.lower(): net for port, net in zip(child.ports, nets)}
             devices += lv_devices(subckts, model, f"{instance}.{element.name.lower()}", child_nets,
                                   kit_names, f"{label}:{element.name}")
@@ -229,7 +244,8 @@ def instance_line(name, cell, nets):
     """An X line that wires the ports of cell by name."""
     missing = [port for port in cell.ports if port.lower() not in nets]
     if missing:
-        raise BenchError(f"{cell.path}: {cell.name} port {', '.join(missing)} has no net in the bench")
+        raise BenchError(f"{cell.path}: {cell.name} port {', '.join(missing)}"
+                         " has no net in the bench")
     unused = sorted(set(nets) - {port.lower() for port in cell.ports})
     if unused:
         raise BenchError(f"{cell.path}: {cell.name} has no port {', '.join(unused).upper()}")
@@ -261,11 +277,9 @@ def run_ngspice(deck, workdir, spiceinit, stop_time=None):
                                 stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}"
-                         f"{_first_error(text)}")
-    error = ERROR_PATTERNS.search(text)
-    if error:
-        raise BenchError(f"ngspice reported an error on {deck.name}, see {log}{_first_error(text)}")
+        _fail(text, f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
+    if ERROR_PATTERNS.search(text):
+        _fail(text, f"ngspice reported an error on {deck.name}, see {log}")
     if not raw.is_file():
         raise BenchError(f"ngspice wrote no {raw.name}, see {log}")
     waves = read_raw(raw)
@@ -274,11 +288,12 @@ def run_ngspice(deck, workdir, spiceinit, stop_time=None):
     return waves
 
 
-def _first_error(text):
+def _fail(text, message):
+    kind = ConvergenceError if "timestep too small" in text.lower() else BenchError
     for line in text.splitlines():
         if ERROR_PATTERNS.search(line):
-            return f": {line.strip()}"
-    return ""
+            raise kind(f"{message}: {line.strip()}")
+    raise kind(message)
 
 
 def read_raw(path):

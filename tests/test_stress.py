@@ -1,0 +1,424 @@
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+# keep the bench imports from writing caches into benches/
+sys.dont_write_bytecode = True
+
+import stress  # noqa: E402
+from stresslib import (BenchError, Device, instance_line, kit_subckts, lv_devices,  # noqa: E402
+                       lv_max, read_netlist, run_ngspice)
+
+LIMIT = 1.65
+
+
+def device(name, **nodes):
+    return Device(f"CELL:{name}", "CELL", "sg13_lv_nmos", nodes)
+
+
+def waves(**nets):
+    length = len(next(iter(nets.values())))
+    result = {"time": np.arange(length) * 1e-9}
+    result.update({name: np.array(values, dtype=float) for name, values in nets.items()})
+    return result
+
+
+def pdk_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the kit models cannot be found")
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    if not models.is_dir():
+        pytest.fail(f"no ihp-sg13g2 models under {root}")
+    return models
+
+
+def write_header(folder):
+    models = pdk_models()
+    header = folder / "header.spice"
+    header.write_text(f"* typical\n"
+                      f".lib {models}/cornerMOSlv.lib mos_tt\n"
+                      f".lib {models}/cornerMOShv.lib mos_tt\n"
+                      ".temp 25\n.param vdd=1.2\n.param vddq=3.3\n")
+    return header
+
+
+# measurement
+
+@pytest.mark.parametrize("value", [LIMIT + 1e-4, LIMIT - 1e-4])
+def test_figure_just_over_and_under_the_limit(value):
+    devices = [device("XA", d="d", g="g", s="0", b="0"), device("XB", d="d2", g="g2", s="0", b="0")]
+    run = waves(d=[0, 1.0, 0.2], g=[0, 0.3, 0.1], d2=[0, value, 0.1], g2=[0, value - 0.5, 0])
+    top, peaks = lv_max(devices, {"bench": run})
+    assert top.device == "CELL:XB" and top.pair == "ds"
+    assert top.value == pytest.approx(value, abs=1e-9)
+    assert (top.value > LIMIT) == (value > LIMIT)
+    printed = stress.figure_line(top.value)
+    assert float(printed.split("=")[1]) == pytest.approx(value, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_two_devices_in_both_orders(order):
+    devices = [device("XLOW", d="d1", g="g1", s="0", b="0"),
+               device("XHIGH", d="d2", g="g2", s="0", b="0")][::order]
+    run = waves(d1=[0, 1.30, 0], g1=[0, 1.0, 0], d2=[0, 1.20, 1.52], g2=[0, 1.0, 1.1])
+    top, peaks = lv_max(devices, {"bench": run})
+    assert top.device == "CELL:XHIGH"
+    assert top.value == pytest.approx(1.52)
+    assert {peak.device: round(peak.value, 6) for peak in peaks} == {"CELL:XLOW": 1.3,
+                                                                     "CELL:XHIGH": 1.52}
+
+
+@pytest.mark.parametrize("gate, drain, pair", [(1.40, 1.45, "ds"), (1.45, 1.40, "gs")])
+def test_worst_of_two_pairs_in_both_orders(gate, drain, pair):
+    run = waves(d=[0, drain], g=[0, gate], s=[0, 0], b=[0, 0.5])
+    top, _ = lv_max([device("XM", d="d", g="g", s="s", b="b")], {"bench": run})
+    assert top.pair == pair
+    assert top.value == pytest.approx(1.45)
+
+
+@pytest.mark.parametrize("pair, drain, gate, source, bulk", [
+    ("gs", 0.5, 1.6, 0.0, 0.4), ("gd", 0.0, 1.6, 0.5, 0.4),
+    ("gb", 0.4, 1.6, 0.5, 0.0), ("ds", 1.6, 0.5, 0.0, 0.4)])
+def test_each_pair_can_be_the_worst(pair, drain, gate, source, bulk):
+    run = waves(d=[0, drain], g=[0, gate], s=[0, source], b=[0, bulk])
+    top, _ = lv_max([device("XM", d="d", g="g", s="s", b="b")], {"bench": run})
+    assert top.pair == pair
+    assert top.value == pytest.approx(1.6)
+
+
+def test_worst_over_scenarios_names_scenario_and_time():
+    xm = device("XM", d="d", g="g", s="s", b="0")
+    runs = {"first": waves(d=[0, 1.0, 0.5], g=[0, 1.0, 0.5], s=[0, 0, 0]),
+            "second": waves(d=[0, 0.2, 1.7, 0.1], g=[0, 0, 0.1, 0], s=[0, 0, 1.0, 0])}
+    top, _ = lv_max([xm], runs)
+    assert (top.scenario, top.pair, top.time) == ("second", "gd", 2e-9)
+    assert top.value == pytest.approx(1.6)
+
+
+def test_drain_above_gate_counts_as_its_magnitude():
+    run = waves(d=[0, 1.9, 1.9], g=[0, 0, 0], s=[0, 0, 1.2], b=[0, 0, 0])
+    top, peaks = lv_max([device("XN1", d="d", g="g", s="s", b="b")], {"bench": run})
+    assert (top.pair, top.time) == ("gd", 1e-9)
+    assert top.value == pytest.approx(1.9)
+    assert top.value > LIMIT
+
+
+# stimulus
+
+def test_scenarios_cover_the_required_stimulus():
+    plan = stress.scenarios(1.2, 3.3, 15e-6, 10e-6, [10e-12, 2e-12, 2e-9], 200e-6)
+    names = [line.name for line in plan]
+    assert names == ["settle_low", "settle_high", "vdd_first", "vddq_first", "vdd_off", "vddq_off"]
+    labels = {line.name: [phase.label for phase in line.phases] for line in plan}
+    for line in plan:
+        fractions = [value for _, value in line.points["frac"]]
+        assert min(fractions) >= 0 and max(fractions) <= 1
+        for source in stress.SOURCES:
+            times = [time for time, _ in line.points[source]]
+            assert times == sorted(set(times))
+        for phase in line.phases:
+            if phase.check:
+                assert phase.stop - phase.start >= 10e-6 - 1e-12
+
+    first_up = {name: [label for label in labels[name] if " up in " in label][0]
+                for name in ("vdd_first", "vddq_first")}
+    assert first_up == {"vdd_first": "VDD up in 5 us", "vddq_first": "VDDQ up in 5 us"}
+    for state in ("high", "low"):
+        assert f"hold VDD off, A at 0 V, set {state}" in labels["vdd_off"]
+        assert f"hold A {state}, VDDQ off" in labels["vddq_off"]
+    bursts = [label for label in labels["vdd_first"] if label.startswith("toggle")]
+    assert len(bursts) >= 3 and any("20 ps edges" in label for label in bursts)
+    assert any(label.endswith("in 0.05 us") for label in labels["vdd_off"] + labels["vddq_off"])
+
+
+# failures
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BenchError, match="does not exist"):
+        read_netlist(tmp_path / "LSUP_X1.spice")
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(BenchError, match="stress_garbled.spice:4"):
+        read_netlist(CASES / "stress_garbled.spice")
+
+
+@pytest.mark.parametrize("body", [
+    "X0 Y A VSS VSS sg13_lv_nmos w={0.74u l=0.13u",
+    "X0 Y A VSS VSS sg13_lv_nmos w=0.74u\n.include other.spice",
+    "X0 Y A\n",
+    "0X Y A VSS VSS sg13_lv_nmos w=0.74u",
+    "X0 Y A VSS sg13_lv_nmos w=0.74u l=0.13u",
+    "X0 Y A VSS VSS sg13_lv_nfet w=0.74u l=0.13u",
+])
+def test_unparsable_lines_fail(tmp_path, body):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(f"* cell\n.subckt CELL Y A VDD VSS\n{body}\n.ends CELL\n")
+    header = write_header(tmp_path)
+    with pytest.raises(BenchError):
+        subckts = read_netlist(netlist)
+        lv_devices(subckts, "CELL", "xdut", {"y": "y", "a": "a", "vdd": "vdd", "vss": "vss"},
+                   kit_subckts(header))
+
+
+def test_subckt_without_ends_fails(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt CELL Y A VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n")
+    with pytest.raises(BenchError, match="no .ends"):
+        read_netlist(netlist)
+
+
+def test_missing_node_fails():
+    run = waves(d=[0, 1.0], g=[0, 1.0])
+    with pytest.raises(BenchError, match="xdut.int1 of CELL:XN3"):
+        lv_max([device("XN3", d="xdut.int1", g="g", s="d", b="0")], {"bench": run})
+
+
+def test_no_device_fails():
+    with pytest.raises(BenchError, match="no sg13_lv_nmos"):
+        lv_max([], {"bench": waves(d=[0, 1.0])})
+
+
+@pytest.mark.parametrize("analysis, stop, message", [
+    ("XDUT d g s b STRESS_MISSING\n.tran 10p 1n", 1e-9, "ngspice"),
+    ("XDUT b s g d STRESS_HAND\n.tran 10p 1n", 2e-9, "stops at"),
+    ("XDUT b s g d STRESS_HAND\n.op", None, "not a transient"),
+])
+def test_failed_ngspice_run_fails(tmp_path, analysis, stop, message):
+    header = write_header(tmp_path)
+    deck = tmp_path / "broken.sp"
+    deck.write_text(f"* broken\n.include {header}\n.include {CASES / 'stress_hand.spice'}\n"
+                    "vd d 0 1\nvg g 0 1\nvs s 0 0\nvb b 0 0\n"
+                    f"{analysis}\n.end\n")
+    with pytest.raises(BenchError, match=message):
+        run_ngspice(deck, tmp_path, ROOT / ".spiceinit", stop_time=stop)
+
+
+@pytest.mark.parametrize("script, message", [
+    ("echo 'Error: circuit not parsed.'\nexit 1", "exited with 1"),
+    ("echo 'doAnalyses: TRAN:  Timestep too small'\nexit 0", "reported an error"),
+    ("echo 'simulation done'\nexit 0", "wrote no"),
+])
+def test_runner_fails_on_any_sign_of_trouble(tmp_path, monkeypatch, script, message):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\n{script}\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.end\n")
+    with pytest.raises(BenchError, match=message):
+        run_ngspice(deck, tmp_path, ROOT / ".spiceinit")
+
+
+# ngspice
+
+HAND = {"d": [0, 1.9, 0.3, 0], "g": [0, 0.2, 1.2, 0], "s": [0, 0.5, 0, 0], "b": [0, 0, 0, 0]}
+HAND_TIMES = [0, 1e-9, 2e-9, 3e-9]
+
+
+def hand_deck(folder):
+    header = write_header(folder)
+    cell = read_netlist(CASES / "stress_hand.spice")["stress_hand"]
+    nets = {port: port for port in "dgsb"}
+    sources = [f"v{net} {net} 0 pwl " + " ".join(f"{time:g} {value:g}"
+                                                   for time, value in zip(HAND_TIMES, HAND[net]))
+               for net in "dgsb"]
+    deck = folder / "hand.sp"
+    deck.write_text("\n".join([
+        "* one nmos with known terminal voltages",
+        f".include {header}",
+        f".include {CASES / 'stress_hand.spice'}",
+        *sources,
+        instance_line("xdut", cell, nets),
+        ".save v(d) v(g) v(s) v(b)",
+        ".tran 10p 3n",
+        ".end",
+    ]) + "\n")
+    return deck, lv_devices({"stress_hand": cell}, "STRESS_HAND", "xdut", nets,
+                            kit_subckts(header))
+
+
+def test_hand_calculation_under_the_environment_pdk(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "sky130A")
+    deck, devices = hand_deck(tmp_path)
+    result = run_ngspice(deck, tmp_path, ROOT / ".spiceinit", stop_time=3e-9)
+    top, _ = lv_max(devices, {"hand": result})
+
+    # by hand: at 1 ns the drain is 1.9 V over a gate at 0.2 V, the largest difference
+    expected = max(abs(HAND[first][index] - HAND[second][index])
+                   for first, second in ("gs", "gd", "gb", "ds") for index in range(4))
+    assert expected == pytest.approx(1.7)
+    assert (top.device, top.pair) == ("STRESS_HAND:XM1", "gd")
+    assert top.time == pytest.approx(1e-9, abs=1e-15)
+    assert top.value == pytest.approx(expected, abs=1e-6)
+    assert (tmp_path / ".spiceinit").read_text() == (ROOT / ".spiceinit").read_text()
+
+
+def test_spiceinit_without_osdi_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "sky130A")
+    deck, _ = hand_deck(tmp_path)
+    spiceinit = tmp_path / "no_osdi.spiceinit"
+    spiceinit.write_text("".join(line for line in (ROOT / ".spiceinit").read_text().splitlines(True)
+                                 if "osdi" not in line))
+    with pytest.raises(BenchError, match="ngspice"):
+        run_ngspice(deck, tmp_path, spiceinit, stop_time=3e-9)
+
+
+def test_extracted_style_netlist_nodes_reach_the_results(tmp_path):
+    header = write_header(tmp_path)
+    cells = read_netlist(CASES / "stress_extracted.spice")
+    nets = {"a": "a", "y": "y", "vdd": "vdd", "vss": "vss"}
+    line = instance_line("xdut", cells["stress_buf"], nets)
+    assert line == "xdut vss y a vdd STRESS_BUF"
+    devices = lv_devices(cells, "STRESS_BUF", "xdut", nets, kit_subckts(header))
+    assert [(item.path, item.nodes) for item in devices] == [
+        ("STRESS_BUF:X0", {"d": "xdut.a_n", "g": "a", "s": "vss", "b": "vss"}),
+        ("STRESS_BUF:X1", {"d": "xdut.a_n", "g": "a", "s": "vdd", "b": "vdd"})]
+    deck = tmp_path / "buffer.sp"
+    deck.write_text(f"* buffer\n.include {header}\n.include {CASES / 'stress_extracted.spice'}\n"
+                    "vvdd vdd 0 1.2\nvvss vss 0 0\nva a 0 pwl 0 0 1n 0 1.1n 1.2\n"
+                    f"{line}\n.save v(a) v(vdd) v(vss) v(xdut.a_n)\n.tran 10p 2n\n.end\n")
+    result = run_ngspice(deck, tmp_path, ROOT / ".spiceinit", stop_time=2e-9)
+    top, _ = lv_max(devices, {"buffer": result})
+    assert 1.1 < top.value < 1.4
+
+
+def test_nested_subcircuit_nodes_reach_the_results(tmp_path):
+    header = write_header(tmp_path)
+    cells = read_netlist(CASES / "stress_nested.spice")
+    nets = {"a": "a", "y": "y", "vdd": "vdd", "vss": "vss"}
+    devices = lv_devices(cells, "STRESS_NESTED", "xbias", nets, kit_subckts(header))
+    assert [(item.path, item.nodes["d"], item.nodes["g"], item.nodes["s"]) for item in devices] == [
+        ("STRESS_NESTED:XFIRST:XN", "xbias.mid", "a", "xbias.xfirst.stack"),
+        ("STRESS_NESTED:XFIRST:XNS", "xbias.xfirst.stack", "a", "vss"),
+        ("STRESS_NESTED:XFIRST:XP", "xbias.mid", "a", "vdd"),
+        ("STRESS_NESTED:XSECOND:XN", "y", "xbias.mid", "xbias.xsecond.stack"),
+        ("STRESS_NESTED:XSECOND:XNS", "xbias.xsecond.stack", "xbias.mid", "vss"),
+        ("STRESS_NESTED:XSECOND:XP", "y", "xbias.mid", "vdd")]
+    deck = tmp_path / "nested.sp"
+    deck.write_text(f"* nested\n.include {header}\n.include {CASES / 'stress_nested.spice'}\n"
+                    "vvdd vdd 0 1.2\nvvss vss 0 0\nva a 0 pwl 0 0 1n 0 1.1n 1.2\n"
+                    f"{instance_line('xbias', cells['stress_nested'], nets)}\n"
+                    ".save v(a) v(y) v(vdd) v(vss) v(xbias.mid) v(xbias.xfirst.stack)"
+                    " v(xbias.xsecond.stack)\n.tran 10p 2n\n.end\n")
+    result = run_ngspice(deck, tmp_path, ROOT / ".spiceinit", stop_time=2e-9)
+    top, _ = lv_max(devices, {"nested": result})
+    assert 1.1 < top.value < 2.0
+
+
+def test_lv_device_outside_an_instance_fails(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt CELL Y A VDD VSS\n"
+                       "N0 Y A VSS VSS sg13g2_lv_nmos_psp w=1u l=0.13u\n.ends CELL\n")
+    with pytest.raises(BenchError, match="not an X instance"):
+        read_netlist(netlist)
+
+
+# the whole bench
+
+def bench_environment(monkeypatch, folder, netlist):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(folder)))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder / "run"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p20V_3p30V_25C")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDDQ", "3.3")
+    monkeypatch.setenv("PDK", "sky130A")
+
+
+QUICK = ["--cell", "STRESS_REFERENCE", "--settle-nets", "LSDR1,LSDR2", "--settle-hold", "40u",
+         "--edge-step", "50p", "--fine-step", "10p", "--edge-window", "1n"]
+
+
+def test_bench_prints_figure_and_log(tmp_path, monkeypatch, capsys):
+    bench_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
+    assert stress.main(QUICK) == 0
+    out = capsys.readouterr()
+    lines = out.out.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("lv_max_v = ")
+    value = float(lines[0].split("=")[1])
+    assert 1.1 < value < LIMIT
+    log = (tmp_path / "run" / "stress.log").read_text()
+    assert "bias netlist none" in log
+    assert "worst: STRESS_REFERENCE:XM" in log and "worst: STRESS_REFERENCE:XM" in out.err
+    for scenario in ("vdd_first", "vddq_first", "vdd_off", "vddq_off"):
+        assert f"worst in {scenario}" in log
+    assert (tmp_path / "run" / ".spiceinit").is_file()
+
+
+def test_bench_holds_the_bias_cell_on_the_cell_vdd(tmp_path, monkeypatch, capsys):
+    bench_environment(monkeypatch, tmp_path, ROOT / "cells" / "LSUP_X1.spice")
+    bias = ROOT / "cells" / "LSBIAS_X1.spice"
+    arguments = ["--cell", "LSUP_X1", "--bias", str(bias)] + QUICK[2:]
+    arguments[arguments.index("--settle-nets") + 1] = "INT1,INT2"
+    assert stress.main(arguments) == 0
+    value = float(capsys.readouterr().out.split("=")[1])
+    assert 1.0 < value < 3.0
+    run = tmp_path / "run"
+    assert f"bias netlist {bias}" in (run / "stress.log").read_text()
+    deck = (run / "stress_vdd_off.sp").read_text()
+    assert "xbias vbias vdd vddq vss LSBIAS_X1" in deck.splitlines()
+    assert "xdut a vbias x vdd vddq vss LSUP_X1" in deck.splitlines()
+    assert "ba a 0 v = v(vdd) * v(frac)" in deck.splitlines()
+
+
+def stalling_ngspice(folder, monkeypatch, stalls):
+    """An ngspice on PATH whose first runs stall the time step and whose later runs are real."""
+    tools = folder / "tools"
+    tools.mkdir()
+    real = shutil.which("ngspice")
+    assert real, "ngspice is not on PATH"
+    count = folder / "stalls"
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\n"
+                    f"if [ $(cat {count} 2>/dev/null | wc -c) -lt {stalls} ]; then\n"
+                    f"  printf x >> {count}\n"
+                    "  echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-06'\n"
+                    "  exit 1\n"
+                    "fi\n"
+                    f"exec {real} \"$@\"\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_bench_runs_a_stalled_deck_again(tmp_path, monkeypatch, capsys):
+    bench_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
+    stalling_ngspice(tmp_path, monkeypatch, 1)
+    assert stress.main(QUICK) == 0
+    assert capsys.readouterr().out.startswith("lv_max_v = ")
+    log = (tmp_path / "run" / "stress.log").read_text()
+    assert "settle_low: ngspice exited with 1" in log and "running again" in log
+
+
+def test_bench_fails_when_the_second_run_stalls_too(tmp_path, monkeypatch, capsys):
+    bench_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
+    stalling_ngspice(tmp_path, monkeypatch, 2)
+    assert stress.main(QUICK) == 1
+    out = capsys.readouterr()
+    assert "lv_max_v" not in out.out and "Timestep too small" in out.err
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "no_osdi"])
+def test_bench_failure_prints_no_figure(tmp_path, monkeypatch, capsys, case):
+    netlist = {"missing": tmp_path / "absent.spice", "garbled": CASES / "stress_garbled.spice",
+               "no_osdi": CASES / "stress_reference.spice"}[case]
+    bench_environment(monkeypatch, tmp_path, netlist)
+    arguments = list(QUICK)
+    if case == "no_osdi":
+        spiceinit = tmp_path / "no_osdi.spiceinit"
+        spiceinit.write_text("set num_threads=1\n")
+        arguments += ["--spiceinit", str(spiceinit)]
+    assert stress.main(arguments) == 1
+    out = capsys.readouterr()
+    assert "lv_max_v" not in out.out
+    assert out.err.startswith("stress: ")
