@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was reviewed before any cell was drawn, hunting failures in ordinary operation, in limits and mode changes, and in budgets. Each finding below carries its fix and the test or run that covers it. Where that test does not exist yet, the row names its entry in signoff/pending.
+The design review of the architecture looked for failures in ordinary operation, in limits and mode changes, and in budgets, on schematic sketches before any cell was drawn. Each finding below carries its fix and the test or run that covers it. Where that test does not exist yet, the row names its entry in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -50,23 +50,27 @@ def build():
     rect = cell.rect
 
     # input inverter in the VDD NWell, top row
-    cell.vdd_nwell(0, 1.43, tie_x1=0.58)
+    # the A poly crosses the rail beside the NWell tie
+    cell.vdd_nwell(0, 1.43, ties=[(0, 1.18)])
     inv_p = (0.31, 4.30)
     inv_n = (0.31, 6.58)
     cell.place(devices.lv_pmos(1.0), *inv_p)
     cell.place(devices.lv_nmos(0.5), *inv_n)
     rect(PSD, -0.07, 3.96, 1.30, 5.80)
     gate_x = (0.65, 0.78)
-    rect(GATPOLY, gate_x[0], 0.70, gate_x[1], 7.34)
+    a_x = (1.25, 1.38)
+    rect(GATPOLY, gate_x[0], 4.00, gate_x[1], 7.34)
+    rect(GATPOLY, gate_x[0], 4.00, a_x[1], 4.13)
+    rect(GATPOLY, a_x[0], 0.70, a_x[1], 4.13)
     rect(METAL1, 0.38, VDD_RAIL_Y + 0.22, 0.54, inv_p[1])
     rect(METAL1, 0.38, inv_n[1] + 0.5, 0.54, CELL_HEIGHT - 0.22)
     rect(METAL1, 0.89, inv_p[1] + 1.0, 1.05, inv_n[1])
 
     # input A
-    cell.contact(0.715, 1.30)
-    rect(GATPOLY, 0.565, 1.15, 0.865, 1.45)
-    cell.pin("A", METAL1, 0.30, 1.17, 1.20, 1.43)
-    rect(GATPOLY, gate_x[0], 0.70, STACK_X - 0.18, 0.83)
+    cell.contact(1.315, 1.30)
+    rect(GATPOLY, 1.165, 1.15, 1.465, 1.45)
+    cell.pin("A", METAL1, 0.30, 1.17, 1.44, 1.43)
+    rect(GATPOLY, a_x[0], 0.70, STACK_X - 0.18, 0.83)
 
     # A_N to the second switch
     an_y = mirror(0.765)

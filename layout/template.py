@@ -140,20 +140,22 @@ class Cell:
         self.pin("VDD", METAL1, 0, VDD_RAIL_Y - half, width, VDD_RAIL_Y + half)
         self.pin("VDDQ", METAL3, 0, VDDQ_RAIL_Y - VDDQ_RAIL_WIDTH / 2, width, VDDQ_RAIL_Y + VDDQ_RAIL_WIDTH / 2)
 
-    def vdd_nwell(self, x0, x1, tie_x1=None):
+    def vdd_nwell(self, x0, x1, ties=None):
         """VDD NWell of two kit rows between x0 and x1, with NWell ties under the VDD rail.
 
         An edge of the cell at x0 = 0 or x1 = width gets the kit's overhang, so that the
-        well merges with a neighbour's.
+        well merges with a neighbour's. ties lists the (x0, x1) pieces of tie where poly
+        has to cross the rail; by default one tie spans the well.
         """
         left = x0 - VDD_NWELL_OVERHANG if x0 <= 0 else x0
         right = x1 + VDD_NWELL_OVERHANG if x1 >= self.width else x1
         self.rect(NWELL, left, VDD_NWELL_Y[0], right, VDD_NWELL_Y[1])
-        tie_x1 = x1 if tie_x1 is None else tie_x1
         y = VDD_RAIL_Y
-        self.rect(ACTIV, x0, y - TIE_HEIGHT / 2, tie_x1, y + TIE_HEIGHT / 2)
-        for x in rail_contacts(x0, tie_x1):
-            self.contact(x, y)
+        for tie_x0, tie_x1 in ties or [(x0, x1)]:
+            self.rect(ACTIV, tie_x0, y - TIE_HEIGHT / 2, tie_x1, y + TIE_HEIGHT / 2)
+            # a piece too short for a contact on the kit's grid gets one in its middle
+            for x in rail_contacts(tie_x0, tie_x1) or [(tie_x0 + tie_x1) / 2]:
+                self.contact(x, y)
 
     def write(self, path):
         self.component.write_gds(str(path))
