@@ -10,7 +10,6 @@ from template import (
     PSD,
     THICKGATEOX,
     VDD_RAIL_Y,
-    VDDQ_RAIL_Y,
     ACTIV,
     Cell,
 )
