@@ -73,7 +73,6 @@ class Cell:
         self.sites = sites
         self.width = snap(sites * SITE_WIDTH)
         self.component = gf.Component(name=name)
-        self.pins = []
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -122,7 +121,6 @@ class Cell:
         self.rect(layer, x0, y0, x1, y1)
         self.rect(pin_layer, x0, y0, x1, y1)
         self.component.add_label(net, position=(snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=text_layer)
-        self.pins.append((net, layer, (snap(x0), snap(y0), snap(x1), snap(y1))))
 
     def frame(self):
         """Boundary, rails, rail ties and the VDDQ rail."""
@@ -175,14 +173,6 @@ def device_activ(device):
     box = db.Region(layout.cell(device.name).begin_shapes_rec(index)).bbox()
     dbu = layout.dbu
     return db.DBox(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
-
-
-def pin_tracks(x0, x1):
-    """Metal2 tracks (x = 0.48 k) that can drop a Via1 inside [x0, x1] with end-cap enclosure."""
-    reach = VIA_SIZE / 2 + 0.05
-    first = math.ceil((x0 + reach) / PIN_TRACK_PITCH - 1e-9)
-    last = math.floor((x1 - reach) / PIN_TRACK_PITCH + 1e-9)
-    return [snap(k * PIN_TRACK_PITCH) for k in range(first, last + 1)]
 
 
 def site_lef():
