@@ -151,8 +151,10 @@ class Cell:
         y = VDD_RAIL_Y
         for tie_x0, tie_x1 in ties or [(x0, x1)]:
             self.rect(ACTIV, tie_x0, y - TIE_HEIGHT / 2, tie_x1, y + TIE_HEIGHT / 2)
-            # a piece too short for a contact on the kit's grid gets one in its middle
-            for x in rail_contacts(tie_x0, tie_x1) or [(tie_x0 + tie_x1) / 2]:
+            contacts = rail_contacts(tie_x0, tie_x1)
+            if not contacts:
+                raise ValueError(f"{self.name}: NWell tie from {tie_x0} to {tie_x1} holds no contact on the kit's grid")
+            for x in contacts:
                 self.contact(x, y)
 
     def write(self, path):
