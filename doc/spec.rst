@@ -62,8 +62,14 @@ Corners
      - 1.08
      - 3.00
      - 125
+   * - fast_1p32V_3p60V_m40C
+     - ff
+     - bcs
+     - 1.32
+     - 3.60
+     - -40
 
-Every row below must hold at both corners on the netlist extracted from the layout, unless it names one corner.
+Every row below must hold at every corner on the netlist extracted from the layout, unless it names its corners. Liberty is written for the typical and slow corners only.
 
 LSUP_X1
 -------
@@ -162,4 +168,4 @@ LSBIAS_X1 holds the clamp gates of up to eight LSUP_X1 inputs on one VBIAS net a
      -
      - 1.95
 
-Above the window, N3 itself sees more than the stress limit on the first rising edge of A after a long hold. Below it, a copy without N3 no longer overstresses N1, and the faults cut_n3 and cut_n4 could pass.
+The upper edge keeps N3 clear of the stress limit on the first rising edge of A after a long hold at the typical and slow corners, where INT at 2.37 V had put 1.85 V on N3 at the typical corner (Design review findings, finding 4). Below the lower edge, a copy without N3 no longer overstresses N1, and the faults cut_n3 and cut_n4 could pass. The window does not apply at the fast corner, where the stress row alone bounds INT. In the stress_lsup_x1 run of ``signoff run signoff/ucross.toml`` at that corner, INT1 rests at 2.039 V and N3 sees at most 1.452 V.

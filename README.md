@@ -19,6 +19,7 @@ Every other cell of the plan, and every view and check still missing, is listed 
 |---|---|---|---|---|
 | typ_1p20V_3p30V_25C | tt | 1.20 V | 3.30 V | 25 C |
 | slow_1p08V_3p00V_125C | ss, resistors and capacitors wcs | 1.08 V | 3.00 V | 125 C |
+| fast_1p32V_3p60V_m40C | ff, resistors and capacitors bcs | 1.32 V | 3.60 V | -40 C |
 
 ## Use
 
