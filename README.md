@@ -11,7 +11,7 @@ The level-up shifter LSUP_X1 is a port of the protected shifter of Fig. 6 of "Le
 | LSUP_X1 | level-up shifter, X = A, A at VDD, X at VDDQ | VDD, VDDQ, VSS, VBIAS | schematic, layout, LEF, extraction, stress bench |
 | LSBIAS_X1 | clamp gate bias for up to 8 LSUP inputs | VDD, VDDQ, VSS | schematic |
 
-Every other cell of the plan, and every view and check still missing, is listed with its reason in signoff/pending, which CI prints.
+Every cell still to be built, and every view, bench and check still missing, is listed with its reason in signoff/pending, which CI prints.
 
 ## Corners
 
@@ -36,7 +36,7 @@ The sign-off is `signoff run signoff/ucross.toml`, a tool that must be installed
 
 The other tools are KLayout, Magic, Netgen, ngspice and, for the demonstrator block, OpenROAD-flow-scripts, all as installed on the machine, with the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2. ngspice reads the project's own .spiceinit, which loads the kit's OSDI models from $PDK_ROOT/ihp-sg13g2, because the environment's PDK variable names another kit.
 
-The Python 3.12 packages are gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema, scikit-rf and pytest, with ihp-gdsfactory 2.0.1 installed without its dependencies. Every package that the plan names is served from PyPI, so none is replaced.
+`make` installs these Python 3.12 packages from PyPI into build/venv: uv (with pip), then with uv the list in requirements.txt, which is gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema, scikit-rf, pytest, klayout and numpy, and last ihp-gdsfactory 2.0.1 without its dependencies. The layout generators draw the kit's MOS devices through ihp-gdsfactory, which imports the first four; the template check and the LEF writer read GDS with klayout, and the stress bench uses numpy.
 
 ## Files
 
@@ -51,4 +51,4 @@ The Python 3.12 packages are gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema, sci
 | doc/ | specification and design review tables |
 | studies/ | design studies with the decks that produced their figures |
 
-The locked specification in signoff/ucross.limits.toml is a copy of the shared lock, taken with `rsync -rl --exclude pending ../shared/lock/ .` from the repository's root; it is never edited here.
+The locked limits in signoff/ucross.limits.toml are the project's locked specification, copied in unchanged and never edited here. `signoff lock` compares them with the lock they were copied from where that lock sits beside the repository, and reports N/A where it does not.
