@@ -8,7 +8,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
-from template_check import (  # noqa: E402
+from template import (  # noqa: E402
     ACTIV,
     BOUNDARY,
     CELL_HEIGHT,
@@ -24,8 +24,8 @@ from template_check import (  # noqa: E402
     VDD_RAIL_Y,
     VDDQ_RAIL_WIDTH,
     VDDQ_RAIL_Y,
-    check,
 )
+from template_check import check  # noqa: E402
 
 NAME = "TEMPLATE_FIXTURE"
 WIDTH = 12 * SITE_WIDTH
@@ -98,6 +98,16 @@ def assert_flags(violations, *words):
     assert any(all(word in violation for word in words) for violation in violations), violations
 
 
+def assert_verdict(found, clean, *words, single=True):
+    """No violation for a clean case; otherwise one (or, with single=False, some) naming words."""
+    if clean:
+        assert found == []
+        return
+    if single:
+        assert len(found) == 1
+    assert_flags(found, *words)
+
+
 # real cell
 
 
@@ -118,11 +128,7 @@ def test_template_cell_passes(tmp_path):
 @pytest.mark.parametrize("width, clean", [(7.55, False), (7.68, True)])
 def test_width(tmp_path, width, clean):
     found = run(tmp_path, width=width)
-    if clean:
-        assert found == []
-    else:
-        assert len(found) == 1
-        assert_flags(found, "7.550 um wide", "multiple of 0.480")
+    assert_verdict(found, clean, "7.550 um wide", "multiple of 0.480")
 
 
 def test_boundary_height(tmp_path):
@@ -235,11 +241,7 @@ def test_vdd_nwell_at_left_edge(tmp_path, x0, y0, y1):
 def test_vdd_nwell_at_right_edge(tmp_path, overhang, clean):
     shapes = {"vdd_nwell_right": (NWELL, WIDTH - 1.40, 1.75, WIDTH + overhang, 5.81)}
     found = run(tmp_path, shapes=shapes)
-    if clean:
-        assert found == []
-    else:
-        assert len(found) == 1
-        assert_flags(found, "VDD NWell at the right edge")
+    assert_verdict(found, clean, "VDD NWell at the right edge")
 
 
 def test_vdd_nwell_not_drawn_passes(tmp_path):
@@ -287,11 +289,7 @@ def test_vddq_nwell_nearest_of_two(tmp_path, lower, upper, clean):
         "vddq_nwell_upper": (NWELL, upper, 4.00, WIDTH - 2.04, 7.16),
     }
     found = run(tmp_path, shapes=shapes)
-    if clean:
-        assert found == []
-    else:
-        assert len(found) == 1
-        assert_flags(found, "VDDQ NWell", "2.030 um from the left edge")
+    assert_verdict(found, clean, "VDDQ NWell", "2.030 um from the left edge")
 
 
 # ThickGateOx keep-out
@@ -327,11 +325,7 @@ def test_thickgateox_nearest_of_two(tmp_path, first, second, clean):
         "thickgateox_right": (THICKGATEOX, 3.50, second, 4.00, 3.00),
     }
     found = run(tmp_path, shapes=shapes)
-    if clean:
-        assert found == []
-    else:
-        assert len(found) == 1
-        assert_flags(found, "ThickGateOx", "0.420 um from the bottom edge")
+    assert_verdict(found, clean, "ThickGateOx", "0.420 um from the bottom edge")
 
 
 def test_thickgateox_in_a_subcell(tmp_path):
@@ -357,11 +351,7 @@ def test_thickgateox_in_a_subcell(tmp_path):
 )
 def test_pin_tracks(tmp_path, box, clean):
     found = run(tmp_path, shapes={"pin_a": (METAL1, *box)}, labels={"pin_a": ("A", METAL1_TEXT, 0.50, 1.30)})
-    if clean:
-        assert found == []
-    else:
-        assert len(found) == 1
-        assert_flags(found, "pin A", "needs at least 2")
+    assert_verdict(found, clean, "pin A", "needs at least 2")
 
 
 @pytest.mark.parametrize(
@@ -376,11 +366,7 @@ def test_pin_tracks(tmp_path, box, clean):
 def test_pin_track_covered_by_metal2(tmp_path, covers, clean):
     shapes = {f"metal2_{index}": (METAL2, *box) for index, box in enumerate(covers)}
     found = run(tmp_path, shapes=shapes)
-    if clean:
-        assert found == []
-    else:
-        assert len(found) == 1
-        assert_flags(found, "pin A", "1 free Metal2 track", "x = 0.480")
+    assert_verdict(found, clean, "pin A", "1 free Metal2 track", "x = 0.480")
 
 
 @pytest.mark.parametrize("covered, clean", [((0.96,), True), ((0.48,), True), ((0.96, 1.44), False), ((0.48, 1.44), False)])
@@ -389,10 +375,7 @@ def test_pin_of_three_tracks_with_metal2(tmp_path, covered, clean):
     for x in covered:
         shapes[f"metal2_{x}"] = (METAL2, x - 0.10, 0.80, x + 0.10, 1.80)
     found = run(tmp_path, shapes=shapes)
-    if clean:
-        assert found == []
-    else:
-        assert_flags(found, "pin A", "1 free Metal2 track")
+    assert_verdict(found, clean, "pin A", "1 free Metal2 track", single=False)
 
 
 @pytest.mark.parametrize("bad_first", [False, True])
