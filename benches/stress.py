@@ -245,6 +245,7 @@ class Bench:
             self.bias_devices = lv_devices(bias_subckts, self.bias_cell, "xbias", bias_nets, kit)
         # a fault copy may lack one of the nets, so watch those that exist
         present = {node.lower() for element in self.dut.elements for node in element.nodes}
+        self.unwatched = [net for net in self.settle_nets if net.lower() not in present]
         self.settle_nets = [net for net in self.settle_nets if net.lower() in present]
         if not self.settle_nets:
             raise BenchError(f"{self.cell} has none of the nets to watch for settling")
@@ -438,6 +439,8 @@ def run(argv):
     bias_cell = options.bias_cell if bench.bias_line else "no bias cell"
     note(f"1.2 V devices: {len(bench.devices)} in {options.cell},"
          f" {len(bench.bias_devices)} in {bias_cell}")
+    if bench.unwatched:
+        note(f"not watched for settling, absent from {options.cell}: {', '.join(bench.unwatched)}")
 
     # settling of the watched nets
     plan = scenarios(vdd, vddq, min_hold, min_hold, steps, settle_hold)

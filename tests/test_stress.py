@@ -422,3 +422,29 @@ def test_bench_failure_prints_no_figure(tmp_path, monkeypatch, capsys, case):
     out = capsys.readouterr()
     assert "lv_max_v" not in out.out
     assert out.err.startswith("stress: ")
+
+
+# watched nets
+
+def settle_bench(tmp_path, nets):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* cell\n.subckt CELL A X VDD VDDQ VSS\n"
+                       "XN1 M1 A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                       "XN3 INT1 VDD M1 VSS sg13_lv_nmos w=1u l=0.13u\n"
+                       "XP1 X INT1 VDDQ VDDQ sg13_hv_pmos w=1u l=0.45u\n"
+                       ".ends CELL\n")
+    bench = stress.Bench(write_header(tmp_path), netlist, "CELL", None, "LSBIAS_X1", 1e-14,
+                         nets, ROOT / ".spiceinit", "")
+    bench.prepare()
+    return bench
+
+
+def test_absent_settle_net_is_named(tmp_path):
+    bench = settle_bench(tmp_path, ["INT1", "INT2", "M1", "M2"])
+    assert bench.settle_nets == ["INT1", "M1"]
+    assert bench.unwatched == ["INT2", "M2"]
+
+
+def test_no_settle_net_fails(tmp_path):
+    with pytest.raises(BenchError, match="none of the nets"):
+        settle_bench(tmp_path, ["INT2", "M2"])
