@@ -15,6 +15,10 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("vdd", "vddq", "frac")
 
 
+class SettleError(BenchError):
+    pass
+
+
 @dataclass
 class Phase:
     label: str
@@ -23,6 +27,8 @@ class Phase:
     levels: dict
     check: bool = False
     period: float = 0.0
+    settled: bool = True
+    still: bool = False
 
 
 @dataclass
@@ -47,10 +53,16 @@ class Timeline:
             self.points[source].append((self.time, last_value))
         self.points[source].append((self.time + duration, value))
 
-    def _phase(self, label, duration, check=False, period=0.0):
+    def _phase(self, label, duration, check=False, period=0.0, settled=True, still=False):
         levels = {source: self.level(source) for source in SOURCES}
-        self.phases.append(Phase(label, self.time, self.time + duration, levels, check, period))
+        self.phases.append(Phase(label, self.time, self.time + duration, levels, check, period,
+                                 settled, still))
         self.time += duration
+
+    def rest(self, high):
+        """Supplies up and A static from t = 0, so that the operating point is the rest state."""
+        self.points = {"vdd": [(0.0, self.vdd)], "vddq": [(0.0, self.vddq)],
+                       "frac": [(0.0, 1.0 if high else 0.0)]}
 
     def ramp(self, source, up, duration):
         target = {"vdd": self.vdd, "vddq": self.vddq}[source] if up else 0.0
@@ -59,7 +71,7 @@ class Timeline:
         self._move(source, target, duration)
         self._phase(f"{source.upper()} {'up' if up else 'down'} in {duration * 1e6:g} us", duration)
 
-    def hold(self, duration, label=None, check=None):
+    def hold(self, duration, label=None, check=None, settled=True, still=False):
         powered = self.level("vdd") > 0 and self.level("vddq") > 0
         state = "high" if self.level("frac") > 0.5 else "low"
         if not label and self.level("vdd") == 0:
@@ -67,7 +79,8 @@ class Timeline:
             label = f"hold {off} off, A at 0 V, set {state}"
         elif not label:
             label = f"hold A {state}" + (", VDDQ off" if self.level("vddq") == 0 else "")
-        self._phase(label, duration, powered if check is None else check)
+        self._phase(label, duration, powered if check is None else check, settled=settled,
+                    still=still)
 
     def _guard(self, duration):
         # the worst stress comes within tens of ps of the end of a fast edge, so step finely there
@@ -113,7 +126,7 @@ def pwl(points):
     return " ".join(f"{time:.15g} {value:.15g}" for time, value in points)
 
 
-def scenarios(vdd, vddq, hold_up, hold_state, steps, settle_hold):
+def scenarios(vdd, vddq, hold_up, hold_state, steps, settle_hold, still):
     """The power sequences and input patterns, each as its own transient."""
     made = []
 
@@ -135,6 +148,16 @@ def scenarios(vdd, vddq, hold_up, hold_state, steps, settle_hold):
         line.hold(settle_hold, f"settle A {'high' if high else 'low'} after power-up")
         line.edge(not high, 1e-9)
         line.hold(settle_hold, f"settle A {'low' if high else 'high'} after an edge")
+
+    # the first edge after a long hold, from the rest state
+    for name, high in (("rest_low", False), ("rest_high", True)):
+        line = timeline(name)
+        line.rest(high)
+        line.hold(still, f"hold A {'high' if high else 'low'} from the operating point", still=True)
+        line.edge(not high, 20e-12)
+        line.hold(still, settled=False)
+        line.edge(high, 20e-12)
+        line.hold(still, settled=False)
 
     line = timeline("vdd_first")
     line.ramp("vdd", True, 5e-6)
@@ -213,6 +236,7 @@ class Bench:
     settle_nets: list
     spiceinit: Path
     options: str
+    rest_nets: list = field(default_factory=list)
 
     def prepare(self):
         kit = kit_subckts(self.header)
@@ -253,12 +277,16 @@ class Bench:
         if self.bias_line:
             self.settle_nets.append("VBIAS")
             self.settle_waves.append("vbias")
+        absent = [net for net in self.rest_nets if net.lower() not in present]
+        if absent:
+            raise BenchError(f"{self.cell} has no {', '.join(absent)} to give at rest")
+        self.rest_waves = [f"xdut.{net.lower()}" for net in self.rest_nets]
 
     def saved(self):
         nets = {"vdd", "vddq", "a", "x", "vss"}
         if self.bias_line:
             nets.add("vbias")
-        nets.update(self.settle_waves)
+        nets.update(self.settle_waves + self.rest_waves)
         for device in self.devices + self.bias_devices:
             nets.update(net for net in device.nodes.values() if net != "0")
         return sorted(nets)
@@ -312,35 +340,102 @@ class Bench:
             return run_ngspice(deck, folder, self.spiceinit, stop_time=line.time)
 
 
-def settle_time(waves, nets, start, stop, tolerance):
-    """Time after start until every net stays within tolerance of its value at stop."""
+def settle_times(waves, nets, start, stop, tolerance):
+    """Time after start until each net stays within tolerance of its value at stop."""
     time = waves["time"]
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 2:
         raise BenchError(f"no time points between {start:.3g} s and {stop:.3g} s")
-    longest = 0.0
+    times = {}
     for net in nets:
+        if net not in waves:
+            raise BenchError(f"{net} is missing from the results")
         wave = waves[net][inside]
         away = (abs(wave - wave[-1]) > tolerance).nonzero()[0]
-        if len(away):
-            longest = max(longest, time[inside][away[-1]] - start)
-    return longest
+        times[net] = time[inside][away[-1]] - start if len(away) else 0.0
+    if not times:
+        raise BenchError("no nets to watch for settling")
+    return times
+
+
+def settling(line, waves, nets, tolerance):
+    """Longest settling time of each settle phase of a timeline, by label."""
+    result = {}
+    for phase in line.phases:
+        if not phase.label.startswith("settle"):
+            continue
+        times = settle_times(waves, nets, phase.start, phase.stop, tolerance)
+        net = max(times, key=times.get)
+        hold = phase.stop - phase.start
+        if times[net] > 0.75 * hold:
+            raise SettleError(f"{line.name}: {net} not settled to {tolerance * 1e3:g} mV within"
+                              f" {hold * 1e6:g} us in '{phase.label}'")
+        result[phase.label] = times[net]
+    if not result:
+        raise BenchError(f"{line.name} has no settle phase")
+    return result
+
+
+def hold_times(settled, min_hold):
+    """Holds after a supply comes up and otherwise, 1.5 times the longest settling of each."""
+    power_up = [time for label, time in settled.items() if "power-up" in label]
+    after_edge = [time for label, time in settled.items() if "power-up" not in label]
+    if not power_up or not after_edge:
+        raise BenchError("the settle runs need a phase after power-up and one after an edge")
+    return tuple(max(min_hold, math.ceil(1.5 * max(times) * 1e6) * 1e-6)
+                 for times in (power_up, after_edge))
+
+
+def check_still(line, waves, nets, tolerance):
+    """Largest move of each net from the start of a still hold, which must stay under tolerance."""
+    time = waves["time"]
+    moves = {}
+    for phase in line.phases:
+        if not phase.still:
+            continue
+        inside = (time >= phase.start) & (time <= phase.stop)
+        if inside.sum() < 2:
+            raise BenchError(f"{line.name}: no time points in '{phase.label}'")
+        for net in nets:
+            if net not in waves:
+                raise BenchError(f"{line.name}: {net} is missing from the results")
+            wave = waves[net][inside]
+            move = float(abs(wave - wave[0]).max())
+            if move >= tolerance:
+                raise BenchError(f"{line.name}: {net} moves by {move * 1e3:.3f} mV in"
+                                 f" '{phase.label}' ({phase.start * 1e6:g} to"
+                                 f" {phase.stop * 1e6:g} us), so the transient does not start"
+                                 " at rest")
+            moves[net] = max(moves.get(net, 0.0), move)
+    if not moves:
+        raise BenchError(f"{line.name} has no still hold to check")
+    return moves
+
+
+def rest_value(waves, net, scenario):
+    """A net at the operating point, which is the first point of a transient without uic."""
+    if net not in waves:
+        raise BenchError(f"{net} is missing from the {scenario} results")
+    if waves["time"][0] != 0.0:
+        raise BenchError(f"the {scenario} results start at {waves['time'][0]:.3g} s,"
+                         " not at the operating point")
+    return float(waves[net][0])
 
 
 def check_holds(line, waves, nets, vddq, tolerance):
-    """Every powered hold must end settled, with X at the level of A."""
+    """Every powered hold must end with X at the level of A, and settled unless marked otherwise."""
     time = waves["time"]
     for phase in line.phases:
         if not phase.check:
             continue
         end = (abs(time - phase.stop)).argmin()
         quarter = (abs(time - (phase.stop - (phase.stop - phase.start) / 4))).argmin()
-        for net in nets:
+        for net in nets if phase.settled else []:
             drift = abs(waves[net][end] - waves[net][quarter])
             if drift > tolerance:
-                raise BenchError(f"{line.name}: {net} still moves by {drift * 1e3:.1f} mV in the"
-                                 f" last quarter of '{phase.label}', which ends at"
-                                 f" {phase.stop * 1e6:.3f} us; lengthen the holds")
+                raise SettleError(f"{line.name}: {net} still moves by {drift * 1e3:.1f} mV in the"
+                                  f" last quarter of '{phase.label}', which ends at"
+                                  f" {phase.stop * 1e6:.3f} us")
         output = waves["x"][end]
         high = phase.levels["frac"] > 0.5
         if (high and output < 0.9 * vddq) or (not high and output > 0.1 * vddq):
@@ -376,9 +471,9 @@ def title(path):
     return f"({first[0].strip()})" if first and first[0].startswith("*") else ""
 
 
-def figure_line(value):
+def figure_line(value, name="lv_max_v"):
     # six decimals, so that rounding never carries a figure across the 1.65 V limit
-    return f"lv_max_v = {value:.6f}"
+    return f"{name} = {value:.6f}"
 
 
 def environment(name):
@@ -395,13 +490,21 @@ def arguments(argv):
     parser.add_argument("--bias-cell", default="LSBIAS_X1")
     parser.add_argument("--load", default="10f")
     parser.add_argument("--settle-nets", default="INT1,INT2,M1,M2")
+    parser.add_argument("--rest-nets", default="INT1,INT2")
     parser.add_argument("--min-hold", default="10u")
     parser.add_argument("--settle-hold", default="200u")
+    parser.add_argument("--settle-growth", type=int, default=4)
+    parser.add_argument("--settle-tries", type=int, default=3)
     parser.add_argument("--settle-tolerance", default="5m")
+    # an operating point short of rest relaxes from the first step; at the fast corner INT1 does
+    # so in about 4 us, so 5 us shows most of the offset where 2 us would show 40 percent of it
+    parser.add_argument("--still-time", default="5u")
+    parser.add_argument("--still-tolerance", default="1m")
     parser.add_argument("--edge-step", default="10p")
     parser.add_argument("--fine-step", default="2p")
     parser.add_argument("--edge-window", default="2n")
     parser.add_argument("--max-step", default="150n")
+    parser.add_argument("--hold-steps", type=int, default=1000)
     parser.add_argument("--spiceinit", type=Path, default=ROOT / ".spiceinit")
     parser.add_argument("--spice-options", default="method=gear")
     return parser.parse_args(argv)
@@ -420,11 +523,20 @@ def run(argv):
                                                options.edge_window)]
     max_step = spice_number(options.max_step)
     settle_hold = spice_number(options.settle_hold)
+    still = spice_number(options.still_time)
+    still_tolerance = spice_number(options.still_tolerance)
+    rest_nets = [net for net in options.rest_nets.split(",") if net]
+    if len(rest_nets) != 2:
+        raise BenchError(f"--rest-nets needs two nets, one for A low and one for A high,"
+                         f" not {options.rest_nets!r}")
+    if options.settle_growth < 2 or options.settle_tries < 1 or options.hold_steps < 1:
+        raise BenchError("--settle-growth must be at least 2, --settle-tries and --hold-steps"
+                         " at least 1")
 
     bench = Bench(Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST")),
                   options.cell, options.bias, options.bias_cell, spice_number(options.load),
                   [net for net in options.settle_nets.split(",") if net], options.spiceinit,
-                  options.spice_options)
+                  options.spice_options, rest_nets)
     log = []
 
     def note(text=""):
@@ -442,48 +554,83 @@ def run(argv):
     if bench.unwatched:
         note(f"not watched for settling, absent from {options.cell}: {', '.join(bench.unwatched)}")
 
-    # settling of the watched nets
-    plan = scenarios(vdd, vddq, min_hold, min_hold, steps, settle_hold)
+    def plan(hold_up=min_hold, hold_state=min_hold, settle=settle_hold):
+        made = scenarios(vdd, vddq, hold_up, hold_state, steps, settle, still)
+        return {line.name: line for line in made}
+
     started = clock.monotonic()
     runs = {}
-    power_up = []
-    after_edge = []
-    for line in plan[:2]:
-        waves = bench.simulate(line, folder, settle_hold / 400, note)
+    lines = {}
+
+    # rest from the operating point
+    figures = []
+    for name, net, wave in zip(("rest_low", "rest_high"), rest_nets, bench.rest_waves):
+        line = plan()[name]
+        waves = bench.simulate(line, folder, max_step, note)
+        moves = check_still(line, waves, bench.settle_waves, still_tolerance)
         check_holds(line, waves, bench.settle_waves, vddq, tolerance)
-        runs[line.name] = waves
-        for phase in line.phases:
-            if not phase.label.startswith("settle"):
-                continue
-            settled = settle_time(waves, bench.settle_waves, phase.start, phase.stop, tolerance)
-            if settled > 0.75 * settle_hold:
-                raise BenchError(f"{', '.join(bench.settle_nets)} not settled within"
-                                 f" {settle_hold * 1e6:g} us in '{phase.label}'")
-            (power_up if "power-up" in phase.label else after_edge).append(settled)
+        runs[name] = waves
+        lines[name] = line
+        largest = max(moves, key=moves.get)
+        values = ", ".join(f"{item} {waves[item][0]:.6f} V" for item in bench.settle_waves)
+        note(f"{name}: operating point {values}; largest move in the first {still * 1e6:g} us"
+             f" {moves[largest] * 1e3:.4f} mV ({largest}), under {still_tolerance * 1e3:g} mV")
+        figures.append((f"{net.lower()}_rest_v", rest_value(waves, wave, name)))
+
+    # settling of the watched nets, with longer holds until they settle
+    holds = [settle_hold * options.settle_growth ** count for count in range(options.settle_tries)]
+    settled = {}
+    for name in ("settle_low", "settle_high"):
+        for count, hold in enumerate(holds):
+            line = plan(settle=hold)[name]
+            waves = bench.simulate(line, folder, hold / 400, note)
+            try:
+                check_holds(line, waves, bench.settle_waves, vddq, tolerance)
+                times = settling(line, waves, bench.settle_waves, tolerance)
+                break
+            except SettleError as error:
+                if count + 1 == len(holds):
+                    tried = ", ".join(f"{value * 1e6:g}" for value in holds)
+                    raise BenchError(f"{error}, with settle holds of {tried} us") from None
+                note(f"{error}; running again with holds of {holds[count + 1] * 1e6:g} us")
+        runs[name] = waves
+        lines[name] = line
+        note(f"{name}: settle holds of {hold * 1e6:g} us, run {count + 1} of at most {len(holds)}")
+        for label, time in times.items():
+            phase = next(phase for phase in line.phases if phase.label == label)
             end = (abs(waves["time"] - phase.stop)).argmin()
             values = ", ".join(f"{net} {waves[net][end]:.4f} V" for net in bench.settle_waves)
-            note(f"'{phase.label}' settles in {settled * 1e6:.2f} us, ending at {values}")
-    hold_up = max(min_hold, math.ceil(1.5 * max(power_up) * 1e6) * 1e-6)
-    hold_state = max(min_hold, math.ceil(1.5 * max(after_edge) * 1e6) * 1e-6)
+            note(f"'{label}' settles in {time * 1e6:.2f} us, ending at {values}")
+        settled.update(times)
+    hold_up, hold_state = hold_times(settled, min_hold)
+    # holds near 1 ms at ss -40 C take too many steps at the default maximum, so the maximum grows
+    # to a thousandth of the shorter hold while edges and ramps keep their guard steps; there it
+    # matched the figures of 150 ns steps to 0.1 mV, where a two-hundredth was 5 mV off
+    sequence_step = max(max_step, min(hold_up, hold_state) / options.hold_steps)
     note(f"settling to {tolerance * 1e3:g} mV of {', '.join(bench.settle_nets)},"
          f" holds of {hold_up * 1e6:g} us after a supply comes up and {hold_state * 1e6:g} us"
-         " otherwise")
+         f" otherwise, maximum step {sequence_step * 1e9:g} ns")
 
-    # scenarios
-    plan = scenarios(vdd, vddq, hold_up, hold_state, steps, settle_hold)
-    for line in plan[2:]:
-        waves = bench.simulate(line, folder, max_step, note)
-        check_holds(line, waves, bench.settle_waves, vddq, tolerance)
-        runs[line.name] = waves
-        note(f"scenario {line.name}: {line.time * 1e6:.3f} us, {len(waves['time'])} points")
+    # power sequences
+    sequences = plan(hold_up, hold_state)
+    for name in ("vdd_first", "vddq_first", "vdd_off", "vddq_off"):
+        line = sequences[name]
+        waves = bench.simulate(line, folder, sequence_step, note)
+        try:
+            check_holds(line, waves, bench.settle_waves, vddq, tolerance)
+        except SettleError as error:
+            raise BenchError(f"{error}; lengthen the holds") from None
+        runs[name] = waves
+        lines[name] = line
+    for name, line in lines.items():
+        note(f"scenario {name}: {line.time * 1e6:.3f} us, {len(runs[name]['time'])} points")
         for phase in line.phases:
             note(f"  {phase.start * 1e6:12.6f} to {phase.stop * 1e6:12.6f} us  {phase.label}")
     note(f"simulation time {clock.monotonic() - started:.1f} s")
 
-    # figure
+    # figures
     devices = bench.devices + bench.bias_devices
     top, peaks = lv_max(devices, runs)
-    lines = {line.name: line for line in plan}
     note()
     for name, waves in runs.items():
         worst, _ = lv_max(devices, {name: waves})
@@ -499,22 +646,25 @@ def run(argv):
              f"  {phase_at(lines[peak.scenario], peak.time, steps[2])}")
     summary = (f"worst: {top.device} |v{top.pair}| = {top.value:.4f} V in {top.scenario} at"
                f" {top.time * 1e6:.6f} us ({phase_at(lines[top.scenario], top.time, steps[2])})")
+    figures.insert(0, ("lv_max_v", top.value))
     note()
     note(summary)
-    note(figure_line(top.value))
+    for name, value in figures:
+        note(figure_line(value, name))
     print(f"stress {options.cell} at {corner}, bias netlist {bench.bias or 'none'},"
           f" log {folder / 'stress.log'}", file=sys.stderr)
     print(summary, file=sys.stderr)
-    return top.value
+    return figures
 
 
 def main(argv=None):
     try:
-        value = run(sys.argv[1:] if argv is None else argv)
+        figures = run(sys.argv[1:] if argv is None else argv)
     except BenchError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
-    print(figure_line(value))
+    for name, value in figures:
+        print(figure_line(value, name))
     return 0
 
 

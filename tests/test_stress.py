@@ -114,9 +114,10 @@ def test_drain_above_gate_counts_as_its_magnitude():
 # stimulus
 
 def test_scenarios_cover_the_required_stimulus():
-    plan = stress.scenarios(1.2, 3.3, 15e-6, 10e-6, [10e-12, 2e-12, 2e-9], 200e-6)
+    plan = stress.scenarios(1.2, 3.3, 15e-6, 10e-6, [10e-12, 2e-12, 2e-9], 200e-6, 5e-6)
     names = [line.name for line in plan]
-    assert names == ["settle_low", "settle_high", "vdd_first", "vddq_first", "vdd_off", "vddq_off"]
+    assert names == ["settle_low", "settle_high", "rest_low", "rest_high", "vdd_first",
+                     "vddq_first", "vdd_off", "vddq_off"]
     labels = {line.name: [phase.label for phase in line.phases] for line in plan}
     for line in plan:
         fractions = [value for _, value in line.points["frac"]]
@@ -125,7 +126,7 @@ def test_scenarios_cover_the_required_stimulus():
             times = [time for time, _ in line.points[source]]
             assert times == sorted(set(times))
         for phase in line.phases:
-            if phase.check:
+            if phase.check and phase.settled and not phase.still:
                 assert phase.stop - phase.start >= 10e-6 - 1e-12
 
     first_up = {name: [label for label in labels[name] if " up in " in label][0]
@@ -137,6 +138,20 @@ def test_scenarios_cover_the_required_stimulus():
     bursts = [label for label in labels["vdd_first"] if label.startswith("toggle")]
     assert len(bursts) >= 3 and any("20 ps edges" in label for label in bursts)
     assert any(label.endswith("in 0.05 us") for label in labels["vdd_off"] + labels["vddq_off"])
+
+
+@pytest.mark.parametrize("name, level, edge", [("rest_low", 0.0, "A rises in 20 ps"),
+                                               ("rest_high", 1.0, "A falls in 20 ps")])
+def test_rest_timelines_start_powered_with_a_static(name, level, edge):
+    plan = stress.scenarios(1.2, 3.3, 15e-6, 10e-6, [10e-12, 2e-12, 2e-9], 200e-6, 5e-6)
+    line = {line.name: line for line in plan}[name]
+    assert line.points["vdd"] == [(0.0, 1.2)] and line.points["vddq"] == [(0.0, 3.3)]
+    assert line.points["frac"][:2] == [(0.0, level), (5e-6, level)]
+    first, second = line.phases[:2]
+    assert (first.start, first.stop, first.still, first.check) == (0.0, 5e-6, True, True)
+    assert second.label == edge
+    assert not any(phase.still for phase in line.phases[1:])
+    assert not any(phase.settled for phase in line.phases[2:] if phase.check)
 
 
 # failures
@@ -336,23 +351,35 @@ def bench_environment(monkeypatch, folder, netlist):
     monkeypatch.setenv("PDK", "sky130A")
 
 
-QUICK = ["--cell", "STRESS_REFERENCE", "--settle-nets", "LSDR1,LSDR2", "--settle-hold", "40u",
-         "--edge-step", "50p", "--fine-step", "10p", "--edge-window", "1n"]
+QUICK = ["--cell", "STRESS_REFERENCE", "--settle-nets", "LSDR1,LSDR2", "--rest-nets", "LSDR1,LSDR2",
+         "--settle-hold", "40u", "--edge-step", "50p", "--fine-step", "10p", "--edge-window", "1n"]
+
+
+def printed(text):
+    figures = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return figures
 
 
 def test_bench_prints_figure_and_log(tmp_path, monkeypatch, capsys):
     bench_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
     assert stress.main(QUICK) == 0
     out = capsys.readouterr()
-    lines = out.out.splitlines()
-    assert len(lines) == 1 and lines[0].startswith("lv_max_v = ")
-    value = float(lines[0].split("=")[1])
-    assert 1.1 < value < LIMIT
+    assert out.out.splitlines()[0].startswith("lv_max_v = ")
+    figures = printed(out.out)
+    assert list(figures) == ["lv_max_v", "lsdr1_rest_v", "lsdr2_rest_v"]
+    assert 1.1 < figures["lv_max_v"] < LIMIT
+    assert figures["lsdr1_rest_v"] == pytest.approx(3.3, abs=0.01)
+    assert figures["lsdr2_rest_v"] == pytest.approx(3.3, abs=0.01)
     log = (tmp_path / "run" / "stress.log").read_text()
     assert "bias netlist none" in log
     assert "worst: STRESS_REFERENCE:XM" in log and "worst: STRESS_REFERENCE:XM" in out.err
-    for scenario in ("vdd_first", "vddq_first", "vdd_off", "vddq_off"):
+    for scenario in ("rest_low", "rest_high", "vdd_first", "vddq_first", "vdd_off", "vddq_off"):
         assert f"worst in {scenario}" in log
+    assert "settle_low: settle holds of 40 us, run 1 of at most 3" in log
+    assert f"lsdr1_rest_v = {figures['lsdr1_rest_v']:.6f}" in log.splitlines()
     assert (tmp_path / "run" / ".spiceinit").is_file()
 
 
@@ -361,9 +388,11 @@ def test_bench_holds_the_bias_cell_on_the_cell_vdd(tmp_path, monkeypatch, capsys
     bias = ROOT / "cells" / "LSBIAS_X1.spice"
     arguments = ["--cell", "LSUP_X1", "--bias", str(bias)] + QUICK[2:]
     arguments[arguments.index("--settle-nets") + 1] = "INT1,INT2"
+    arguments[arguments.index("--rest-nets") + 1] = "INT1,INT2"
     assert stress.main(arguments) == 0
-    value = float(capsys.readouterr().out.split("=")[1])
-    assert 1.0 < value < 3.0
+    figures = printed(capsys.readouterr().out)
+    assert 1.0 < figures["lv_max_v"] < 3.0
+    assert 1.5 < figures["int1_rest_v"] < 2.2 and 1.5 < figures["int2_rest_v"] < 2.2
     run = tmp_path / "run"
     assert f"bias netlist {bias}" in (run / "stress.log").read_text()
     deck = (run / "stress_vdd_off.sp").read_text()
@@ -397,7 +426,7 @@ def test_bench_runs_a_stalled_deck_again(tmp_path, monkeypatch, capsys):
     assert stress.main(QUICK) == 0
     assert capsys.readouterr().out.startswith("lv_max_v = ")
     log = (tmp_path / "run" / "stress.log").read_text()
-    assert "settle_low: ngspice exited with 1" in log and "running again" in log
+    assert "rest_low: ngspice exited with 1" in log and "running again" in log
 
 
 def test_bench_fails_when_the_second_run_stalls_too(tmp_path, monkeypatch, capsys):
@@ -448,3 +477,149 @@ def test_absent_settle_net_is_named(tmp_path):
 def test_no_settle_net_fails(tmp_path):
     with pytest.raises(BenchError, match="none of the nets"):
         settle_bench(tmp_path, ["INT2", "M2"])
+
+
+# rest and settling
+
+STEPS = [50e-12, 10e-12, 1e-9]
+
+
+def rest_run(folder, case, cell):
+    bench = stress.Bench(write_header(folder), CASES / case, cell, None, "LSBIAS_X1", 1e-14,
+                         ["INT"], ROOT / ".spiceinit", "method=gear", ["INT", "INT"])
+    bench.prepare()
+    plan = stress.scenarios(1.2, 3.3, 10e-6, 10e-6, STEPS, 40e-6, 5e-6)
+    line = {line.name: line for line in plan}["rest_low"]
+    return bench, line, bench.simulate(line, folder, 150e-9, print)
+
+
+def test_still_operating_point_passes(tmp_path):
+    bench, line, result = rest_run(tmp_path, "stress_still.spice", "STRESS_STILL")
+    moves = stress.check_still(line, result, bench.settle_waves, 1e-3)
+    assert moves["xdut.int"] < 1e-6
+    assert stress.rest_value(result, "xdut.int", "rest_low") == pytest.approx(1.65, abs=1e-4)
+
+
+def test_drifting_start_fails(tmp_path):
+    bench, line, result = rest_run(tmp_path, "stress_drift.spice", "STRESS_DRIFT")
+    assert stress.rest_value(result, "xdut.int", "rest_low") == pytest.approx(1.65, abs=1e-4)
+    with pytest.raises(BenchError, match="rest_low: xdut.int moves by .* mV in 'hold A low from"):
+        stress.check_still(line, result, bench.settle_waves, 1e-3)
+
+
+def still_line():
+    line = stress.Timeline("rest_low", 1.2, 3.3, *STEPS)
+    line.rest(False)
+    line.hold(5e-9, "hold A low from the operating point", still=True)
+    line.edge(True, 1e-9)
+    return line
+
+
+@pytest.mark.parametrize("move", [0.999e-3, -0.999e-3, 1.001e-3, -1.001e-3])
+def test_still_limit_just_under_and_over(move):
+    run = waves(int1=[2.0, 2.0, 2.0 + move / 2, 2.0 + move, 2.0, 2.0, 2.5],
+                int2=[0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0])
+    if abs(move) < 1e-3:
+        moves = stress.check_still(still_line(), run, ["int1", "int2"], 1e-3)
+        assert moves == {"int1": pytest.approx(abs(move), abs=1e-9), "int2": 0.0}
+    else:
+        with pytest.raises(BenchError, match="int1 moves by 1.001 mV"):
+            stress.check_still(still_line(), run, ["int1", "int2"], 1e-3)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "int2 is missing"),
+    ("short", "no time points"),
+    ("no still hold", "no still hold"),
+])
+def test_still_check_without_input_fails(case, message):
+    run = waves(int1=[2.0] * 7, int2=[0.0] * 7)
+    line = still_line()
+    if case == "missing":
+        del run["int2"]
+    elif case == "short":
+        run = {net: values[:1] for net, values in run.items()}
+    else:
+        line.phases[0].still = False
+    with pytest.raises(BenchError, match=message):
+        stress.check_still(line, run, ["int1", "int2"], 1e-3)
+
+
+@pytest.mark.parametrize("case, message", [("late", "not at the operating point"),
+                                           ("missing", "int9 is missing")])
+def test_rest_value_without_operating_point_fails(case, message):
+    run = waves(int1=[2.0, 2.0])
+    if case == "late":
+        run["time"] = run["time"] + 1e-12
+    with pytest.raises(BenchError, match=message):
+        stress.rest_value(run, "int9" if case == "missing" else "int1", "rest_low")
+
+
+def settle_line():
+    line = stress.Timeline("settle_low", 1.2, 3.3, *STEPS)
+    line.hold(8e-9, "settle A low after power-up", check=False)
+    line.hold(8e-9, "settle A high after an edge", check=False)
+    return line
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_settling_across_nets_in_both_orders(order):
+    slow = [0.0, 1.0, 1.5, 1.8, 1.9, 2.0, 2.0, 2.0, 2.0] + [2.0, 1.0, 0.5, 0.0] + [0.0] * 4
+    fast = [0.0, 2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 2.0] + [2.0, 2.0, 2.0, 2.0] + [2.0] * 4
+    run = waves(slow=slow, fast=fast)
+    settled = stress.settling(settle_line(), run, ["slow", "fast"][::order], 5e-3)
+    assert settled == {"settle A low after power-up": pytest.approx(4e-9),
+                       "settle A high after an edge": pytest.approx(3e-9)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_settling_across_phases_in_both_orders(order):
+    settled = [("settle A low after power-up", 30e-6), ("settle A high after an edge", 2e-6),
+               ("settle A high after power-up", 50e-6), ("settle A low after an edge", 8e-6)]
+    hold_up, hold_state = stress.hold_times(dict(settled[::order]), 1e-6)
+    assert hold_up == pytest.approx(75e-6) and hold_state == pytest.approx(12e-6)
+
+
+def test_unsettled_phase_asks_for_a_longer_hold():
+    still_moving = [0.0, 1.0, 1.5, 1.8, 1.9, 1.95, 1.97, 1.99, 2.0] + [2.0] * 8
+    with pytest.raises(stress.SettleError, match="slow not settled to 5 mV within 0.008 us"):
+        stress.settling(settle_line(), waves(slow=still_moving), ["slow"], 5e-3)
+    with pytest.raises(BenchError, match="slow is missing"):
+        stress.settling(settle_line(), waves(fast=still_moving), ["slow"], 5e-3)
+
+
+GROWING = ["--cell", "STRESS_STILL", "--settle-nets", "INT", "--rest-nets", "INT,LSDR2",
+           "--settle-hold", "40u", "--edge-step", "50p", "--fine-step", "10p",
+           "--edge-window", "1n"]
+
+
+def test_settle_hold_grows_until_int_settles(tmp_path, monkeypatch, capsys):
+    bench_environment(monkeypatch, tmp_path, CASES / "stress_still.spice")
+    assert stress.main(GROWING + ["--settle-tries", "2"]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert list(figures) == ["lv_max_v", "int_rest_v", "lsdr2_rest_v"]
+    assert figures["int_rest_v"] == pytest.approx(1.65, abs=1e-4)
+    log = (tmp_path / "run" / "stress.log").read_text()
+    assert "settle_low: xdut.int still moves by" in log
+    assert "running again with holds of 160 us" in log
+    assert "settle_low: settle holds of 160 us, run 2 of at most 2" in log
+
+
+def test_settle_hold_that_never_suffices_gives_no_figure(tmp_path, monkeypatch, capsys):
+    bench_environment(monkeypatch, tmp_path, CASES / "stress_still.spice")
+    assert stress.main(GROWING + ["--settle-tries", "1"]) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert "settle_low: xdut.int still moves by" in out.err
+    assert "with settle holds of 40 us" in out.err
+
+
+@pytest.mark.parametrize("nets, message", [("LSDR1", "needs two nets"),
+                                           ("LSDR1,INT9", "has no INT9 to give at rest")])
+def test_rest_nets_that_cannot_be_given_fail(tmp_path, monkeypatch, capsys, nets, message):
+    bench_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
+    arguments = list(QUICK)
+    arguments[arguments.index("--rest-nets") + 1] = nets
+    assert stress.main(arguments) == 1
+    out = capsys.readouterr()
+    assert out.out == "" and message in out.err
