@@ -40,5 +40,17 @@ signoff:
 
 test: pytest signoff
 
+# pvt sweep of stress_lsup_x1
+# A run of chosen POINTS writes its table to build/pvt, so that the one in studies/pvt is always of a full sweep.
+POINTS ?=
+JOBS ?= $(shell nproc)
+PVT_TABLE = $(if $(strip $(POINTS)),build/pvt,studies/pvt)
+
+.PHONY: pvt
+pvt: cells
+	$(PYTHON) studies/pvt/corners.py --check
+	$(PYTHON) studies/pvt/sweep.py --jobs $(JOBS) --out build/pvt $(POINTS)
+	$(PYTHON) studies/pvt/summary.py --results build/pvt --out $(PVT_TABLE)
+
 clean:
 	rm -rf build

@@ -1,0 +1,122 @@
+"""Runs stress_lsup_x1 at the points of studies/pvt/pvt.toml, each as its own signoff sim run."""
+
+import argparse
+import json
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+CONFIG = HERE / "pvt.toml"
+BENCH = "stress_lsup_x1"
+DESIGN = ("cells", "layout", "benches", "lef", "signoff")
+
+
+def point_names(config):
+    return [corner["name"] for corner in tomllib.loads(config.read_text())["corner"]]
+
+
+def output(*command):
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError:
+        return None
+    return done.stdout.strip() if done.returncode == 0 else None
+
+
+def relative(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def run_point(name, folder, config, signoff="signoff"):
+    folder.mkdir(parents=True)
+    command = [signoff, "sim", relative(config), BENCH, "--corner", name, "-j", "1",
+               "--out", relative(folder / "sim")]
+    record = {"point": name, "command": " ".join(command), "exit": None, "error": ""}
+    started = time.monotonic()
+    try:
+        with open(folder / "stdout.txt", "w") as stdout, open(folder / "stderr.txt", "w") as stderr:
+            record["exit"] = subprocess.run(command, cwd=ROOT, stdout=stdout, stderr=stderr,
+                                            stdin=subprocess.DEVNULL).returncode
+    except OSError as error:
+        record["error"] = str(error)
+    record["seconds"] = round(time.monotonic() - started, 1)
+
+    # the bench's own output, kept beside signoff's
+    run_folder = folder / "sim" / "spec" / BENCH / name
+    for source, target in (("command.log", "bench.log"), ("stress.log", "stress.log")):
+        if (run_folder / source).is_file():
+            shutil.copyfile(run_folder / source, folder / target)
+    (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
+    return record
+
+
+def summary_line(folder, name):
+    path = folder / "stdout.txt"
+    lines = path.read_text(errors="replace").splitlines() if path.is_file() else []
+    return next((line.split(": ", 1)[1] for line in lines if line.startswith(f"{BENCH} {name}")), "no result line")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("points", nargs="*", help="point names; every point of the configuration when none")
+    parser.add_argument("--config", type=Path, default=CONFIG)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "pvt")
+    parser.add_argument("--jobs", type=int, default=1, help="runs at once, each one ngspice thread")
+    parser.add_argument("--signoff", default="signoff", help="the signoff command")
+    options = parser.parse_args(argv)
+
+    known = point_names(options.config)
+    chosen = options.points or known
+    if unknown := [name for name in chosen if name not in known]:
+        print(f"sweep: no point {', '.join(unknown)} in {relative(options.config)}", file=sys.stderr)
+        return 2
+    if len(set(chosen)) != len(chosen):
+        print("sweep: a point is named twice", file=sys.stderr)
+        return 2
+
+    # start from an empty folder, so that no earlier result is read as this sweep's
+    if options.out.exists():
+        shutil.rmtree(options.out)
+    options.out.mkdir(parents=True)
+    changed = output("git", "status", "--porcelain", "--", *DESIGN)
+    sweep = {
+        "config": relative(options.config),
+        "points": chosen,
+        "all_points": len(chosen) == len(known),
+        "jobs": options.jobs,
+        "commit": output("git", "rev-parse", "HEAD"),
+        "design_changed": bool(changed) if changed is not None else None,
+        "date": output("date"),
+    }
+    (options.out / "sweep.json").write_text(json.dumps(sweep, indent=1) + "\n")
+    print(f"sweep: {len(chosen)} points, {options.jobs} at once, results in {relative(options.out)}")
+
+    def one(name):
+        # a point that can't be run is left without run.json, so that it reads as not measured
+        try:
+            record = run_point(name, options.out / name, options.config, options.signoff)
+        except Exception as error:
+            print(f"{name}: not run, {error}", flush=True)
+            return None
+        outcome = f"exit {record['exit']}" if record["exit"] is not None else record["error"]
+        print(f"{name}: {summary_line(options.out / name, name)} ({outcome}, {record['seconds']:.0f} s)", flush=True)
+        return record
+
+    started = time.monotonic()
+    with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+        list(pool.map(one, chosen))
+    sweep["seconds"] = round(time.monotonic() - started, 1)
+    (options.out / "sweep.json").write_text(json.dumps(sweep, indent=1) + "\n")
+    print(f"sweep: done in {sweep['seconds']:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
