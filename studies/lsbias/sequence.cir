@@ -32,32 +32,27 @@ tran 20n 1050u
 meas tran vbias1_v find v(vbias1) at=599u
 meas tran vbias2_v find v(vbias2) at=599u
 meas tran vbias3_v find v(vbias3) at=99u
-let hi1 = vbias1_v + 0.05
-let lo1 = vbias1_v - 0.05
-let hi2 = vbias2_v + 0.05
-let lo2 = vbias2_v - 0.05
-let hi3 = vbias3_v + 0.05
-let lo3 = vbias3_v - 0.05
-meas tran t1_lo when v(vbias1)=$&lo1 cross=last from=21u
-meas tran peak1 max v(vbias1) from=21u
-let t1 = t1_lo
-if peak1 > hi1
-  meas tran t1_hi when v(vbias1)=$&hi1 cross=last from=21u
-  let t1 = max(t1_lo, t1_hi)
+* a VBIAS that is already within 50 mV when the second supply is up counts as 0 us
+let dev1 = abs(v(vbias1) - vbias1_v)
+let dev2 = abs(v(vbias2) - vbias2_v)
+let dev3 = abs(v(vbias3) - vbias3_v)
+meas tran far1 max dev1 from=21u
+meas tran far2 max dev2 from=21u
+meas tran far3 max dev3 from=401u
+let t1 = 21u
+let t2 = 21u
+let t3 = 401u
+if far1 > 0.05
+  meas tran t1_in when dev1=0.05 cross=last from=21u
+  let t1 = t1_in
 end
-meas tran t2_lo when v(vbias2)=$&lo2 cross=last from=21u
-meas tran peak2 max v(vbias2) from=21u
-let t2 = t2_lo
-if peak2 > hi2
-  meas tran t2_hi when v(vbias2)=$&hi2 cross=last from=21u
-  let t2 = max(t2_lo, t2_hi)
+if far2 > 0.05
+  meas tran t2_in when dev2=0.05 cross=last from=21u
+  let t2 = t2_in
 end
-meas tran t3_lo when v(vbias3)=$&lo3 cross=last from=401u
-meas tran peak3 max v(vbias3) from=401u
-let t3 = t3_lo
-if peak3 > hi3
-  meas tran t3_hi when v(vbias3)=$&hi3 cross=last from=401u
-  let t3 = max(t3_lo, t3_hi)
+if far3 > 0.05
+  meas tran t3_in when dev3=0.05 cross=last from=401u
+  let t3 = t3_in
 end
 let startup_vdd_first_us = (t1 - 21u)*1e6
 let startup_vddq_first_us = (t2 - 21u)*1e6
@@ -67,24 +62,21 @@ let restart_after_vdd_off_us = (t3 - 401u)*1e6
 meas tran vbias_off_v find v(vbias3) at=399u
 meas tran int1_off_v find v(x3.int1) at=399u
 meas tran int2_off_v find v(x3.int2) at=399u
-meas tran vddlow_off_v find v(xbias3.vddlow) at=399u
 meas tran i_off find i(vbiasq3) at=399u
 let i_vdd_off_na = -i_off*1e9
-meas tran t_int1_low when v(x3.int1)=0.5 cross=last from=101u to=399u
-let int1_below_0p5_us = (t_int1_low - 101u)*1e6
 meas tran int1_back_v find v(x3.int1) at=599u
 let n3_gd = abs(v(x3.int1)-v(vdd3))
 let n3_ds = abs(v(x3.int1)-v(x3.m1))
 meas tran n3_gd_off_max max n3_gd from=100u to=400u
 meas tran n3_ds_off_max max n3_ds from=100u to=400u
 
-* VDD at which the detect trips, VDDLOW through 1 V
-meas tran vdd_trip_v find v(vdd4) when v(xbias4.vddlow)=1 rise=1
+* VBIAS as VDD ramps down
 meas tran vbias_at_0p8_v find v(vbias4) when v(vdd4)=0.8 fall=1
+meas tran vbias_at_0p2_v find v(vbias4) when v(vdd4)=0.2 fall=1
 
 print startup_vdd_first_us startup_vddq_first_us restart_after_vdd_off_us
-print vbias_off_v int1_off_v int2_off_v vddlow_off_v
-print i_vdd_off_na int1_below_0p5_us n3_gd_off_max n3_ds_off_max
+print vbias_off_v int1_off_v int2_off_v
+print i_vdd_off_na n3_gd_off_max n3_ds_off_max
 print vbias1_v vbias2_v vbias3_v int1_back_v
-print vdd_trip_v vbias_at_0p8_v
+print vbias_at_0p8_v vbias_at_0p2_v
 .endc
