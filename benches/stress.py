@@ -13,6 +13,9 @@ from stresslib import (BenchError, ConvergenceError, instance_line, kit_subckts,
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("vdd", "vddq", "frac")
+SETTLE = ("settle_low", "settle_high")
+REST = {"rest_low": ("settle_low", "low"), "rest_high": ("settle_high", "high")}
+SEQUENCES = ("vdd_first", "vddq_first", "vdd_off", "vddq_off")
 
 
 class SettleError(BenchError):
@@ -43,6 +46,7 @@ class Timeline:
     points: dict = field(default_factory=lambda: {source: [(0.0, 0.0)] for source in SOURCES})
     guards: list = field(default_factory=list)
     phases: list = field(default_factory=list)
+    nodeset: dict = field(default_factory=dict)
 
     def level(self, source):
         return self.points[source][-1][1]
@@ -318,10 +322,17 @@ class Bench:
         if self.bias_line:
             text.append(self.bias_line)
         text += [f"cload x 0 {self.load:.6g}", ""]
+        if line.nodeset:
+            text += ["* operating point guess from the settle run",
+                     ".nodeset " + " ".join(f"v({net})={value:.6f}"
+                                            for net, value in line.nodeset.items()),
+                     ""]
         text.append(".save " + " ".join(f"v({net})" for net in self.saved()))
         if self.options:
             text += ["", f".option {self.options}"]
-        text.append(f".tran {line.fine_step:.6g} {line.time:.9g} 0 {max_step:.6g}")
+        # the stop time in full, because the run must reach it and 9 digits of a 30 ms
+        # sequence fall short by tens of ps
+        text.append(f".tran {line.fine_step:.6g} {line.time:.15g} 0 {max_step:.6g}")
         text.append(".end")
         return "\n".join(text) + "\n"
 
@@ -340,40 +351,70 @@ class Bench:
             return run_ngspice(deck, folder, self.spiceinit, stop_time=line.time)
 
 
-def settle_times(waves, nets, start, stop, tolerance):
-    """Time after start until each net stays within tolerance of its value at stop."""
+def settle_times(waves, nets, start, stop, rest, tolerance):
+    """Time after start from which each net stays within tolerance of its rest value, and the
+    offset of each from rest at stop."""
     time = waves["time"]
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 2:
         raise BenchError(f"no time points between {start:.3g} s and {stop:.3g} s")
     times = {}
+    offsets = {}
     for net in nets:
         if net not in waves:
             raise BenchError(f"{net} is missing from the results")
-        wave = waves[net][inside]
-        away = (abs(wave - wave[-1]) > tolerance).nonzero()[0]
-        times[net] = time[inside][away[-1]] - start if len(away) else 0.0
+        if net not in rest:
+            raise BenchError(f"{net} has no rest value")
+        wave = waves[net][inside] - rest[net]
+        away = (abs(wave) > tolerance).nonzero()[0]
+        offsets[net] = float(wave[-1])
+        if not len(away):
+            times[net] = 0.0
+        elif away[-1] + 1 < len(wave):
+            times[net] = time[inside][away[-1] + 1] - start
+        else:
+            times[net] = stop - start
     if not times:
         raise BenchError("no nets to watch for settling")
-    return times
+    return times, offsets
 
 
-def settling(line, waves, nets, tolerance):
-    """Longest settling time of each settle phase of a timeline, by label."""
+def settling(line, waves, nets, rests, tolerance):
+    """Longest settling time to the rest values of each settle phase of a timeline, by label.
+    rests holds the values of each net at rest with A low and with A high."""
     result = {}
     for phase in line.phases:
         if not phase.label.startswith("settle"):
             continue
-        times = settle_times(waves, nets, phase.start, phase.stop, tolerance)
-        net = max(times, key=times.get)
-        hold = phase.stop - phase.start
-        if times[net] > 0.75 * hold:
-            raise SettleError(f"{line.name}: {net} not settled to {tolerance * 1e3:g} mV within"
-                              f" {hold * 1e6:g} us in '{phase.label}'")
-        result[phase.label] = times[net]
+        state = "high" if phase.levels["frac"] > 0.5 else "low"
+        if state not in rests:
+            raise BenchError(f"{line.name}: no rest values with A {state} for '{phase.label}'")
+        times, offsets = settle_times(waves, nets, phase.start, phase.stop, rests[state],
+                                      tolerance)
+        outside = [net for net in nets if abs(offsets[net]) > tolerance]
+        if outside:
+            net = max(outside, key=lambda net: abs(offsets[net]))
+            raise SettleError(f"{line.name}: {net} ends '{phase.label}'"
+                              f" {offsets[net] * 1e3:+.2f} mV from its value at rest with"
+                              f" A {state}, outside {tolerance * 1e3:g} mV")
+        result[phase.label] = max(times.values())
     if not result:
         raise BenchError(f"{line.name} has no settle phase")
     return result
+
+
+def end_values(line, waves, label, nets):
+    """Each net at the end of the phase with this label."""
+    phase = next((phase for phase in line.phases if phase.label == label), None)
+    if phase is None:
+        raise BenchError(f"{line.name} has no phase '{label}'")
+    end = (abs(waves["time"] - phase.stop)).argmin()
+    values = {}
+    for net in nets:
+        if net not in waves:
+            raise BenchError(f"{line.name}: {net} is missing from the results")
+        values[net] = float(waves[net][end])
+    return values
 
 
 def hold_times(settled, min_hold):
@@ -441,6 +482,23 @@ def check_holds(line, waves, nets, vddq, tolerance):
         if (high and output < 0.9 * vddq) or (not high and output > 0.1 * vddq):
             raise BenchError(f"{line.name}: X is {output:.3f} V at the end of '{phase.label}'"
                              f" ({phase.stop * 1e6:.3f} us), so the cell does not follow A")
+
+
+def settled_sequence(name, holds, simulate, check, note):
+    """Runs a power sequence with each pair of holds in turn until every hold has settled."""
+    for count, (hold_up, hold_state) in enumerate(holds):
+        line, waves = simulate(hold_up, hold_state)
+        try:
+            check(line, waves)
+        except SettleError as error:
+            if count + 1 == len(holds):
+                tried = ", ".join(f"{up * 1e6:g} and {state * 1e6:g}" for up, state in holds)
+                raise BenchError(f"{error}, with holds of {tried} us; lengthen the holds") from None
+            note(f"{error}; running {name} again with holds of {holds[count + 1][0] * 1e6:g} us"
+                 f" and {holds[count + 1][1] * 1e6:g} us")
+            continue
+        return line, waves, count
+    raise BenchError(f"{name} has no holds to run")
 
 
 def phase_at(line, time, window):
@@ -562,47 +620,79 @@ def run(argv):
     runs = {}
     lines = {}
 
-    # rest from the operating point
-    figures = []
-    for name, net, wave in zip(("rest_low", "rest_high"), rest_nets, bench.rest_waves):
+    def settle_run(name, hold):
+        line = plan(settle=hold)[name]
+        waves = bench.simulate(line, folder, hold / 400, note)
+        check_holds(line, waves, [], vddq, tolerance)
+        runs[name], lines[name] = waves, line
+
+    def rest_run(name):
+        source, state = REST[name]
+        label = f"settle A {state} after power-up"
         line = plan()[name]
+        line.nodeset = end_values(lines[source], runs[source], label, bench.settle_waves)
+        values = ", ".join(f"{net} {value:.6f} V" for net, value in line.nodeset.items())
+        note(f"{name}: nodeset from the end of '{label}' in {source}: {values}")
         waves = bench.simulate(line, folder, max_step, note)
         moves = check_still(line, waves, bench.settle_waves, still_tolerance)
         check_holds(line, waves, bench.settle_waves, vddq, tolerance)
-        runs[name] = waves
-        lines[name] = line
+        runs[name], lines[name] = waves, line
         largest = max(moves, key=moves.get)
-        values = ", ".join(f"{item} {waves[item][0]:.6f} V" for item in bench.settle_waves)
+        values = ", ".join(f"{net} {waves[net][0]:.6f} V" for net in bench.settle_waves)
         note(f"{name}: operating point {values}; largest move in the first {still * 1e6:g} us"
              f" {moves[largest] * 1e3:.4f} mV ({largest}), under {still_tolerance * 1e3:g} mV")
-        figures.append((f"{net.lower()}_rest_v", rest_value(waves, wave, name)))
+        return state, {net: rest_value(waves, net, name) for net in bench.settle_waves}
 
-    # settling of the watched nets, with longer holds until they settle
+    # settle runs, rest from their end values, then settling to rest
+    # a longer hold gives a new nodeset and can move the rest values of its A level. Each round
+    # therefore runs only what changed and judges both settle runs again, and every round but the
+    # last lengthens a hold, which bounds the loop by the settle tries.
     holds = [settle_hold * options.settle_growth ** count for count in range(options.settle_tries)]
-    settled = {}
-    for name in ("settle_low", "settle_high"):
-        for count, hold in enumerate(holds):
-            line = plan(settle=hold)[name]
-            waves = bench.simulate(line, folder, hold / 400, note)
+    attempt = dict.fromkeys(SETTLE, 0)
+    rests = {}
+    while True:
+        for name in SETTLE:
+            if name not in runs:
+                settle_run(name, holds[attempt[name]])
+                note(f"{name}: settle holds of {holds[attempt[name]] * 1e6:g} us, run"
+                     f" {attempt[name] + 1} of at most {len(holds)}")
+        for name in REST:
+            if name not in runs:
+                state, values = rest_run(name)
+                rests[state] = values
+        settled = {}
+        late = {}
+        for name in SETTLE:
             try:
-                check_holds(line, waves, bench.settle_waves, vddq, tolerance)
-                times = settling(line, waves, bench.settle_waves, tolerance)
-                break
+                settled[name] = settling(lines[name], runs[name], bench.settle_waves, rests,
+                                         tolerance)
             except SettleError as error:
-                if count + 1 == len(holds):
-                    tried = ", ".join(f"{value * 1e6:g}" for value in holds)
-                    raise BenchError(f"{error}, with settle holds of {tried} us") from None
-                note(f"{error}; running again with holds of {holds[count + 1] * 1e6:g} us")
-        runs[name] = waves
-        lines[name] = line
-        note(f"{name}: settle holds of {hold * 1e6:g} us, run {count + 1} of at most {len(holds)}")
-        for label, time in times.items():
+                late[name] = error
+        if not late:
+            break
+        for name, error in late.items():
+            if attempt[name] + 1 == len(holds):
+                tried = ", ".join(f"{value * 1e6:g}" for value in holds)
+                raise BenchError(f"{error}, with settle holds of {tried} us") from None
+            attempt[name] += 1
+            note(f"{error}; running {name} again with holds of {holds[attempt[name]] * 1e6:g} us")
+            rest = next(item for item, (source, _) in REST.items() if source == name)
+            for item in (name, rest):
+                del runs[item], lines[item]
+
+    for name in SETTLE:
+        note(f"{name}: kept with settle holds of {holds[attempt[name]] * 1e6:g} us")
+        line, waves = lines[name], runs[name]
+        for label, time in settled[name].items():
             phase = next(phase for phase in line.phases if phase.label == label)
-            end = (abs(waves["time"] - phase.stop)).argmin()
-            values = ", ".join(f"{net} {waves[net][end]:.4f} V" for net in bench.settle_waves)
-            note(f"'{label}' settles in {time * 1e6:.2f} us, ending at {values}")
-        settled.update(times)
-    hold_up, hold_state = hold_times(settled, min_hold)
+            rest = rests["high" if phase.levels["frac"] > 0.5 else "low"]
+            ends = end_values(line, waves, label, bench.settle_waves)
+            values = ", ".join(f"{net} {value:.4f} V ({(value - rest[net]) * 1e3:+.2f} mV)"
+                               for net, value in ends.items())
+            note(f"'{label}' settles to rest in {time * 1e6:.2f} us, ending at {values}")
+    hold_up, hold_state = hold_times(settled["settle_low"] | settled["settle_high"], min_hold)
+    figures = [(f"{net.lower()}_rest_v", rest_value(runs[name], wave, name))
+               for name, net, wave in zip(REST, rest_nets, bench.rest_waves)]
     # holds near 1 ms at ss -40 C take too many steps at the default maximum, so the maximum grows
     # to a thousandth of the shorter hold while edges and ramps keep their guard steps; there it
     # matched the figures of 150 ns steps to 0.1 mV, where a two-hundredth was 5 mV off
@@ -611,17 +701,29 @@ def run(argv):
          f" holds of {hold_up * 1e6:g} us after a supply comes up and {hold_state * 1e6:g} us"
          f" otherwise, maximum step {sequence_step * 1e9:g} ns")
 
-    # power sequences
-    sequences = plan(hold_up, hold_state)
-    for name in ("vdd_first", "vddq_first", "vdd_off", "vddq_off"):
-        line = sequences[name]
-        waves = bench.simulate(line, folder, sequence_step, note)
-        try:
-            check_holds(line, waves, bench.settle_waves, vddq, tolerance)
-        except SettleError as error:
-            raise BenchError(f"{error}; lengthen the holds") from None
-        runs[name] = waves
-        lines[name] = line
+    # power sequences, with longer holds where a net still moves
+    factors = [options.settle_growth ** count for count in range(options.settle_tries)]
+
+    def check(line, waves):
+        check_holds(line, waves, bench.settle_waves, vddq, tolerance)
+
+    for name in SEQUENCES:
+        def simulate(up, state, name=name):
+            line = plan(up, state)[name]
+            step = max(max_step, min(up, state) / options.hold_steps)
+            return line, bench.simulate(line, folder, step, note)
+
+        line, waves, count = settled_sequence(
+            name, [(hold_up * factor, hold_state * factor) for factor in factors], simulate,
+            check, note)
+        runs[name], lines[name] = waves, line
+        factor = factors[count]
+        step = max(max_step, min(hold_up, hold_state) * factor / options.hold_steps)
+        note(f"{name}: holds of {hold_up * factor * 1e6:g} us and {hold_state * factor * 1e6:g} us,"
+             f" maximum step {step * 1e9:g} ns, run {count + 1} of at most {len(factors)}")
+    order = SETTLE + tuple(REST) + SEQUENCES
+    runs = {name: runs[name] for name in order}
+    lines = {name: lines[name] for name in order}
     for name, line in lines.items():
         note(f"scenario {name}: {line.time * 1e6:.3f} us, {len(runs[name]['time'])} points")
         for phase in line.phases:

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -14,7 +15,7 @@ sys.dont_write_bytecode = True
 
 import stress  # noqa: E402
 from stresslib import (BenchError, Device, instance_line, kit_subckts, lv_devices,  # noqa: E402
-                       lv_max, read_netlist, run_ngspice)
+                       lv_max, read_netlist, read_raw, run_ngspice)
 
 LIMIT = 1.65
 
@@ -363,6 +364,17 @@ def printed(text):
     return figures
 
 
+def settled_at_rest(folder, state, hold, nets):
+    """The nets at the end of the settle hold after power-up, where the rest deck must start."""
+    line = {item.name: item for item in stress.scenarios(1.2, 3.3, 10e-6, 10e-6, STEPS, hold,
+                                                         5e-6)}[f"settle_{state}"]
+    settled = stress.end_values(line, read_raw(folder / f"stress_settle_{state}.raw"),
+                                f"settle A {state} after power-up", nets)
+    deck = (folder / f"stress_rest_{state}.sp").read_text().splitlines()
+    assert ".nodeset " + " ".join(f"v({net})={value:.6f}" for net, value in settled.items()) in deck
+    return settled
+
+
 def test_bench_prints_figure_and_log(tmp_path, monkeypatch, capsys):
     bench_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
     assert stress.main(QUICK) == 0
@@ -380,6 +392,10 @@ def test_bench_prints_figure_and_log(tmp_path, monkeypatch, capsys):
         assert f"worst in {scenario}" in log
     assert "settle_low: settle holds of 40 us, run 1 of at most 3" in log
     assert f"lsdr1_rest_v = {figures['lsdr1_rest_v']:.6f}" in log.splitlines()
+    for state, high in (("low", "xdut.lsdr1"), ("high", "xdut.lsdr2")):
+        settled = settled_at_rest(tmp_path / "run", state, 40e-6, ["xdut.lsdr1", "xdut.lsdr2"])
+        assert {net: round(value, 2) for net, value in settled.items()} == {
+            net: 3.3 if net == high else 0.0 for net in settled}
     assert (tmp_path / "run" / ".spiceinit").is_file()
 
 
@@ -426,7 +442,7 @@ def test_bench_runs_a_stalled_deck_again(tmp_path, monkeypatch, capsys):
     assert stress.main(QUICK) == 0
     assert capsys.readouterr().out.startswith("lv_max_v = ")
     log = (tmp_path / "run" / "stress.log").read_text()
-    assert "rest_low: ngspice exited with 1" in log and "running again" in log
+    assert "settle_low: ngspice exited with 1" in log and "running again" in log
 
 
 def test_bench_fails_when_the_second_run_stalls_too(tmp_path, monkeypatch, capsys):
@@ -555,21 +571,34 @@ def test_rest_value_without_operating_point_fails(case, message):
         stress.rest_value(run, "int9" if case == "missing" else "int1", "rest_low")
 
 
-def settle_line():
-    line = stress.Timeline("settle_low", 1.2, 3.3, *STEPS)
-    line.hold(8e-9, "settle A low after power-up", check=False)
-    line.hold(8e-9, "settle A high after an edge", check=False)
+def settle_line(first="low"):
+    other = "high" if first == "low" else "low"
+    line = stress.Timeline(f"settle_{first}", 1.2, 3.3, *STEPS)
+    line.points["frac"] = [(0.0, 1.0 if first == "high" else 0.0)]
+    line.hold(8e-9, f"settle A {first} after power-up", check=False)
+    line.edge(first == "low", 1e-9)
+    line.hold(8e-9, f"settle A {other} after an edge", check=False)
     return line
 
 
+# rest values differ between the A levels, so a phase judged against the wrong one fails
+RESTS = {"low": {"a": 2.0, "b": 1.0}, "high": {"a": 0.5, "b": 3.0}}
+SWAPPED = {"low": RESTS["high"], "high": RESTS["low"]}
+
+
+def settle_waves(end_a=2.0):
+    a = [0.0, 1.0, 1.5, 1.8, 1.9, end_a, end_a, end_a, end_a] + [0.5] * 9
+    b = [1.0, 1.0, 1.1, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0] + [2.0, 2.5, 2.8, 2.9, 2.996] + [3.0] * 4
+    return waves(a=a, b=b)
+
+
+@pytest.mark.parametrize("first, rests", [("low", RESTS), ("high", SWAPPED)])
 @pytest.mark.parametrize("order", [1, -1])
-def test_longest_settling_across_nets_in_both_orders(order):
-    slow = [0.0, 1.0, 1.5, 1.8, 1.9, 2.0, 2.0, 2.0, 2.0] + [2.0, 1.0, 0.5, 0.0] + [0.0] * 4
-    fast = [0.0, 2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 2.0, 2.0] + [2.0, 2.0, 2.0, 2.0] + [2.0] * 4
-    run = waves(slow=slow, fast=fast)
-    settled = stress.settling(settle_line(), run, ["slow", "fast"][::order], 5e-3)
-    assert settled == {"settle A low after power-up": pytest.approx(4e-9),
-                       "settle A high after an edge": pytest.approx(3e-9)}
+def test_settling_to_rest_across_nets_and_phases_in_both_orders(order, first, rests):
+    other = "high" if first == "low" else "low"
+    settled = stress.settling(settle_line(first), settle_waves(), ["a", "b"][::order], rests, 5e-3)
+    assert settled == {f"settle A {first} after power-up": pytest.approx(5e-9),
+                       f"settle A {other} after an edge": pytest.approx(4e-9)}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -580,12 +609,145 @@ def test_longest_settling_across_phases_in_both_orders(order):
     assert hold_up == pytest.approx(75e-6) and hold_state == pytest.approx(12e-6)
 
 
-def test_unsettled_phase_asks_for_a_longer_hold():
-    still_moving = [0.0, 1.0, 1.5, 1.8, 1.9, 1.95, 1.97, 1.99, 2.0] + [2.0] * 8
-    with pytest.raises(stress.SettleError, match="slow not settled to 5 mV within 0.008 us"):
-        stress.settling(settle_line(), waves(slow=still_moving), ["slow"], 5e-3)
-    with pytest.raises(BenchError, match="slow is missing"):
-        stress.settling(settle_line(), waves(fast=still_moving), ["slow"], 5e-3)
+def test_hold_that_ends_still_but_away_from_rest_is_not_settled():
+    run = settle_waves(end_a=2.010)
+    moves = abs(run["a"][5:9] - run["a"][8])
+    assert moves.max() < 5e-3
+    with pytest.raises(stress.SettleError,
+                       match="a ends 'settle A low after power-up' \\+10.00 mV from its value at"
+                             " rest with A low, outside 5 mV"):
+        stress.settling(settle_line(), run, ["a", "b"], RESTS, 5e-3)
+
+
+@pytest.mark.parametrize("offset", [4.99e-3, -4.99e-3, 5.01e-3, -5.01e-3])
+def test_rest_tolerance_just_inside_and_outside(offset):
+    run = settle_waves(end_a=2.0 + offset)
+    if abs(offset) < 5e-3:
+        settled = stress.settling(settle_line(), run, ["a", "b"], RESTS, 5e-3)
+        assert settled["settle A low after power-up"] == pytest.approx(5e-9)
+    else:
+        with pytest.raises(stress.SettleError, match=re.escape(f"{offset * 1e3:+.2f} mV from")):
+            stress.settling(settle_line(), run, ["a", "b"], RESTS, 5e-3)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no level", "settle_low: no rest values with A high for 'settle A high after an edge'"),
+    ("no net", "b has no rest value"),
+    ("no wave", "b is missing from the results"),
+])
+def test_missing_rest_value_fails(case, message):
+    rests = {level: dict(values) for level, values in RESTS.items()}
+    run = settle_waves()
+    if case == "no level":
+        del rests["high"]
+    elif case == "no net":
+        del rests["low"]["b"]
+    else:
+        del run["b"]
+    with pytest.raises(BenchError, match=message):
+        stress.settling(settle_line(), run, ["a", "b"], rests, 5e-3)
+
+
+def test_rest_deck_starts_from_the_settle_values(tmp_path):
+    bench = settle_bench(tmp_path, ["INT1", "M1"])
+    settle = settle_line()
+    run = waves(**{"xdut.int1": [0.0] * 6 + [1.8, 1.8, 1.8234567] + [0.0] * 9,
+                   "xdut.m1": [0.0] * 8 + [0.9] + [0.0] * 9})
+    rest = {item.name: item for item in stress.scenarios(
+        1.2, 3.3, 10e-6, 10e-6, STEPS, 40e-6, 5e-6)}["rest_low"]
+    rest.nodeset = stress.end_values(settle, run, "settle A low after power-up",
+                                     bench.settle_waves)
+    assert rest.nodeset == {"xdut.int1": pytest.approx(1.8234567), "xdut.m1": pytest.approx(0.9)}
+    deck = bench.deck(rest, 150e-9).splitlines()
+    assert ".nodeset v(xdut.int1)=1.823457 v(xdut.m1)=0.900000" in deck
+    assert deck.index(".nodeset v(xdut.int1)=1.823457 v(xdut.m1)=0.900000") < deck.index(".end")
+    assert not any(text.startswith(".nodeset") for text in bench.deck(settle, 150e-9).splitlines())
+    with pytest.raises(BenchError, match="settle_low has no phase 'settle A high after power-up'"):
+        stress.end_values(settle, run, "settle A high after power-up", bench.settle_waves)
+
+
+# power sequences
+
+def sequence(hold_up, hold_state, drift=None):
+    """A hold A low after VDD comes up, INT1 relaxing with 3 ns, and X low."""
+    line = stress.Timeline("vdd_off", 1.2, 3.3, *STEPS)
+    line.hold(hold_up, "hold A low", check=True)
+    count = int(round(hold_up / 1e-9)) + 1
+    relaxing = 2.0 - 0.1 * np.exp(-np.arange(count) / 3.0)
+    return line, waves(int1=relaxing if drift is None else drift(count), x=[0.0] * count)
+
+
+HOLDS = [(8e-9, 4e-9), (32e-9, 16e-9), (128e-9, 64e-9)]
+
+
+def check_sequence(line, run):
+    stress.check_holds(line, run, ["int1"], 3.3, 5e-3)
+
+
+def test_sequence_that_settles_on_the_second_run():
+    made = []
+    notes = []
+
+    def simulate(hold_up, hold_state):
+        made.append((hold_up, hold_state))
+        return sequence(hold_up, hold_state)
+
+    line, run, count = stress.settled_sequence("vdd_off", HOLDS, simulate, check_sequence,
+                                               notes.append)
+    assert count == 1 and made == HOLDS[:2]
+    assert line.phases[0].stop == pytest.approx(32e-9) and len(run["time"]) == 33
+    assert len(notes) == 1
+    assert notes[0].startswith("vdd_off: int1 still moves by 6.6 mV in the last quarter of"
+                               " 'hold A low'")
+    assert notes[0].endswith("running vdd_off again with holds of 0.032 us and 0.016 us")
+
+
+def test_sequence_that_never_settles_fails_after_the_last_run():
+    made = []
+    notes = []
+
+    def simulate(hold_up, hold_state):
+        made.append((hold_up, hold_state))
+        return sequence(hold_up, hold_state, lambda count: 2.0 + 0.01 * np.arange(count))
+
+    with pytest.raises(BenchError, match="vdd_off: int1 still moves by 320.0 mV .* with holds"
+                                         " of 0.008 and 0.004, 0.032 and 0.016, 0.128 and 0.064"
+                                         " us; lengthen the holds"):
+        stress.settled_sequence("vdd_off", HOLDS, simulate, check_sequence, notes.append)
+    assert made == HOLDS
+    assert [note.rpartition("holds of ")[2] for note in notes] == ["0.032 us and 0.016 us",
+                                                                   "0.128 us and 0.064 us"]
+
+
+def test_sequence_without_holds_fails():
+    with pytest.raises(BenchError, match="vdd_off has no holds to run"):
+        stress.settled_sequence("vdd_off", [], sequence, check_sequence, print)
+
+
+def test_deck_stops_exactly_at_the_end_of_a_long_sequence(tmp_path):
+    bench = settle_bench(tmp_path, ["INT1", "M1"])
+    line = {item.name: item for item in stress.scenarios(
+        1.2, 3.3, 4740e-6, 4740e-6, STEPS, 40e-6, 5e-6)}["vdd_off"]
+    assert line.time > 30e-3
+    analysis = next(text for text in bench.deck(line, 4.74e-6).splitlines()
+                    if text.startswith(".tran"))
+    assert float(analysis.split()[2]) == pytest.approx(line.time, rel=1e-14, abs=0)
+    # nine digits, as the deck had them, end more than the runner allows before the stop
+    assert float(f"{line.time:.9g}") < line.time * (1 - 1e-9)
+
+
+def test_sequence_where_x_does_not_follow_a_fails_at_once():
+    made = []
+
+    def simulate(hold_up, hold_state):
+        made.append((hold_up, hold_state))
+        line, run = sequence(hold_up, hold_state, lambda count: [2.0] * count)
+        run["x"][:] = 3.3
+        return line, run
+
+    with pytest.raises(BenchError, match="X is 3.300 V at the end of 'hold A low'"):
+        stress.settled_sequence("vdd_off", HOLDS, simulate, check_sequence, print)
+    assert made == HOLDS[:1]
 
 
 GROWING = ["--cell", "STRESS_STILL", "--settle-nets", "INT", "--rest-nets", "INT,LSDR2",
@@ -600,9 +762,12 @@ def test_settle_hold_grows_until_int_settles(tmp_path, monkeypatch, capsys):
     assert list(figures) == ["lv_max_v", "int_rest_v", "lsdr2_rest_v"]
     assert figures["int_rest_v"] == pytest.approx(1.65, abs=1e-4)
     log = (tmp_path / "run" / "stress.log").read_text()
-    assert "settle_low: xdut.int still moves by" in log
-    assert "running again with holds of 160 us" in log
+    assert ("settle_low: xdut.int ends 'settle A low after power-up' -23.98 mV from its value at"
+            " rest with A low, outside 5 mV; running settle_low again with holds of 160 us") in log
     assert "settle_low: settle holds of 160 us, run 2 of at most 2" in log
+    assert log.count("rest_low: nodeset from the end of 'settle A low after power-up'") == 2
+    settled = settled_at_rest(tmp_path / "run", "low", 160e-6, ["xdut.int"])
+    assert settled == {"xdut.int": pytest.approx(1.65, abs=1e-4)}
 
 
 def test_settle_hold_that_never_suffices_gives_no_figure(tmp_path, monkeypatch, capsys):
@@ -610,7 +775,7 @@ def test_settle_hold_that_never_suffices_gives_no_figure(tmp_path, monkeypatch, 
     assert stress.main(GROWING + ["--settle-tries", "1"]) == 1
     out = capsys.readouterr()
     assert out.out == ""
-    assert "settle_low: xdut.int still moves by" in out.err
+    assert "settle_low: xdut.int ends 'settle A low after power-up' -23.98 mV" in out.err
     assert "with settle holds of 40 us" in out.err
 
 
