@@ -336,7 +336,7 @@ class Bench:
         text.append(".end")
         return "\n".join(text) + "\n"
 
-    def simulate(self, line, folder, max_step, note):
+    def simulate(self, line, folder, max_step, note, base_step=math.inf):
         deck = folder / f"stress_{line.name}.sp"
         deck.write_text(self.deck(line, max_step))
         try:
@@ -345,9 +345,12 @@ class Bench:
             # ngspice now and then stalls the time step on the psp models in a quiet stretch;
             # a second run with another maximum step moves the time points and gets through
             note(f"{line.name}: {error}; running again with a maximum step of"
-                 f" {0.7 * max_step * 1e9:.4g} ns")
+                 f" {min(0.7 * max_step, base_step) * 1e9:.4g} ns")
             (folder / f"stress_{line.name}.log").rename(folder / f"stress_{line.name}_first.log")
-            deck.write_text(self.deck(line, 0.7 * max_step))
+            # a step grown for long holds goes back to the base maximum, because at ss 1.08 V
+            # 3.6 V -40 C vddq_off stalled at one time point on the latch decision after the
+            # VDDQ ramp with maximum steps of 0.6, 1, 1.46 and 2.09 us and ran through at 150 ns
+            deck.write_text(self.deck(line, min(0.7 * max_step, base_step)))
             return run_ngspice(deck, folder, self.spiceinit, stop_time=line.time)
 
 
@@ -622,7 +625,7 @@ def run(argv):
 
     def settle_run(name, hold):
         line = plan(settle=hold)[name]
-        waves = bench.simulate(line, folder, hold / 400, note)
+        waves = bench.simulate(line, folder, hold / 400, note, max_step)
         check_holds(line, waves, [], vddq, tolerance)
         runs[name], lines[name] = waves, line
 
@@ -711,16 +714,15 @@ def run(argv):
         def simulate(up, state, name=name):
             line = plan(up, state)[name]
             step = max(max_step, min(up, state) / options.hold_steps)
-            return line, bench.simulate(line, folder, step, note)
+            return line, bench.simulate(line, folder, step, note, max_step)
 
         line, waves, count = settled_sequence(
             name, [(hold_up * factor, hold_state * factor) for factor in factors], simulate,
             check, note)
         runs[name], lines[name] = waves, line
         factor = factors[count]
-        step = max(max_step, min(hold_up, hold_state) * factor / options.hold_steps)
         note(f"{name}: holds of {hold_up * factor * 1e6:g} us and {hold_state * factor * 1e6:g} us,"
-             f" maximum step {step * 1e9:g} ns, run {count + 1} of at most {len(factors)}")
+             f" run {count + 1} of at most {len(factors)}")
     order = SETTLE + tuple(REST) + SEQUENCES
     runs = {name: runs[name] for name in order}
     lines = {name: lines[name] for name in order}

@@ -391,6 +391,9 @@ def test_bench_prints_figure_and_log(tmp_path, monkeypatch, capsys):
     for scenario in ("rest_low", "rest_high", "vdd_first", "vddq_first", "vdd_off", "vddq_off"):
         assert f"worst in {scenario}" in log
     assert "settle_low: settle holds of 40 us, run 1 of at most 3" in log
+    for scenario in stress.SEQUENCES:
+        assert re.search(f"^{scenario}: holds of [0-9.]+ us and [0-9.]+ us, run 1 of at most 3$",
+                         log, re.MULTILINE)
     assert f"lsdr1_rest_v = {figures['lsdr1_rest_v']:.6f}" in log.splitlines()
     for state, high in (("low", "xdut.lsdr1"), ("high", "xdut.lsdr2")):
         settled = settled_at_rest(tmp_path / "run", state, 40e-6, ["xdut.lsdr1", "xdut.lsdr2"])
@@ -451,6 +454,23 @@ def test_bench_fails_when_the_second_run_stalls_too(tmp_path, monkeypatch, capsy
     assert stress.main(QUICK) == 1
     out = capsys.readouterr()
     assert "lv_max_v" not in out.out and "Timestep too small" in out.err
+
+
+@pytest.mark.parametrize("step, retry, analysis", [(2e-6, "150 ns", "1.5e-07"),
+                                                   (150e-9, "105 ns", "1.05e-07")])
+def test_stalled_long_step_runs_again_at_the_base_step(tmp_path, monkeypatch, step, retry,
+                                                       analysis):
+    bench = settle_bench(tmp_path, ["INT1", "M1"])
+    stalling_ngspice(tmp_path, monkeypatch, 1)
+    line = stress.Timeline("vddq_off", 1.2, 3.3, *STEPS)
+    line.ramp("vdd", True, 1e-6)
+    line.ramp("vddq", True, 1e-6)
+    line.hold(4e-6)
+    notes = []
+    result = bench.simulate(line, tmp_path, step, notes.append, 150e-9)
+    assert result["time"][-1] == pytest.approx(6e-6)
+    assert len(notes) == 1 and notes[0].endswith(f"running again with a maximum step of {retry}")
+    assert f".tran 1e-11 6e-06 0 {analysis}" in (tmp_path / "stress_vddq_off.sp").read_text()
 
 
 @pytest.mark.parametrize("case", ["missing", "garbled", "no_osdi"])
