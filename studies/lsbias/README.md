@@ -1,88 +1,88 @@
 # LSBIAS_X1 bias studies
 
-LSBIAS_X1 sets VBIAS, the gate voltage of the LSUP_X1 clamps NA1 and NA2, as VDD plus two diode drops. A weak sg13_hv_pmos current source from VDDQ feeds a stack of two diodes that ends on VDD, so VBIAS follows VDD. The upper diode XMN is an sg13_hv_nmos with the clamp's length of 0.45 um. Its source sits at MID, about 0.5 V above VDD and so close to INT, which gives it nearly the clamp's body effect. The lower diode XMP is an sg13_hv_pmos in its own NWell tied to MID. It has no body effect and drops 0.51 V at typical, where an NMOS diode with its source on VDD drops 0.64 V at the same 40 nA (stack deck). A decoupling capacitor XMC holds VBIAS, and a detector pulls VBIAS down when VDD is off.
+LSBIAS_X1 sets VBIAS, the gate voltage of the LSUP_X1 clamps NA1 and NA2, one diode drop above VDD. A long sg13_hv_pmos current source from VDDQ, with its gates on VDD, feeds a diode to VDD, so VBIAS follows VDD. The diode is made of three sg13_hv_pmos in series, 0.15 um wide and 22.5 um long in all, with their gates on VDD and their NWell on VBIAS. At its current of 20 to 80 nA it sits near its zero temperature coefficient point, where the fall of the threshold with temperature is cancelled by the fall of the mobility, so VBIAS - VDD stays within about 0.1 V from -40 C to 125 C. A decoupling capacitor XMC holds VBIAS.
+
+INT at rest sits at VBIAS less the gate-source voltage of a clamp that carries only the switch leakage. That voltage stays between about 0.52 and 0.67 V over process and temperature, because the clamp's subthreshold current and the leakage it matches move together. INT therefore follows VBIAS - VDD, and a bias whose VBIAS - VDD is flat over temperature keeps INT flat. The first design, a stack of an sg13_hv_nmos diode over an sg13_hv_pmos diode in subthreshold, fell by about 2.8 mV/K and put INT at 2.22 V at ss, -40 C, VDD 1.32 V and VDDQ 3.6 V. The candidates that were tried on the way to this cell are in the PVT bias study (studies/lsbias_pvt).
 
 ## Devices
 
 | Device | Type | W/L (um), fingers | Role |
 |---|---|---|---|
-| XMS1 to XMS8 | sg13_hv_pmos | 0.15/9, 1 each, in series | current source from VDDQ, gates on MID |
-| XMN | sg13_hv_nmos | 20/0.45, 4 | diode, VBIAS to MID |
-| XMP | sg13_hv_pmos | 2.5/0.45, 2 | diode, MID to VDD, NWell on MID |
+| XMS1 to XMS16 | sg13_hv_pmos | 0.15/9, 1 each, in series | current source from VDDQ, gates on VDD |
+| XMP1 to XMP3 | sg13_hv_pmos | 0.15/7.5, 1 each, in series | diode, VBIAS to VDD, gates on VDD, NWell on VBIAS |
 | XMC | sg13_hv_nmos | 26/5, 4 | decoupling, gate on VBIAS, source and drain on VDD |
-| XMD1 | sg13_hv_pmos | 0.15/4, 1 | detector pull-up, gate on S4 |
-| XMD2 | sg13_hv_nmos | 0.3/0.45, 1 | detector pull-down, gate on VDD |
-| XMD3 | sg13_hv_nmos | 1/0.45, 1 | shorts MID to VSS while VDD is off |
 
-The current source is a series chain of eight narrow PMOS, 72 um long in total, built from 9 um devices because the SG13G2 Process Specification (section 2.5) gives HV-PMOS parameters for lengths up to 10 um. Its gates sit on MID rather than VSS, which lowers its drive several times and keeps the chain short. As VBIAS rises, MID rises with it and the source current falls, so there is no stable state at zero current and no start-up circuit is needed.
+The current source is a series chain of narrow PMOS, 144 um long in total, built from 9 um devices because the SG13G2 Process Specification (section 2.5) gives HV-PMOS parameters for lengths up to 10 um. The same length rule splits the diode into three devices. The chain gives 78 nA at the fast corner, where the cold mobility makes it strongest, and 21 nA at the slow corner. Its gates sit on VDD. A chain of 32 with its gates on VSS gave nearly the same VBIAS with less dependence on VDD, but on a 50 ns ramp of VDDQ the quasi-static channel charge of its long devices pulled the chain's inner nodes to -3 V and ngspice stopped with a time step too small (PVT bias study). With the gates on VDD the channels form only once VDDQ is above VDD, and the two decks that had stopped ran through.
 
-XMN runs at about 2 nA per um. A plain stack of two sg13_hv_nmos diodes gives too much voltage at typical because both diodes carry body effect. With an ideal 40 nA it puts INT1 at 1.97 V with 1 nA per um, and it needs 0.25 nA per um (two diodes of 160 um) to bring INT1 to 1.89 V (stack deck). XMN and XMP use about one fourteenth of that gate area.
+With VDD off, the diode holds VBIAS one drop above the 0 V rail, at 1.49 to 1.70 V, and INT1 of a load whose LSDR1 is high settles at 1.08 to 1.26 V. N3 then sees at most 1.26 V, so the first design's VDD-off detector is no longer needed.
 
-The decoupling capacitor has its other plate on VDD, so VBIAS moves with VDD at every frequency and keeps the clamp gate at a fixed height above the cascode gate. When VDD falls fast, VBIAS falls at once and INT1 is pulled down with it. With a 10 ns fall of VDD, the largest gate-drain voltage on N3 is 1.11 V with the plate on VDD and 1.47 V with the plate on VSS at typical, and 0.92 V against 1.29 V at slow (plate deck). The price is that the capacitor works only 1.0 to 1.25 V above its channel, near the knee of its C-V curve, so it gives about 4.1 fF per um2 at typical and 3.6 fF per um2 at slow. It is sized for 465 fF at the slow corner.
-
-With VDD off and an ideal 40 nA, the stacks of the stack deck hold VBIAS at 0.80 to 1.05 V at typical, and INT1 of a load whose LSDR1 is high settles about 0.3 V below VBIAS, at 0.52 to 0.72 V. That is above the 0.5 V allowed. The detector closes this. With VDD up, XMD2 holds VDDLOW at VSS and XMD1 passes at most tens of picoamperes, because its gate sits on a node of the current source less than 0.25 V below VDDQ. With VDD off the source current rises, S4 falls, XMD1 turns on and VDDLOW rises to VDDQ. XMD3 then shorts MID to VSS, so VBIAS drops to a single diode drop of about 0.5 V. The detector trips at VDD = 0.23 V (typical) and 0.24 V (slow), well below any VDD at which LSUP_X1 is meant to switch.
+The decoupling capacitor has its other plate on VDD, so VBIAS moves with VDD at every frequency and keeps the clamp gate at a fixed height above the cascode gate. When VDD falls fast, VBIAS falls at once and INT1 is pulled down with it. With a 10 ns fall of VDD, the largest gate-drain voltage on N3 is 1.22 V with the plate on VDD and 1.66 V with the plate on VSS at typical (plate deck). The capacitor works only 1.1 to 1.25 V above its channel, near the knee of its C-V curve, so it gives about 4.1 fF per um2 at typical and 3.7 fF per um2 at slow.
 
 ## Results
 
 Every figure below is from the schematic, with one LSUP_X1 load unless stated and the supplies ramped up in 1 us.
 
-| Figure | typ_1p20V_3p30V_25C | slow_1p08V_3p00V_125C | Deck |
-|---|---|---|---|
-| VBIAS | 2.440 V | 2.105 V | rest |
-| INT1 at rest, A low | 1.852 V | 1.547 V | rest |
-| INT2 at rest, A high | 1.852 V | 1.547 V | rest |
-| static current from VDDQ | 38.1 nA | 22.5 nA | rest |
-| start-up to within 50 mV, supplies together | 11.2 us | 15.0 us | rest |
-| start-up to within 50 mV, VDD first | 11.2 us | 15.0 us | sequence |
-| start-up to within 50 mV, VDDQ first | 5.7 us | 8.0 us | sequence |
-| INT1 within 10 mV (1 mV) of rest after power-up | 14.6 us (18.9 us) | 18.4 us (23.2 us) | rest |
-| INT2 within 10 mV (1 mV) of rest after A rises | 3.6 us (9.5 us) | 0.7 us (1.6 us) | rest |
-| INT1 within 10 mV (1 mV) of rest after A falls | 3.7 us (10.7 us) | 0.7 us (1.7 us) | rest |
-| VBIAS droop, 8 loads, A rising | 0.106 V | 0.094 V | droop |
-| VBIAS droop, 8 loads, A falling | 0.122 V | 0.107 V | droop |
-| VBIAS back within 10 mV after the edge, 8 loads | 0.8 ns | 1.2 ns | droop |
-| capacitance of XMC alone | 537 fF | 465 fF | decap |
-| capacitance on VBIAS, cell alone | 552 fF | 479 fF | decap |
+| Figure | typ_1p20V_3p30V_25C | slow_1p08V_3p00V_125C | fast_1p32V_3p60V_m40C | Deck |
+|---|---|---|---|---|
+| VBIAS | 2.380 V | 2.155 V | 2.563 V | rest |
+| INT1 at rest, A low | 1.800 V | 1.590 V | 1.985 V | rest |
+| INT2 at rest, A high | 1.800 V | 1.590 V | 1.985 V | rest |
+| static current from VDDQ | 42.1 nA | 21.0 nA | 77.8 nA | rest |
+| start-up to within 50 mV, supplies together | 13.7 us | 21.8 us | 8.8 us | rest |
+| start-up to within 50 mV, VDD first | 13.3 us | 21.7 us | 8.6 us | sequence |
+| start-up to within 50 mV, VDDQ first | 6.7 us | 11.5 us | 4.2 us | sequence |
+| INT1 within 10 mV (1 mV) of rest after power-up | 20.5 us (29.2 us) | 31.4 us (46.1 us) | 17.0 us (29.8 us) | rest |
+| INT2 within 10 mV (1 mV) of rest after A rises | 3.7 us (9.6 us) | 0.7 us (1.6 us) | 8.7 us (23.2 us) | rest |
+| INT1 within 10 mV (1 mV) of rest after A falls | 3.7 us (10.7 us) | 0.7 us (1.7 us) | 8.8 us (25.1 us) | rest |
+| VBIAS droop, 8 loads, A rising | 0.106 V | 0.094 V | 0.117 V | droop |
+| VBIAS droop, 8 loads, A falling | 0.122 V | 0.107 V | 0.135 V | droop |
+| VBIAS back within 10 mV after the edge, 8 loads | 0.5 ns | 0.8 ns | 0.4 ns | droop |
+| capacitance of XMC alone | 529 fF | 480 fF | 570 fF | decap |
+| capacitance on VBIAS, cell alone | 541 fF | 491 fF | 583 fF | decap |
 
-Start-up times count from the moment both supplies are up. The droop is a dip that lasts only as long as the edge, since the clamps return the charge they draw. It corresponds to about 8 fC an edge for each load.
+Start-up times count from the moment both supplies are up. With VDDQ first, VBIAS is already one diode drop above 0 V when VDD comes up, and XMC lifts it with VDD, so it needs less time. The droop is a dip that lasts only as long as the edge, since the clamps return the charge they draw. It corresponds to about 8 fC an edge for each load. The three locked rows of the bias (static current at most 100 nA, start-up at most 100 us, droop at most 0.25 V) hold at all three corners on the schematic.
 
 ### VDD off
 
 VDD falls in 1 us with VDDQ up, stays off for 300 us and returns. A is low, so LSDR1 is high.
 
-| Figure | typ | slow | Deck |
-|---|---|---|---|
-| VBIAS | 0.495 V | 0.412 V | sequence |
-| INT1 | 0.309 V | 0.232 V | sequence |
-| INT2 | 0.001 V | 0.006 V | sequence |
-| current from VDDQ | 260 nA | 132 nA | sequence |
-| time for INT1 to fall below 0.5 V | 222 us | 19 us | sequence |
-| largest N3 gate-drain voltage, VDD off | 1.09 V | 0.92 V | sequence |
-| VBIAS within 50 mV after VDD returns | 5.7 us | 8.0 us | sequence |
-| VDD at which the detector trips, 1 ms ramp | 0.23 V | 0.24 V | sequence |
+| Figure | typ | slow | fast | Deck |
+|---|---|---|---|---|
+| VBIAS | 1.617 V | 1.492 V | 1.695 V | sequence |
+| INT1 | 1.188 V | 1.083 V | 1.261 V | sequence |
+| INT2 | 0.001 V | 0.006 V | 0.036 V | sequence |
+| current from VDDQ | 128 nA | 65 nA | 223 nA | sequence |
+| largest N3 gate-drain voltage, VDD off | 1.23 V | 1.08 V | 1.26 V | sequence |
+| largest N3 drain-source voltage, VDD off | 1.15 V | 1.03 V | 1.03 V | sequence |
+| VBIAS within 50 mV after VDD returns | 6.7 us | 11.8 us | 4.2 us | sequence |
+| VBIAS when a 1 ms ramp of VDD passes 0.8 V (0.2 V) | 2.13 V (1.75 V) | 1.98 V (1.62 V) | 2.23 V (1.83 V) | sequence |
 
-VBIAS falls lower than with the diode stack alone, which is the safe direction. INT1 is left floating when VDD goes off, and it falls only as fast as N1 and N3 leak, so at typical it takes about 220 us to get below 0.5 V. Note that the current from VDDQ exceeds 100 nA at typical while VDD is off, because the source chain then sees its full gate drive.
+The current from VDDQ rises while VDD is off, because the gates of the source chain then sit at 0 V. It reaches 223 nA at the fast corner, over the 100 nA of the static-current row, which is judged with both supplies up.
 
 ### Stress with this bias
 
 The stress deck holds A low for 200 us, raises it, holds it high for 200 us and lowers it. It records the largest magnitude of gate-source, gate-drain, gate-bulk and drain-source voltage of every 1.2 V device.
 
-| Figure | typ | slow |
-|---|---|---|
-| intact LSUP_X1, input inverter and N1 to N4 | 1.307 V (N4 gate-drain, first rising edge) | 1.172 V (N4 gate-drain) |
-| copy without N3, N1 | 1.956 V (drain-source, first rising edge) | 1.646 V |
-| copy without N3, N1 gate-drain at rest | 1.831 V | 1.536 V |
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| intact LSUP_X1, input inverter and N1 to N4 | 1.307 V | 1.172 V | 1.439 V |
+| copy without N3, N1 | 1.908 V | 1.688 V | 2.072 V |
+| copy without N3, N1 gate-drain at rest | 1.782 V | 1.578 V | 1.937 V |
 
-The copy without N3 is caught at the typical corner. At the slow corner this deck leaves it 4 mV under the 1.65 V limit, because VBIAS is 0.34 V lower there.
+The copy without N3 is over the 1.65 V limit at all three corners.
+
+### Diode stacks of the first design
+
+The stack deck feeds stacks of the first design from an ideal 40 nA: two sg13_hv_nmos diodes at 1 nA and 0.25 nA per um, and the sg13_hv_nmos diode over an sg13_hv_pmos diode of the first LSBIAS_X1. With two nmos diodes at 1 nA per um, INT1 rests at 1.97 V at typical, and the nmos-over-pmos stack gives 1.86 V. It is kept as the record of why the first design had a pmos diode at the bottom.
 
 ## Running the decks
 
-Every bench is a body (NAME.cir) with one deck for each corner (NAME_typ.sp, NAME_slow.sp). The corner header sits in each deck and not in an included file, because ngspice 45 loads only the first .lib line naming $PDK_ROOT in an included file and skips the others. Copy the project's .spiceinit beside the decks and run each deck on its own:
+Every bench is a body (NAME.cir) with one deck for each corner (NAME_typ.sp, NAME_slow.sp, NAME_fast.sp). The corner header sits in each deck and not in an included file, because ngspice 45 loads only the first .lib line naming $PDK_ROOT in an included file and skips the others. Copy the project's .spiceinit beside the decks and run each deck on its own:
 
 ```
 cp ../../.spiceinit .
 ngspice -b rest_typ.sp
-ngspice -b rest_slow.sp
+ngspice -b rest_fast.sp
 ```
 
 | Deck | Contents |
@@ -92,5 +92,7 @@ ngspice -b rest_slow.sp
 | droop | 8 loads switching together |
 | decap | AC capacitance on VBIAS at 10 MHz |
 | stress | intact LSUP_X1 and the copy without N3, each on its own LSBIAS_X1 |
-| stack | plain and chosen diode stacks fed by an ideal 40 nA, VDD off at 100 us |
+| stack | diode stacks of the first design fed by an ideal 40 nA, VDD off at 100 us |
 | plate | LSBIAS_X1 and a copy with the decap plate on VSS, VDD falling in 10 ns |
+
+The figures above come from these decks run with ngspice 45 on the cells at commit 7834709.
