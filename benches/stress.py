@@ -241,6 +241,7 @@ class Bench:
     spiceinit: Path
     options: str
     rest_nets: list = field(default_factory=list)
+    stall_step: float = 20e-9
 
     def prepare(self):
         kit = kit_subckts(self.header)
@@ -338,20 +339,25 @@ class Bench:
 
     def simulate(self, line, folder, max_step, note, base_step=math.inf):
         deck = folder / f"stress_{line.name}.sp"
-        deck.write_text(self.deck(line, max_step))
-        try:
-            return run_ngspice(deck, folder, self.spiceinit, stop_time=line.time)
-        except ConvergenceError as error:
-            # ngspice now and then stalls the time step on the psp models in a quiet stretch;
-            # a second run with another maximum step moves the time points and gets through
-            note(f"{line.name}: {error}; running again with a maximum step of"
-                 f" {min(0.7 * max_step, base_step) * 1e9:.4g} ns")
-            (folder / f"stress_{line.name}.log").rename(folder / f"stress_{line.name}_first.log")
-            # a step grown for long holds goes back to the base maximum, because at ss 1.08 V
-            # 3.6 V -40 C vddq_off stalled at one time point on the latch decision after the
-            # VDDQ ramp with maximum steps of 0.6, 1, 1.46 and 2.09 us and ran through at 150 ns
-            deck.write_text(self.deck(line, min(0.7 * max_step, base_step)))
-            return run_ngspice(deck, folder, self.spiceinit, stop_time=line.time)
+        # ngspice now and then stalls the time step on the psp models in a quiet stretch or on
+        # the latch decision after a fast supply ramp; a run with another maximum step moves the
+        # time points and gets through. A step grown for long holds goes back to the base
+        # maximum, because at ss 1.08 V 3.6 V -40 C vddq_off stalled at one time point with
+        # maximum steps of 0.6, 1, 1.46 and 2.09 us and ran through at 150 ns. At tt 1.32 V
+        # 3.6 V 25 C vdd_off stalled at 203 ns after the supplies came up with 150, 105 and
+        # 50 ns and ran through at 20 ns, so the last run takes the stall step
+        steps = [max_step, min(0.7 * max_step, base_step), min(0.7 * max_step, self.stall_step)]
+        for count, step in enumerate(steps):
+            deck.write_text(self.deck(line, step))
+            try:
+                return run_ngspice(deck, folder, self.spiceinit, stop_time=line.time)
+            except ConvergenceError as error:
+                if count + 1 == len(steps):
+                    raise
+                note(f"{line.name}: {error}; running again with a maximum step of"
+                     f" {steps[count + 1] * 1e9:.4g} ns")
+                log = folder / f"stress_{line.name}.log"
+                log.rename(folder / f"stress_{line.name}_run{count + 1}.log")
 
 
 def settle_times(waves, nets, start, stop, rest, tolerance):
@@ -566,6 +572,7 @@ def arguments(argv):
     parser.add_argument("--edge-window", default="2n")
     parser.add_argument("--max-step", default="150n")
     parser.add_argument("--hold-steps", type=int, default=1000)
+    parser.add_argument("--stall-step", default="20n")
     parser.add_argument("--spiceinit", type=Path, default=ROOT / ".spiceinit")
     parser.add_argument("--spice-options", default="method=gear")
     return parser.parse_args(argv)
@@ -597,7 +604,7 @@ def run(argv):
     bench = Bench(Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST")),
                   options.cell, options.bias, options.bias_cell, spice_number(options.load),
                   [net for net in options.settle_nets.split(",") if net], options.spiceinit,
-                  options.spice_options, rest_nets)
+                  options.spice_options, rest_nets, spice_number(options.stall_step))
     log = []
 
     def note(text=""):

@@ -448,9 +448,9 @@ def test_bench_runs_a_stalled_deck_again(tmp_path, monkeypatch, capsys):
     assert "settle_low: ngspice exited with 1" in log and "running again" in log
 
 
-def test_bench_fails_when_the_second_run_stalls_too(tmp_path, monkeypatch, capsys):
+def test_bench_fails_when_the_third_run_stalls_too(tmp_path, monkeypatch, capsys):
     bench_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
-    stalling_ngspice(tmp_path, monkeypatch, 2)
+    stalling_ngspice(tmp_path, monkeypatch, 3)
     assert stress.main(QUICK) == 1
     out = capsys.readouterr()
     assert "lv_max_v" not in out.out and "Timestep too small" in out.err
@@ -471,6 +471,23 @@ def test_stalled_long_step_runs_again_at_the_base_step(tmp_path, monkeypatch, st
     assert result["time"][-1] == pytest.approx(6e-6)
     assert len(notes) == 1 and notes[0].endswith(f"running again with a maximum step of {retry}")
     assert f".tran 1e-11 6e-06 0 {analysis}" in (tmp_path / "stress_vddq_off.sp").read_text()
+
+
+@pytest.mark.parametrize("step", [2e-6, 150e-9])
+def test_twice_stalled_run_takes_the_stall_step(tmp_path, monkeypatch, step):
+    bench = settle_bench(tmp_path, ["INT1", "M1"])
+    stalling_ngspice(tmp_path, monkeypatch, 2)
+    line = stress.Timeline("vdd_off", 1.2, 3.3, *STEPS)
+    line.ramp("vdd", True, 50e-9)
+    line.ramp("vddq", True, 50e-9)
+    line.hold(1e-6)
+    notes = []
+    result = bench.simulate(line, tmp_path, step, notes.append, 150e-9)
+    assert result["time"][-1] == pytest.approx(1.1e-6)
+    assert len(notes) == 2 and notes[1].endswith("running again with a maximum step of 20 ns")
+    assert ".tran 1e-11 1.1e-06 0 2e-08" in (tmp_path / "stress_vdd_off.sp").read_text()
+    assert (tmp_path / "stress_vdd_off_run1.log").exists()
+    assert (tmp_path / "stress_vdd_off_run2.log").exists()
 
 
 @pytest.mark.parametrize("case", ["missing", "garbled", "no_osdi"])
