@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import time as clock
 from dataclasses import dataclass, field
@@ -296,7 +297,7 @@ class Bench:
             nets.update(net for net in device.nodes.values() if net != "0")
         return sorted(nets)
 
-    def deck(self, line, max_step):
+    def deck(self, line, max_step, method=None):
         """The ngspice deck of one timeline."""
         text = [f"* stress {self.cell} {line.name}",
                 f".include {self.header.resolve()}",
@@ -329,8 +330,11 @@ class Bench:
                                             for net, value in line.nodeset.items()),
                      ""]
         text.append(".save " + " ".join(f"v({net})" for net in self.saved()))
-        if self.options:
-            text += ["", f".option {self.options}"]
+        options = self.options
+        if method:
+            options = re.sub(r"method=\w+", "", options).strip() + f" method={method}"
+        if options.strip():
+            text += ["", f".option {options.strip()}"]
         # the stop time in full, because the run must reach it and 9 digits of a 30 ms
         # sequence fall short by tens of ps
         text.append(f".tran {line.fine_step:.6g} {line.time:.15g} 0 {max_step:.6g}")
@@ -340,22 +344,25 @@ class Bench:
     def simulate(self, line, folder, max_step, note, base_step=math.inf):
         deck = folder / f"stress_{line.name}.sp"
         # ngspice now and then stalls the time step on the psp models in a quiet stretch or on
-        # the latch decision after a fast supply ramp; a run with another maximum step moves the
-        # time points and gets through. A step grown for long holds goes back to the base
-        # maximum, because at ss 1.08 V 3.6 V -40 C vddq_off stalled at one time point with
-        # maximum steps of 0.6, 1, 1.46 and 2.09 us and ran through at 150 ns. At tt 1.32 V
-        # 3.6 V 25 C vdd_off stalled at 203 ns after the supplies came up with 150, 105 and
-        # 50 ns and ran through at 20 ns, so the last run takes the stall step
-        steps = [max_step, min(0.7 * max_step, base_step), min(0.7 * max_step, self.stall_step)]
-        for count, step in enumerate(steps):
-            deck.write_text(self.deck(line, step))
+        # the latch decision after a fast supply ramp. A second run with another maximum step
+        # moves the time points, and a step grown for long holds goes back to the base maximum,
+        # because at ss 1.08 V 3.6 V -40 C vddq_off stalled at one time point with maximum steps
+        # of 0.6 to 2.09 us and ran through at 150 ns. Gear stalled on the latch decision in
+        # vdd_off at ff 1.32 V 3.6 V 25 C with steps down to 20 ns, where the trapezoidal rule
+        # ran through and read the cold N3 spike within 2 mV of gear, so the last run uses it
+        runs = [(max_step, None), (min(0.7 * max_step, base_step), None),
+                (min(0.7 * max_step, self.stall_step), "trap")]
+        for count, (step, method) in enumerate(runs):
+            deck.write_text(self.deck(line, step, method))
             try:
                 return run_ngspice(deck, folder, self.spiceinit, stop_time=line.time)
             except ConvergenceError as error:
-                if count + 1 == len(steps):
+                if count + 1 == len(runs):
                     raise
+                step, method = runs[count + 1]
+                with_method = f" and the {method} method" if method else ""
                 note(f"{line.name}: {error}; running again with a maximum step of"
-                     f" {steps[count + 1] * 1e9:.4g} ns")
+                     f" {step * 1e9:.4g} ns{with_method}")
                 log = folder / f"stress_{line.name}.log"
                 log.rename(folder / f"stress_{line.name}_run{count + 1}.log")
 

@@ -474,7 +474,7 @@ def test_stalled_long_step_runs_again_at_the_base_step(tmp_path, monkeypatch, st
 
 
 @pytest.mark.parametrize("step", [2e-6, 150e-9])
-def test_twice_stalled_run_takes_the_stall_step(tmp_path, monkeypatch, step):
+def test_twice_stalled_run_takes_the_stall_step_and_trap(tmp_path, monkeypatch, step):
     bench = settle_bench(tmp_path, ["INT1", "M1"])
     stalling_ngspice(tmp_path, monkeypatch, 2)
     line = stress.Timeline("vdd_off", 1.2, 3.3, *STEPS)
@@ -484,8 +484,10 @@ def test_twice_stalled_run_takes_the_stall_step(tmp_path, monkeypatch, step):
     notes = []
     result = bench.simulate(line, tmp_path, step, notes.append, 150e-9)
     assert result["time"][-1] == pytest.approx(1.1e-6)
-    assert len(notes) == 2 and notes[1].endswith("running again with a maximum step of 20 ns")
-    assert ".tran 1e-11 1.1e-06 0 2e-08" in (tmp_path / "stress_vdd_off.sp").read_text()
+    assert len(notes) == 2
+    assert notes[1].endswith("running again with a maximum step of 20 ns and the trap method")
+    deck = (tmp_path / "stress_vdd_off.sp").read_text()
+    assert ".tran 1e-11 1.1e-06 0 2e-08" in deck and ".option method=trap" in deck
     assert (tmp_path / "stress_vdd_off_run1.log").exists()
     assert (tmp_path / "stress_vdd_off_run2.log").exists()
 
