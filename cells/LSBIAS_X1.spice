@@ -1,7 +1,7 @@
 * LSBIAS_X1 clamp gate bias for up to 8 LSUP_X1, VBIAS referred to VDD
 .subckt LSBIAS_X1 VBIAS VDD VDDQ VSS
 * current source, gates on VDD
-* 16 series devices of 9 um hold the source under 100 nA at the cold end; the kit's hv pmos
+* 18 series devices of 9 um hold the source under 100 nA at the cold end; the kit's hv pmos
 * parameters stop at 10 um of length
 XMS1 S1 VDD VDDQ VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
 XMS2 S2 VDD S1 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
@@ -18,12 +18,14 @@ XMS12 S12 VDD S11 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
 XMS13 S13 VDD S12 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
 XMS14 S14 VDD S13 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
 XMS15 S15 VDD S14 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
-XMS16 VBIAS VDD S15 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
+XMS16 S16 VDD S15 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
+XMS17 S17 VDD S16 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
+XMS18 VBIAS VDD S17 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
 * diode to VDD, three in series, NWell on VBIAS
 * biased near its zero temperature coefficient point, so VBIAS - VDD holds over temperature
-XMP1 D1 VDD VBIAS VBIAS sg13_hv_pmos w=0.15u l=7.5u ng=1
-XMP2 D2 VDD D1 VBIAS sg13_hv_pmos w=0.15u l=7.5u ng=1
-XMP3 VDD VDD D2 VBIAS sg13_hv_pmos w=0.15u l=7.5u ng=1
+XMP1 D1 VDD VBIAS VBIAS sg13_hv_pmos w=0.15u l=8.5u ng=1
+XMP2 D2 VDD D1 VBIAS sg13_hv_pmos w=0.15u l=8.5u ng=1
+XMP3 VDD VDD D2 VBIAS sg13_hv_pmos w=0.15u l=8.5u ng=1
 * decap to VDD
 XMC VDD VBIAS VDD VSS sg13_hv_nmos w=26u l=5u ng=4
 .ends LSBIAS_X1
