@@ -14,6 +14,8 @@ from stresslib import (BenchError, ConvergenceError, instance_line, kit_subckts,
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("vdd", "vddq", "frac")
+RAMP_WINDOW = 1e-6
+RAMP_STEP = 5e-9
 SETTLE = ("settle_low", "settle_high")
 REST = {"rest_low": ("settle_low", "low"), "rest_high": ("settle_high", "high")}
 SEQUENCES = ("vdd_first", "vddq_first", "vdd_off", "vddq_off")
@@ -73,6 +75,10 @@ class Timeline:
         target = {"vdd": self.vdd, "vddq": self.vddq}[source] if up else 0.0
         # with large steps on a ramp a weakly held node overshot and the time step collapsed
         self.guards.append((self.time, self.time + duration, duration / 50))
+        # the latch of LSDR1 and LSDR2 decides within a few hundred ns after a 50 ns supply ramp,
+        # and gear stalled there at 150 to 20 ns steps and trap at 150 ns, while 5 ns ran through
+        end = self.time + duration
+        self.guards.append((end, end + RAMP_WINDOW, RAMP_STEP))
         self._move(source, target, duration)
         self._phase(f"{source.upper()} {'up' if up else 'down'} in {duration * 1e6:g} us", duration)
 

@@ -141,6 +141,18 @@ def test_scenarios_cover_the_required_stimulus():
     assert any(label.endswith("in 0.05 us") for label in labels["vdd_off"] + labels["vddq_off"])
 
 
+def test_supply_ramp_is_followed_by_fine_steps():
+    line = stress.Timeline("ramp", 1.2, 3.3, *STEPS)
+    line.ramp("vdd", True, 50e-9)
+    line.hold(3e-6)
+    times = [time for time, _ in line.guard_points()]
+    after = [time for time in times if 50e-9 < time <= 50e-9 + stress.RAMP_WINDOW + 1e-12]
+    gaps = [later - earlier for earlier, later in zip(after, after[1:])]
+    assert max(gaps) == pytest.approx(stress.RAMP_STEP)
+    assert after[-1] == pytest.approx(50e-9 + stress.RAMP_WINDOW)
+    assert not [time for time in times if time > 50e-9 + stress.RAMP_WINDOW + 1e-12]
+
+
 @pytest.mark.parametrize("name, level, edge", [("rest_low", 0.0, "A rises in 20 ps"),
                                                ("rest_high", 1.0, "A falls in 20 ps")])
 def test_rest_timelines_start_powered_with_a_static(name, level, edge):
@@ -801,8 +813,11 @@ def test_settle_hold_grows_until_int_settles(tmp_path, monkeypatch, capsys):
     assert list(figures) == ["lv_max_v", "int_rest_v", "lsdr2_rest_v"]
     assert figures["int_rest_v"] == pytest.approx(1.65, abs=1e-4)
     log = (tmp_path / "run" / "stress.log").read_text()
-    assert ("settle_low: xdut.int ends 'settle A low after power-up' -23.98 mV from its value at"
-            " rest with A low, outside 5 mV; running settle_low again with holds of 160 us") in log
+    # the RC node of the deck is 24 mV short of rest 40 us after power-up
+    found = re.search(r"settle_low: xdut.int ends 'settle A low after power-up' (\S+) mV from its"
+                      r" value at rest with A low, outside 5 mV; running settle_low again with holds"
+                      r" of 160 us", log)
+    assert found and float(found.group(1)) == pytest.approx(-23.9, abs=0.3)
     assert "settle_low: settle holds of 160 us, run 2 of at most 2" in log
     assert log.count("rest_low: nodeset from the end of 'settle A low after power-up'") == 2
     settled = settled_at_rest(tmp_path / "run", "low", 160e-6, ["xdut.int"])
@@ -814,7 +829,8 @@ def test_settle_hold_that_never_suffices_gives_no_figure(tmp_path, monkeypatch, 
     assert stress.main(GROWING + ["--settle-tries", "1"]) == 1
     out = capsys.readouterr()
     assert out.out == ""
-    assert "settle_low: xdut.int ends 'settle A low after power-up' -23.98 mV" in out.err
+    found = re.search(r"settle_low: xdut.int ends 'settle A low after power-up' (\S+) mV", out.err)
+    assert found and float(found.group(1)) == pytest.approx(-23.9, abs=0.3)
     assert "with settle holds of 40 us" in out.err
 
 
