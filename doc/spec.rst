@@ -147,10 +147,80 @@ Stress
 
 No terminal pair of a 1.2 V device may see more than 1.65 V in magnitude (the SG13G2 Process Specification, section 2.1, states VGS at most 1.65 V for the 1.2 V devices). The figure is ``stress_lsup_x1.lv_max_v``, the largest of \|Vgs\|, \|Vgd\|, \|Vgb\| and \|Vds\| of every sg13_lv device of the cell and of its bias cell, over toggling at several rates, long static holds and the supply steps of both power-up orders. It is a locked row.
 
+The limit holds wherever the cell may be used, not only at the three corners. LSUP_X1 with LSBIAS_X1 is designed for lv_max_v at most 1.55 V, 100 mV under the limit, at every point of the PVT sweep: tt, ff, ss, fs and sf, -40, 25 and 125 C, and the supply pairs (VDD, VDDQ) of (1.08, 3.0), (1.20, 3.3), (1.32, 3.6), (1.08, 3.6) and (1.32, 3.0) V. ``make pvt`` runs stress_lsup_x1 at each of the 75 points as its own signoff sim run and writes studies/pvt/README.md. The sweep at commit 07d4a6c gave at most 1.5378 V, on N3 at ss, -40 C, 1.08 V and 3.6 V, with every point measured.
+
+The cases of the bench that follow a long hold start from the DC operating point, with the supplies at their final values and A static, and the bench fails when INT1, INT2, M1, M2 or VBIAS moves by 1 mV or more in the first 5 us. Settling holds are judged against those rest values and grow fourfold, at most three times. The rest_low deck of the sweep's worst point, run again with reltol=1e-6 in place of the default, read the N3 spike 3.4 mV higher (1.5412 against 1.5378 V), so the bench's tolerance leaves the figure within a few mV.
+
+.. list-table:: LSUP_X1 with the first and the present LSBIAS_X1
+   :header-rows: 1
+
+   * - Figure
+     - Two-diode bias
+     - LSBIAS_X1
+     - Run
+   * - area (um2)
+     - 76.2
+     - 76.2
+     - 21 sites of 0.48 um by 7.56 um, layout unchanged
+   * - delay, A rising, typical (ps)
+     - 155.4
+     - 156.4
+     - studies/lsup_timing, delay_typ decks, extracted LSUP_X1, 10 fF
+   * - delay, A falling, typical (ps)
+     - 612.0
+     - 607.9
+     - studies/lsup_timing, delay_typ decks
+   * - lowest VDD that switches, slow corner (V)
+     - 0.60
+     - 0.60
+     - studies/lsup_timing, lowvdd_slow decks, 50 mV steps
+   * - INT1 at rest, typical, slow and fast (V)
+     - 1.852, 1.547, 2.038
+     - 1.803, 1.592, 1.990
+     - stress_lsup_x1, int1_rest_v
+   * - lv_max_v, typical, slow and fast (V)
+     - 1.387, 1.210, 1.452
+     - 1.340, 1.204, 1.433
+     - stress_lsup_x1 through signoff sim
+   * - lv_max_v over the PVT sweep (V)
+     - 1.7817 (7 of 75 points over 1.65 V)
+     - 1.5378 (none over)
+     - two-diode bias: schematic decks of studies/lsbias_pvt; LSBIAS_X1: make pvt on the extracted cell
+   * - spread of INT at rest over the PVT sweep (V)
+     - 0.877
+     - 0.471
+     - as the row above
+
 LSBIAS_X1
 ---------
 
-LSBIAS_X1 holds the clamp gates of up to eight LSUP_X1 inputs on one VBIAS net and must share VDD with every LSUP it feeds, because VBIAS is referred to VDD and must fall with it.
+LSBIAS_X1 holds the clamp gates of up to eight LSUP_X1 inputs on one VBIAS net and must share VDD with every LSUP it feeds, because VBIAS is referred to VDD and must fall with it. A chain of sixteen sg13_hv_pmos of 0.15/9 um in series, with their gates on VDD, feeds VBIAS from VDDQ. Three sg13_hv_pmos of 0.15/7.5 um in series, with their gates on VDD and their NWell on VBIAS, form one diode from VBIAS to VDD. At the chain's current of 21 to 78 nA the diode works near its zero temperature coefficient point, so VBIAS - VDD changes by about 0.1 V from -40 C to 125 C. An sg13_hv_nmos of 26/5 um with its source and drain on VDD decouples VBIAS. The cell has no layout yet.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VBIAS
+     - output
+     - VDD + 1.2 V at the typical corner
+     - clamp gate bias, to the VBIAS pin of at most eight LSUP_X1
+   * - VDD
+     - power
+     - 1.2 V
+     - must be the VDD of every LSUP fed
+   * - VDDQ
+     - power
+     - 3.3 V
+     -
+   * - VSS
+     - ground
+     - 0 V
+     -
+
+INT at rest is VBIAS less the gate-source voltage of a clamp that carries only the switch leakage, which stays between about 0.52 and 0.67 V over process and temperature. INT therefore follows VBIAS, and the flat VBIAS - VDD of this cell keeps INT within the window below.
 
 .. list-table:: INT window
    :header-rows: 1
@@ -168,4 +238,18 @@ LSBIAS_X1 holds the clamp gates of up to eight LSUP_X1 inputs on one VBIAS net a
      -
      - 1.95
 
-The upper edge keeps N3 clear of the stress limit on the first rising edge of A after a long hold at the typical and slow corners, where INT at 2.37 V had put 1.85 V on N3 at the typical corner (Design review findings, finding 4). Below the lower edge, a copy without N3 no longer overstresses N1, and the faults cut_n3 and cut_n4 could pass. The window does not apply at the fast corner, where the stress row alone bounds INT. In the stress_lsup_x1 run of ``signoff run signoff/ucross.toml`` at that corner, INT1 rests at 2.039 V and N3 sees at most 1.452 V.
+The upper edge keeps N3 clear of the stress limit on the first rising edge of A after a long hold at the typical and slow corners (Design review findings, finding 4). Below the lower edge, a copy without N3 no longer overstresses N1, and the faults cut_n3 and cut_n4 could pass. The window does not apply at the fast corner, where the stress row alone bounds INT.
+
+.. list-table:: Locked rows of the bias
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+   * - current from VDDQ with both supplies up (nA)
+     - at most 100
+   * - VBIAS within 50 mV of its final value after both supplies are up (us)
+     - at most 100
+   * - VBIAS droop when eight LSUP_X1 loads switch together, either edge (V)
+     - at most 0.25
+
+These rows are judged by bench lsbias, which needs the layout of LSBIAS_X1 and is still pending.

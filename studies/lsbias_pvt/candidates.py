@@ -6,12 +6,13 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 FOLDER = HERE / "candidates"
-CHOSEN = "chain32_vss_diode3x7"
+CHOSEN = "chain18_vdd_diode3x8p5"
 
 # source length, source gate net, diode device count, diode device length (um)
 CANDIDATES = ((8, "VSS", 2, 9.4), (8, "VDD", 2, 9.4), (12, "VDD", 2, 9.4), (16, "VDD", 2, 9.4),
               (16, "VSS", 2, 9.4), (24, "VSS", 2, 9.4), (32, "VSS", 2, 9.4), (32, "VSS", 3, 6.5),
-              (32, "VSS", 3, 7.0), (32, "VSS", 3, 9.4))
+              (32, "VSS", 3, 7.0), (32, "VSS", 3, 9.4), (16, "VDD", 3, 7.5),
+              (18, "VDD", 3, 8.0), (18, "VDD", 3, 8.5), (20, "VDD", 3, 8.5))
 COUNTS = {2: "two", 3: "three"}
 
 
