@@ -24,10 +24,12 @@ XMS12 S12 VDD S11 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
 XMS13 S13 VDD S12 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
 XMS14 S14 VDD S13 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
 XMS15 S15 VDD S14 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
-XMS16 VBIAS VDD S15 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
-XMP1 D1 VDD VBIAS VBIAS sg13_hv_pmos w=0.15u l=7.5u ng=1
-XMP2 D2 VDD D1 VBIAS sg13_hv_pmos w=0.15u l=7.5u ng=1
-XMP3 VDD VDD D2 VBIAS sg13_hv_pmos w=0.15u l=7.5u ng=1
+XMS16 S16 VDD S15 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
+XMS17 S17 VDD S16 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
+XMS18 VBIAS VDD S17 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
+XMP1 D1 VDD VBIAS VBIAS sg13_hv_pmos w=0.15u l=8.5u ng=1
+XMP2 D2 VDD D1 VBIAS sg13_hv_pmos w=0.15u l=8.5u ng=1
+XMP3 VDD VDD D2 VBIAS sg13_hv_pmos w=0.15u l=8.5u ng=1
 XMC VSS VBIAS VSS VSS sg13_hv_nmos w=26u l=5u ng=4
 .ends LSBIAS_VSS_PLATE
 

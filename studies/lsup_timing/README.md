@@ -6,13 +6,13 @@ The delay deck starts from the operating point with A low, raises A at 10 ns wit
 
 | Figure | LSBIAS_X1 | two-diode bias | Deck |
 |---|---|---|---|
-| VBIAS, typical (V) | 2.380 | 2.440 | delay_typ, delay_typ_two_diodes |
-| A rising, first edge after rest (ps) | 156.5 | 155.4 | delay_typ, delay_typ_two_diodes |
-| A falling (ps) | 607.7 | 612.0 | delay_typ, delay_typ_two_diodes |
-| A rising, second edge (ps) | 155.1 | 154.0 | delay_typ, delay_typ_two_diodes |
+| VBIAS, typical (V) | 2.383 | 2.440 | delay_typ, delay_typ_two_diodes |
+| A rising, first edge after rest (ps) | 156.4 | 155.4 | delay_typ, delay_typ_two_diodes |
+| A falling (ps) | 607.9 | 612.0 | delay_typ, delay_typ_two_diodes |
+| A rising, second edge (ps) | 155.0 | 154.0 | delay_typ, delay_typ_two_diodes |
 | lowest VDD that switches, slow (V) | 0.60 | 0.60 | lowvdd_slow, lowvdd_slow_two_diodes |
 
-The figures come from ngspice 45, run on LSUP_X1 extracted at commit 7834709 with the bias netlists of that commit (cells/LSBIAS_X1.spice, and studies/lsbias_pvt/candidates/two_diodes.spice for the first design).
+The figures come from ngspice 45, run on LSUP_X1 extracted at commit 7533195 with the bias netlists of that commit (cells/LSBIAS_X1.spice, and studies/lsbias_pvt/candidates/two_diodes.spice for the first design).
 
 ## Running
 
