@@ -18,18 +18,18 @@ INT matters on the first edge of A after a long rest. On a 20 ps rise of A, M1 c
 
 The old cell (two_diodes) is LSBIAS_X1 as it was before commit d9bc751. An 8-device sg13_hv_pmos source with its gates on MID feeds an sg13_hv_nmos diode (a replica of the clamp) over an sg13_hv_pmos diode, and a detector shorts MID to VSS while VDD is off. Both diodes run in weak inversion, so their drops grow as the temperature falls. At tt 1.20/3.30 V its VBIAS − VDD goes from 1.402 V at -40 C to 0.950 V at 125 C, about -2.7 mV/K (results/two_diodes_all.txt).
 
-The chain candidates share one structure. A source of N series sg13_hv_pmos of 0.15/9 um runs from VDDQ to VBIAS, with its gates on VSS or on VDD. A diode of two or three series sg13_hv_pmos of 0.15 um width, gates on VDD and NWell on VBIAS, carries the current on to VDD. The series devices act as one long PMOS with its source on VBIAS and its gate and drain on VDD, so VBIAS − VDD is its source-gate voltage at the source current. It is biased near its zero temperature coefficient point, where the drop in threshold and the drop in mobility with rising temperature cancel. At tt 1.20/3.30 V the chosen cell's VBIAS − VDD goes from 1.217 V at -40 C to 1.131 V at 125 C, about -0.5 mV/K (results/chain32_vss_diode3x7_all.txt).
+The chain candidates share one structure. A source of N series sg13_hv_pmos of 0.15/9 um runs from VDDQ to VBIAS, with its gates on VSS or on VDD. A diode of two or three series sg13_hv_pmos of 0.15 um width, gates on VDD and NWell on VBIAS, carries the current on to VDD. The series devices act as one long PMOS with its source on VBIAS and its gate and drain on VDD, so VBIAS − VDD is its source-gate voltage at the source current. It is biased near its zero temperature coefficient point, where the drop in threshold and the drop in mobility with rising temperature cancel. At tt 1.20/3.30 V the chosen cell's VBIAS − VDD goes from 1.212 V at -40 C to 1.122 V at 125 C, about -0.5 mV/K (results/chain18_vdd_diode3x8p5_all.txt).
 
 | Part | Effect |
 |---|---|
 | source length | the current, and so the current limit; a longer chain draws less |
 | source gates on VSS | full VDDQ of drive, so more devices are needed for the same current |
 | source gates on VDD | VDDQ − VDD of drive, so fewer devices are needed |
-| diode length (count times device length) | VBIAS − VDD at a given current: 18.8 um for 2 x 9.4, 19.5 um for 3 x 6.5, 21 um for 3 x 7, 28.2 um for 3 x 9.4 |
+| diode length (count times device length) | VBIAS − VDD at a given current: 18.8 um for 2 x 9.4, 19.5 um for 3 x 6.5, 21 um for 3 x 7, 22.5 um for 3 x 7.5, 24 um for 3 x 8, 25.5 um for 3 x 8.5, 28.2 um for 3 x 9.4 |
 
-With the temperature drift gone, the supplies are what is left. The source current rises with VDDQ − VBIAS, and the diode turns that into VBIAS − VDD. For the chosen cell at tt 25 C and VDD 1.32 V, raising VDDQ from 3.0 to 3.6 V takes the current from 30.7 to 57.2 nA and VBIAS − VDD from 1.076 to 1.254 V. Every chain candidate ends up with an INT spread of 0.46 to 0.49 V over the key points, against 0.88 V for the old cell.
+With the temperature drift gone, the supplies are what is left. The source current rises with VDDQ − VBIAS, and the diode turns that into VBIAS − VDD. For the chosen cell at tt 25 C and VDD 1.32 V, raising VDDQ from 3.0 to 3.6 V takes the current from 19.6 to 46.5 nA and VBIAS − VDD from 1.019 to 1.252 V. Every chain candidate ends up with an INT spread of 0.46 to 0.49 V over the key points, against 0.88 V for the old cell.
 
-Every candidate keeps the decap XMC (sg13_hv_nmos 26/5 um, 4 fingers, gate on VBIAS, source and drain on VDD). The netlists are in candidates/. All chain netlists are written by candidates.py, and chain32_vss_diode3x7 has exactly the devices of cells/LSBIAS_X1.spice. two_diodes is the old cell with a new title line.
+Every candidate keeps the decap XMC (sg13_hv_nmos 26/5 um, 4 fingers, gate on VBIAS, source and drain on VDD). The netlists are in candidates/. All chain netlists are written by candidates.py, and chain18_vdd_diode3x8p5 has exactly the devices of cells/LSBIAS_X1.spice. two_diodes is the old cell with a new title line.
 
 The cascode trial (candidates/lsup_wide_cascode.spice) is cells/LSUP_X1.spice with N3 and N4 at 4 um and N1 and N2 at 1 um. It is run with two_diodes, to see how far the cascode alone lowers the spike with the old bias.
 
@@ -65,31 +65,39 @@ Each row is from results/CANDIDATE_key.txt, made by the command in that file's f
 | chain24_vss_diode2x9p4 | 1.851 | 1.646 | 2.043 | 1.6106 | 105.7 | 0.465 | fails the bias current |
 | chain32_vss_diode2x9p4 | 1.790 | 1.588 | 1.980 | 1.5502 | 83.5 | 0.462 | meets every limit, INT at tt 40 mV above the lower limit |
 | chain32_vss_diode3x6p5 | 1.794 | 1.593 | 1.986 | 1.5552 | 83.2 | 0.463 | meets every limit, INT at tt 44 mV above the lower limit |
-| chain32_vss_diode3x7 | 1.810 | 1.608 | 2.002 | 1.5708 | 82.2 | 0.464 | chosen, meets every limit |
+| chain32_vss_diode3x7 | 1.810 | 1.608 | 2.002 | 1.5708 | 82.2 | 0.464 | meets every limit here, but stops ngspice in the stress bench (below) |
 | chain32_vss_diode3x9p4 | 1.876 | 1.670 | 2.069 | 1.6358 | 77.4 | 0.467 | meets every limit, spike 14 mV under 1.65 V |
+| chain16_vdd_diode3x7p5 | 1.800 | 1.590 | 1.996 | 1.5653 | 77.8 | 0.469 | meets every limit here; over the 75 points the bias current reaches 99.8 nA |
+| chain18_vdd_diode3x8 | 1.788 | 1.578 | 1.984 | 1.5532 | 69.4 | 0.468 | meets every limit, INT at tt 38 mV above the lower limit |
+| chain18_vdd_diode3x8p5 | 1.803 | 1.592 | 1.999 | 1.5678 | 69.1 | 0.469 | chosen, meets every limit |
+| chain20_vdd_diode3x8p5 | 1.778 | 1.569 | 1.973 | 1.5431 | 62.6 | 0.467 | meets every limit, INT at tt 28 mV above the lower limit |
 | lsup_wide_cascode with two_diodes | 1.875 | 1.578 | 2.221 | 1.6179 | 74.3 | 0.851 | meets every limit at the key points, spike 32 mV under 1.65 V |
+
+## Why the source gates sit on VDD
+
+chain32_vss_diode3x7 was the first choice. In the stress bench on the extracted LSUP_X1 (``make pvt`` at commit d9bc751, stopped after its first eight points), ngspice stopped with a time step too small in vdd_off or vddq_off at tt -40 C 1.08/3.00, 1.20/3.30 and 1.32/3.60 V and at tt 125 C 1.08/3.00 V, each time on a 50 ns ramp of VDDQ and again on the run with a smaller maximum step. The saved nodes showed the chain's inner nodes pulled to -3 V by the quasi-static channel charge of its 9 um devices as their channels formed. With the gates on VDD the channels form only once VDDQ is above VDD, and a chain of 16 gives about the same VBIAS. chain16_vdd_diode3x7p5 ran the bench through, but over the 75 points of this study its bias current reached 99.8 nA at ff -40 C 1.08/3.60 V, where VDDQ − VDD is largest. Two more devices bring that to 88.7 nA, and a diode 3 um longer restores INT at tt, which gives the chosen chain18_vdd_diode3x8p5.
 
 ## All 75 points
 
-The old and the chosen cell were run at all 75 points: the processes tt, ff, ss, fs and sf, the temperatures -40, 25 and 125 C, and the supply pairs (VDD, VDDQ) of (1.08, 3.00), (1.20, 3.30), (1.32, 3.60), (1.08, 3.60) and (1.32, 3.00) V. The figures are from results/two_diodes_all.txt and results/chain32_vss_diode3x7_all.txt.
+The old cell, the first choice, the chain of 16 and the chosen cell were run at all 75 points: the processes tt, ff, ss, fs and sf, the temperatures -40, 25 and 125 C, and the supply pairs (VDD, VDDQ) of (1.08, 3.00), (1.20, 3.30), (1.32, 3.60), (1.08, 3.60) and (1.32, 3.00) V. The figures are from results/CANDIDATE_all.txt.
 
-| Figure | two_diodes | chain32_vss_diode3x7 |
-|---|---|---|
-| INT at rest | 1.342 to 2.219 V | 1.555 to 2.019 V |
-| INT spread | 0.877 V | 0.464 V |
-| lowest INT | ff 125 C 1.08/3.00 V | ff 125 C 1.08/3.00 V |
-| highest INT | ss -40 C 1.32/3.60 V | fs -40 C 1.32/3.60 V |
-| worst lv_max | 1.7817 V, N3 drain-source on the rise, ss -40 C 1.32/3.60 V | 1.5708 V, N3 drain-source on the rise, ss -40 C 1.32/3.60 V |
-| points over 1.65 V | 7 of 75 | 0 of 75 |
-| largest bias current | 106.0 nA at ff -40 C 1.08/3.60 V | 92.2 nA at ff -40 C 1.08/3.60 V |
-| points where X does not follow A | 0 | 0 |
-| decks run again with another solver | 3 | 1 |
+| Figure | two_diodes | chain32_vss_diode3x7 | chain16_vdd_diode3x7p5 | chain18_vdd_diode3x8p5 |
+|---|---|---|---|---|
+| INT at rest | 1.342 to 2.219 V | 1.555 to 2.019 V | 1.547 to 2.016 V | 1.549 to 2.018 V |
+| INT spread | 0.877 V | 0.464 V | 0.469 V | 0.469 V |
+| lowest INT | ff 125 C 1.08/3.00 V | ff 125 C 1.08/3.00 V | ff 125 C 1.08/3.00 V | ff 125 C 1.08/3.00 V |
+| highest INT | ss -40 C 1.32/3.60 V | fs -40 C 1.32/3.60 V | fs -40 C 1.32/3.60 V | fs -40 C 1.32/3.60 V |
+| worst lv_max | 1.7817 V, ss -40 C 1.32/3.60 V | 1.5708 V, ss -40 C 1.32/3.60 V | 1.5655 V, ss -40 C 1.08/3.60 V | 1.5681 V, ss -40 C 1.08/3.60 V |
+| points over 1.65 V | 7 of 75 | 0 of 75 | 0 of 75 | 0 of 75 |
+| largest bias current | 106.0 nA at ff -40 C 1.08/3.60 V | 92.2 nA at ff -40 C 1.08/3.60 V | 99.8 nA at ff -40 C 1.08/3.60 V | 88.7 nA at ff -40 C 1.08/3.60 V |
+| points where X does not follow A | 0 | 0 | 0 | 0 |
+| decks run again with another solver | 3 | 1 | 8 | 10 |
 
-The old cell's points over 1.65 V are ss -40 C at 1.32/3.60 (1.7817 V), 1.20/3.30 (1.7064 V), 1.08/3.60 (1.7042 V) and 1.32/3.00 (1.6780 V), sf -40 C 1.32/3.60 (1.6775 V), tt -40 C 1.32/3.60 (1.6608 V) and ss 25 C 1.32/3.60 (1.6523 V). Note that the bias current of both cells peaks at VDD 1.08 V with VDDQ 3.60 V, which is not a key point, and that the old cell exceeds 100 nA there.
+The worst lv_max is N3 drain-source on the rise of A for every cell. The old cell's points over 1.65 V are ss -40 C at 1.32/3.60 (1.7817 V), 1.20/3.30 (1.7064 V), 1.08/3.60 (1.7042 V) and 1.32/3.00 (1.6780 V), sf -40 C 1.32/3.60 (1.6775 V), tt -40 C 1.32/3.60 (1.6608 V) and ss 25 C 1.32/3.60 (1.6523 V). Note that the bias current of every cell peaks at VDD 1.08 V with VDDQ 3.60 V, which is not a key point, and that the old cell exceeds 100 nA there. The stress bench on the extracted LSUP_X1 with the chosen cell gives its own sweep in studies/pvt.
 
 ## Method
 
-Each point is two decks written by trial.py. Both start from an operating point, which is taken as the DC rest, and then run a 14 ns transient in which A switches with a 20 ps edge at 10 ns: up in the rise deck, down in the fall deck. VBIAS and the bias current come from the operating point, INT1 from that of the rise deck (A low) and INT2 from that of the fall deck (A high). ngspice's .meas records the largest magnitude of every terminal pair of N1 to N4 over the transient, and the level of X 0.1 ns before the end. The bias cell has its own VDDQ source, so its current is read alone. Every figure here is a schematic figure from a 20 ps edge after a DC rest. The extracted LSUP_X1, which this study does not run, gives about 30 to 50 mV less at the cold points.
+Each point is two decks written by trial.py. Both start from an operating point, which is taken as the DC rest, and then run a 14 ns transient in which A switches with a 20 ps edge at 10 ns: up in the rise deck, down in the fall deck. VBIAS and the bias current come from the operating point, INT1 from that of the rise deck (A low) and INT2 from that of the fall deck (A high). ngspice's .meas records the largest magnitude of every terminal pair of N1 to N4 over the transient, and the level of X 0.1 ns before the end. The bias cell has its own VDDQ source, so its current is read alone. Every figure here is a schematic figure from a 20 ps edge after a DC rest. The PVT sweep of studies/pvt runs the stress bench on the extracted LSUP_X1 with the chosen cell, and its worst point (1.5378 V at ss -40 C 1.08/3.60 V) is 30 mV under this study's 1.5681 V there.
 
 The decks use reltol=1e-6 with a 2 ps maximum step. Single decks run again with the .option line edited gave spikes 15 to 40 mV lower with ngspice's default reltol of 1e-3, and 1 to 3 mV higher with reltol=1e-7 and a 0.25 ps maximum step.
 
@@ -97,13 +105,13 @@ The operating point of the long bias chains sometimes fails at cold points, and 
 
 ## Running
 
-trial.py needs Python 3.11 or later with its standard library only, ngspice and the kit under $PDK_ROOT/ihp-sg13g2. It copies the project's .spiceinit into every run folder. Each run uses one ngspice thread, and --jobs sets how many points run at once. The figures above were made from the repository's root with three points at a time on three cores:
+trial.py needs Python 3.11 or later with its standard library only, ngspice and the kit under $PDK_ROOT/ihp-sg13g2. It copies the project's .spiceinit into every run folder. Each run uses one ngspice thread, and --jobs sets how many points run at once. The figures above were made from the repository's root, each with the command in the first line of its results file, for example:
 
 ```
 python3 studies/lsbias_pvt/candidates.py
 taskset -c 5,6,7 python3 studies/lsbias_pvt/trial.py --cell cells/LSUP_X1.spice \
-    --bias studies/lsbias_pvt/candidates/chain32_vss_diode3x7.spice --points key --jobs 3 \
-    --out build/lsbias_pvt/chain32_vss_diode3x7_key > studies/lsbias_pvt/results/chain32_vss_diode3x7_key.txt
+    --bias studies/lsbias_pvt/candidates/chain18_vdd_diode3x8p5.spice --points key --jobs 3 \
+    --out build/lsbias_pvt/chain18_vdd_diode3x8p5_key > studies/lsbias_pvt/results/chain18_vdd_diode3x8p5_key.txt
 ```
 
 --points takes key, all, or a comma list of PROCESS:TEMP:VDD:VDDQ (ss:-40:1.32:3.6). Each point gets a folder under --out with its decks (rise.sp, fall.sp), their logs, and the logs of any earlier attempts (rise.try1.log). --reread prints the table again from the logs already there and runs nothing.
