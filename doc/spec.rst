@@ -165,7 +165,7 @@ The cases of the bench that follow a long hold start from the DC operating point
    * - delay, A rising, typical (ps)
      - 155.4
      - 156.4
-     - studies/lsup_timing, delay_typ decks, extracted LSUP_X1, 10 fF
+     - studies/lsup_timing, delay_typ decks at commit 7533195, extracted LSUP_X1, 10 fF
    * - delay, A falling, typical (ps)
      - 612.0
      - 607.9
@@ -177,11 +177,11 @@ The cases of the bench that follow a long hold start from the DC operating point
    * - INT1 at rest, typical, slow and fast (V)
      - 1.852, 1.547, 2.038
      - 1.803, 1.592, 1.990
-     - stress_lsup_x1, int1_rest_v
+     - int1_rest_v of stress_lsup_x1, signoff sim at commit 0ebfbc2 for the two-diode bias and ``signoff run signoff/ucross.toml`` at commit 9cbdd05 for LSBIAS_X1
    * - lv_max_v, typical, slow and fast (V)
      - 1.387, 1.210, 1.452
      - 1.340, 1.204, 1.433
-     - stress_lsup_x1 through signoff sim
+     - as the row above
    * - lv_max_v over the PVT sweep (V)
      - 1.7817 (7 of 75 points over 1.65 V)
      - 1.5378 (none over)
