@@ -127,32 +127,30 @@ def test_garbled_result_is_not_measured(tmp_path, bench, stress, reason):
     assert "| largest lv_max_v | not measured |" in text
 
 
-def test_garbled_run_record_is_not_measured(tmp_path):
-    results = tmp_path / "results"
-    write_sweep(results, [TYPICAL])
+def spoil_run_record(results):
     (write_point(results, TYPICAL) / "run.json").write_text("{\"exit\": 0")
-    code, rows, _ = run_summary(tmp_path)
-    assert code == 1
-    assert rows[TYPICAL]["status"] == "not measured (run.json is garbled)"
 
 
-def test_failed_run_with_a_figure_is_not_measured(tmp_path):
-    results = tmp_path / "results"
-    write_sweep(results, [TYPICAL])
+def spoil_exit(results):
     write_point(results, TYPICAL, exit=1)
-    code, rows, _ = run_summary(tmp_path)
-    assert code == 1
-    assert rows[TYPICAL]["status"] == "not measured (signoff sim exit 1)"
 
 
-def test_stress_log_of_another_point_is_not_measured(tmp_path):
-    results = tmp_path / "results"
-    write_sweep(results, [TYPICAL])
+def spoil_stress_log(results):
     folder = write_point(results, TYPICAL)
     (folder / "stress.log").write_text(case("stress.txt").replace(TYPICAL, SLOW))
+
+
+@pytest.mark.parametrize("spoil, reason", [
+    (spoil_run_record, "run.json is garbled"),
+    (spoil_exit, "signoff sim exit 1"),
+    (spoil_stress_log, f"stress.log is not of {TYPICAL}")])
+def test_spoiled_point_is_not_measured(tmp_path, spoil, reason):
+    results = tmp_path / "results"
+    write_sweep(results, [TYPICAL])
+    spoil(results)
     code, rows, _ = run_summary(tmp_path)
     assert code == 1
-    assert rows[TYPICAL]["status"] == f"not measured (stress.log is not of {TYPICAL})"
+    assert rows[TYPICAL]["status"] == f"not measured ({reason})"
 
 
 def test_worst_line_disagreeing_with_figure_is_not_measured(tmp_path):

@@ -468,16 +468,21 @@ def test_bench_fails_when_the_third_run_stalls_too(tmp_path, monkeypatch, capsys
     assert "lv_max_v" not in out.out and "Timestep too small" in out.err
 
 
+def powered_line(name, ramp, hold):
+    line = stress.Timeline(name, 1.2, 3.3, *STEPS)
+    line.ramp("vdd", True, ramp)
+    line.ramp("vddq", True, ramp)
+    line.hold(hold)
+    return line
+
+
 @pytest.mark.parametrize("step, retry, analysis", [(2e-6, "150 ns", "1.5e-07"),
                                                    (150e-9, "105 ns", "1.05e-07")])
 def test_stalled_long_step_runs_again_at_the_base_step(tmp_path, monkeypatch, step, retry,
                                                        analysis):
     bench = settle_bench(tmp_path, ["INT1", "M1"])
     stalling_ngspice(tmp_path, monkeypatch, 1)
-    line = stress.Timeline("vddq_off", 1.2, 3.3, *STEPS)
-    line.ramp("vdd", True, 1e-6)
-    line.ramp("vddq", True, 1e-6)
-    line.hold(4e-6)
+    line = powered_line("vddq_off", 1e-6, 4e-6)
     notes = []
     result = bench.simulate(line, tmp_path, step, notes.append, 150e-9)
     assert result["time"][-1] == pytest.approx(6e-6)
@@ -489,10 +494,7 @@ def test_stalled_long_step_runs_again_at_the_base_step(tmp_path, monkeypatch, st
 def test_twice_stalled_run_takes_the_stall_step_and_trap(tmp_path, monkeypatch, step):
     bench = settle_bench(tmp_path, ["INT1", "M1"])
     stalling_ngspice(tmp_path, monkeypatch, 2)
-    line = stress.Timeline("vdd_off", 1.2, 3.3, *STEPS)
-    line.ramp("vdd", True, 50e-9)
-    line.ramp("vddq", True, 50e-9)
-    line.hold(1e-6)
+    line = powered_line("vdd_off", 50e-9, 1e-6)
     notes = []
     result = bench.simulate(line, tmp_path, step, notes.append, 150e-9)
     assert result["time"][-1] == pytest.approx(1.1e-6)

@@ -17,15 +17,13 @@ ROOT = HERE.parents[1]
 LIMITS = ROOT / "signoff" / "ucross.limits.toml"
 LIMIT_ROW = "lsup_x1_stress"
 
-PROCESSES = ("tt", "ff", "ss", "fs", "sf")
-TEMPERATURES = (-40, 25, 125)
-SUPPLIES = ((1.08, 3.0), (1.20, 3.3), (1.32, 3.6), (1.08, 3.6), (1.32, 3.0))
+# the points and passive corners of the PVT sweep, so that both studies run the same 75 points
+sys.path.insert(0, str(ROOT / "studies" / "pvt"))
+from corners import PASSIVES, PROCESSES, SUPPLIES, TEMPERATURES  # noqa: E402
+
 KEY = (("tt", 25, 1.20, 3.3), ("ss", 125, 1.08, 3.0), ("ff", -40, 1.32, 3.6), ("ss", -40, 1.32, 3.6),
        ("sf", -40, 1.32, 3.6), ("fs", -40, 1.32, 3.6), ("ss", -40, 1.32, 3.0), ("tt", -40, 1.32, 3.6),
        ("ff", 125, 1.08, 3.0), ("ss", 125, 1.32, 3.6))
-# tt, fs and sf keep the typical resistors and capacitors, as the project's typical corner does
-PASSIVES = {"ss": "wcs", "ff": "bcs"}
-
 EDGES = ("rise", "fall")
 DEVICES = ("N1", "N2", "N3", "N4")
 # terminal order of a device line: drain, gate, source, bulk
