@@ -28,7 +28,7 @@ Two commands do the whole set-up on a fresh machine, from the repository's root:
     make          # every cell's views rebuilt from source: GDS, LEF, extracted netlists
     make test     # the tests, then the whole sign-off
 
-`make` creates a Python 3.12 virtual environment in build/venv with uv, builds each cell's GDS in build/gds, checks it against the cell template, writes its LEF to build/lef and its extracted netlist to build/extracted. `make views` copies the rebuilt LEF over the committed files in lef/. `.ci/run` is the CI job: it installs what is missing, runs both commands and prints signoff/pending.
+`make` creates a virtual environment in build/venv with `python3.12 -m venv` (pyenv's Python 3.12.1), installs the packages into it with uv, builds each cell's GDS in build/gds, checks it against the cell template, writes its LEF to build/lef and its extracted netlist to build/extracted. `make views` copies the rebuilt LEF over the committed files in lef/. `.ci/run` is the CI job: it installs make, patch, rsync and git where they are missing, stops with a message where PDK_ROOT, the kit, Python 3.12 with its venv module or one of the EDA tools below is missing, runs both commands and prints signoff/pending.
 
 `make pvt` runs the stress bench of LSUP_X1 at the 75 points of the PVT sweep, one `signoff sim` run a point on every core, and writes studies/pvt/README.md and results.csv. It is too long for CI; the sweep of commit 07d4a6c took 13 minutes on eight cores. `make pvt POINTS="ss_1p32V_3p60V_m40C tt_1p20V_3p30V_25C" JOBS=2` runs chosen points and writes its table to build/pvt.
 
