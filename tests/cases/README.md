@@ -1,0 +1,30 @@
+# Test inputs
+
+The netlists in this folder were written for the tests, each described by its title line. The text files in lsbias_pvt/ and pvt/ are tool output, captured from real runs and then cut or edited as below, so that the readers are tested on what ngspice and the stress bench print.
+
+## Netlists
+
+| File | Written as |
+|---|---|
+| stress_hand.spice | one sg13_lv_nmos with every terminal on a port, for the hand-calculated stress case |
+| stress_extracted.spice | a two-stage buffer in the form of a flat extracted netlist, ports out of the usual order |
+| stress_nested.spice | two inverters with stacked pull-downs, each its own subcircuit, under one cell |
+| stress_garbled.spice | an inverter whose PMOS line has lost its model name and gained a stray value |
+| stress_reference.spice | a conventional cross-coupled level-up shifter without VBIAS, small enough for bench runs in tests |
+| stress_still.spice | a level-up shifter whose INT sits between two 100 M resistors from VDDQ, at rest from its operating point |
+| stress_drift.spice | a level-up shifter whose INT starts at VDDQ/2 and is charged by 1 nA from 1 ns on, so that it is not at rest |
+
+## Captured output
+
+| File | Source | Changes |
+|---|---|---|
+| lsbias_pvt/rise.txt | rise.log of `python3 studies/lsbias_pvt/trial.py --points tt:25:1.2:3.3` at commit 0032dea (ngspice output with trial.py's exit line) | the "Initial Transient Solution" node table and the "Reference value" progress output removed; every figure as printed |
+| lsbias_pvt/fall.txt | fall.log of the same run | as rise.txt, and one blank line removed |
+| pvt/bench.txt | command.log of `signoff sim studies/pvt/pvt.toml stress_lsup_x1 --corner tt_1p20V_3p30V_25C --out build/pvt/tt_1p20V_3p30V_25C/sim` at commit c806a68 | the absolute run folder in the first line shortened to its path from the repository's root |
+| pvt/bench_no_figure.txt | bench.txt | the lv_max_v line removed |
+| pvt/bench_not_a_number.txt | bench.txt | lv_max_v set to nan |
+| pvt/bench_rest.txt | bench.txt | int1_rest_v and int2_rest_v lines added by hand with 1.852300, the INT1 value of the settle lines of stress.txt, because the bench of commit c806a68 did not print them yet |
+| pvt/stress.txt | stress.log of the same run | the absolute path in the second line shortened as in bench.txt; the simulation time differs from run to run (41.2 s as captured, 29.9 s on a second run of the same commit) |
+| pvt/stress_no_worst.txt | stress.txt | cut after the first 60 lines, so that the worst line and the figures are missing |
+
+The same commands run again at their commits gave output equal to these files except for the changes listed.
