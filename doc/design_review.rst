@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture looked for failures in ordinary operation, in limits and mode changes, and in budgets, on schematic sketches before any cell was drawn (findings 1 to 10). A second review added the fast corner, stress over PVT and the block's 3.3 V nets, from a stress run on the extracted LSUP_X1 and short schematic runs (findings 11 to 15), and took up the two cases of "Cases from a second review of the plan" (case 1 with finding 14, case 2 in its own row). Each finding below carries its fix and the test or run that covers it. Where that test does not exist yet, the row names its entry in signoff/pending.
+The design review of the architecture looked for failures in ordinary operation, in limits and mode changes, and in budgets, on schematic sketches before any cell was drawn (findings 1 to 10). A second review added the fast corner, stress over PVT and the block's 3.3 V nets, from a stress run on the extracted LSUP_X1 and short schematic runs (findings 11 to 15), and took up the two cases of "Cases from a second review of the plan" (case 1 with finding 14, case 2 in its own row). Each finding below carries its fix and the test or run that covers it. Where that test does not exist yet, the row names its entry in signoff/pending. A figure in the failing-case column is the review's own (Design review of the architecture, under the finding's number) unless the row names a run of this repository, and every other figure names its run.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ The design review of the architecture looked for failures in ordinary operation,
    * - 4
      - Two stacked diodes at 50 nA set VBIAS near 3.0 V, INT settled at 2.37 V and N3 saw 1.85 V on the first rising edge after a hold.
      - high
-     - INT window of the project's own (1.75 to 1.95 V at the typical corner, at most 1.95 V at every corner), held by LSBIAS_X1.
-     - The stress row lsup_x1_stress at both corners with LSBIAS_X1 on the cell's VDD, and the faults cut_n3 and cut_n4, which must fail it. The INT rows lsbias_int and lsbias_int_typ wait for bench lsbias (plan:bench:lsbias).
+     - INT window of the project's own (1.75 to 1.95 V at the typical corner, at most 1.95 V at the typical and slow corners), held by LSBIAS_X1.
+     - The stress row lsup_x1_stress at all three corners with LSBIAS_X1 on the cell's VDD, and the faults cut_n3 and cut_n4, which must fail it. The INT rows lsbias_int and lsbias_int_typ wait for bench lsbias (plan:bench:lsbias).
    * - 5
      - With VDD off and an ideal VBIAS of 2.64 V, INT1 sat at 1.99 V with the cascode's gate at 0 V.
      - high
@@ -63,19 +63,19 @@ The design review of the architecture looked for failures in ordinary operation,
      - LSUP_X1's stretch row is 200 MHz at the slow corner; 480 MHz belongs to LSUPC_X1.
      - Pending: bench speed_lsup_x1 (plan:bench:speed_lsup_x1).
    * - 11
-     - At ss, -40 C, VDD 1.32 V and VDDQ 3.6 V, INT rested at 2.22 V and N3 saw 1.735 V drain-source on a 20 ps rising edge of A, while the two CI corners of the time gave 1.39 and 1.21 V.
+     - At ss, -40 C, VDD 1.32 V and VDDQ 3.6 V, INT rested at 2.22 V and N3 saw 1.735 V drain-source on a 20 ps rising edge of A, while the two CI corners of the time gave 1.39 and 1.21 V. The bench of commit 883f306, the last with the two-diode bias, gives 1.7357 V on N3 with INT at 2.225 V there (``signoff sim studies/pvt/pvt.toml stress_lsup_x1 --corner ss_1p32V_3p60V_m40C``).
      - high
-     - The fast corner fast_1p32V_3p60V_m40C in the locked limits and a 75-point PVT sweep of the stress bench. LSBIAS_X1 now sets VBIAS with one long sg13_hv_pmos diode near its zero temperature coefficient point, fed by a chain of 18 sg13_hv_pmos with their gates on VDD, in place of the two diodes in weak inversion. INT at that point fell to 2.005 V.
-     - stress_lsup_x1 at all three corners in ``signoff run signoff/ucross.toml``, and the sweep table of studies/pvt (``make pvt``): at most 1.5378 V, N3 drain-source at ss, -40 C, 1.08 V and 3.6 V, and none of the 75 points over 1.65 V. The candidates tried are in studies/lsbias_pvt.
+     - The fast corner fast_1p32V_3p60V_m40C in the locked limits and a 75-point PVT sweep of the stress bench. LSBIAS_X1 now sets VBIAS with one long sg13_hv_pmos diode near its zero temperature coefficient point, fed by a chain of 18 sg13_hv_pmos with their gates on VDD, in place of the two diodes in weak inversion. INT at that point fell to 2.005 V (``make pvt`` at commit 07d4a6c).
+     - stress_lsup_x1 at all three corners in ``signoff run signoff/ucross.toml``, and the sweep table of studies/pvt (``make pvt``): at commit 07d4a6c at most 1.5378 V, N3 drain-source at ss, -40 C, 1.08 V and 3.6 V, and none of the 75 points over 1.65 V. The candidates tried are in studies/lsbias_pvt.
    * - 12
-     - From the DC rest at the same cold point, N4 saw 1.671 V on the falling edge of A, and changing only one half of the cell left it over the limit.
+     - From the DC rest at the same cold point, N4 saw 1.671 V on the falling edge of A, and changing only one half of the cell left it over the limit. The run of commit 883f306 named under finding 11 gives 1.6494 V on N4 there, in rest_high.
      - medium
      - The bias change lowers INT1 and INT2 alike, and the sweep takes its figure from both edges after a DC rest (rest_low for N3, rest_high for N4).
      - The sweep table names the worst device at every point. N4 peaks at 1.4694 V, on the falling edge of A from the DC rest at ss, -40 C, 1.08 V and 3.6 V.
    * - 13
      - At -40 C INT settles over 1 to 2 ms. The bench either stopped with "lengthen the holds", which drops the whole row from signoff's tables, or accepted INT a few mV short of rest and under-read the spike by 9 to 18 mV.
      - high
-     - rest_low and rest_high start from the DC operating point, with a nodeset from the end of a settle run, and fail when a watched net moves by 1 mV in the first 5 us. Settling is judged against those rest values, and settle holds and power-sequence holds grow fourfold, at most three times, before the bench fails without a figure. Each sweep point is its own signoff sim run, and a point with no value is recorded as not measured.
+     - rest_low and rest_high start from the DC operating point, with a nodeset from the end of a settle run, and fail when a watched net moves by 1 mV in the first 5 us. Settling is judged against those rest values, and each settle run and each power sequence runs at most three times, with holds of 1, 4 and 16 times the base, before the bench fails without a figure. Each sweep point is its own signoff sim run, and a point with no value is recorded as not measured.
      - tests/test_stress.py (test_still_operating_point_passes, test_drifting_start_fails, test_still_limit_just_under_and_over, test_hold_that_ends_still_but_away_from_rest_is_not_settled, test_settling_to_rest_across_nets_and_phases_in_both_orders, test_sequence_that_settles_on_the_second_run, test_sequence_that_never_settles_fails_after_the_last_run) and tests/test_pvt.py (test_missing_result_file_is_not_measured, test_garbled_result_is_not_measured).
    * - 14
      - Second-review case 1 and a second reading: the flow buffers ports and repairs slow nets with sg13g2 cells on VDD. A kit buffer between LSUP_X1 and GRINV_X4 or on VBIAS puts more than 1.65 V on 1.2 V gates and passes DRC, LVS, routing and timing.
@@ -90,7 +90,7 @@ The design review of the architecture looked for failures in ordinary operation,
    * - case 2
      - Second-review case 2: stress and INT were never checked at high supply. At VDD 1.32 V and -40 C the diode-referenced bias raised INT above 2.0 V and N3 over the limit.
      - high
-     - As finding 11. The case held for the first bias (1.7357 V at ss, -40 C, 1.32 V, 3.6 V in a stress_lsup_x1 run through signoff sim).
+     - As finding 11. The case held for the first bias: 1.7357 V at ss, -40 C, 1.32 V and 3.6 V in the run of commit 883f306 named under finding 11.
      - As finding 11. The fast corner is a locked corner, and the sweep covers every pair of VDD and VDDQ at -40 C.
 
 The review's minor points are taken as follows. Pins sit on x = 0.48 k um and the block will set its own Metal2 tracks. The benches do not rely on gmin, which does not reach the OSDI models.
