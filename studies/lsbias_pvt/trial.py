@@ -10,6 +10,7 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from decimal import Decimal
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -35,9 +36,10 @@ EDGE_AT = 10e-9
 END = 14e-9
 # X must be within a tenth of VDDQ of the rail that A asks for at the end of a deck
 FOLLOW = 0.1
-# With the default reltol of 1e-3 the N3 and N4 spikes come out 15 to 40 mV low. From 1e-6, a tenth
-# of the tolerance and an eighth of the step raise them by 1 to 3 mV.
-OPTIONS = "method=gear reltol=1e-6"
+OPTIONS = "method=gear"
+RELTOL = "1e-6"
+MAX_STEP = "2p"
+SCALES = {"f": -15, "p": -12, "n": -9}
 # The operating point of the long bias chains now and then fails at cold points, and ngspice then
 # falls back to a short transient that is not a DC rest. Which solver gets through differs from point
 # to point, so a deck is run again with the next setting until one reads cleanly. Where two settings
@@ -151,6 +153,28 @@ def parse_points(text):
     return points
 
 
+def parse_reltol(text):
+    if not re.fullmatch(NUMBER, text) or not 0 < float(text) < 1:
+        raise ValueError(f"--reltol {text} is not a number between 0 and 1")
+    return text
+
+
+def parse_max_step(text):
+    match = re.fullmatch(rf"({NUMBER})([{''.join(SCALES)}])", text)
+    # decimal, so that a step of exactly the transient length is not lost to rounding
+    if not match or not 0 < Decimal(match[1]).scaleb(SCALES[match[2]]) <= Decimal(repr(END)):
+        raise ValueError(f"--max-step {text} is not a time with f, p or n, within the {END * 1e9:g} ns transient")
+    return text
+
+
+def parse_solver(text):
+    if text is None:
+        return SOLVERS
+    if not re.fullmatch(r"\d+", text) or not 1 <= int(text) <= len(SOLVERS):
+        raise ValueError(f"--solver {text} is not a setting from 1 to {len(SOLVERS)}")
+    return (SOLVERS[int(text) - 1],)
+
+
 def read_limit(path=LIMITS):
     try:
         rows = tomllib.loads(Path(path).read_text()).get("spec", [])
@@ -207,17 +231,17 @@ def title(point, edge):
     return f"* LSUP_X1 {edge} of A after a DC rest at {point.name}"
 
 
-def deck(point, edge, cell, bias, models, nets, solver):
+def deck(point, edge, cell, bias, models, nets, solver, reltol=RELTOL, max_step=MAX_STEP):
     start, end = (0, point.vdd) if edge == "rise" else (point.vdd, 0)
     lines = [title(point, edge), *model_lines(models, point.process), f".temp {point.temp}",
              f".include {cell}", f".include {bias}", "",
              f"vdd vdd 0 {point.vdd}", f"vddq vddq 0 {point.vddq}", f"vbiasq biasq 0 {point.vddq}",
              f"va a 0 pwl(0 {start} {EDGE_AT:g} {start} {EDGE_AT + 20e-12:g} {end})",
              "xbias vbias vdd biasq 0 LSBIAS_X1", f"x1 {' '.join(TOP[:5])} 0 LSUP_X1", "cx x 0 10f",
-             f".option {OPTIONS} {solver}", "", ".control", "op",
+             f".option {OPTIONS} reltol={reltol} {solver}", "", ".control", "op",
              "let vbias_v = v(vbias)", "let int1_v = v(x1.int1)", "let int2_v = v(x1.int2)",
              "let ibias_na = -i(vbiasq)*1e9", f"print {' '.join(REST)}", "",
-             f"tran 1p {END:g} 0 2p"]
+             f"tran 1p {END:g} 0 {max_step}"]
     for device in DEVICES:
         for pair, (first, second) in PAIRS.items():
             name = stress_name(device, pair)
@@ -242,7 +266,7 @@ def run_deck(folder, edge, text):
         log.write(f"trial: ngspice exit {code}\n")
 
 
-def run_point(point, folder, cell, bias, models, nets):
+def run_point(point, folder, cell, bias, models, nets, solvers=SOLVERS, reltol=RELTOL, max_step=MAX_STEP):
     # start from an empty folder, so that no earlier log is read as this run's
     if folder.exists():
         shutil.rmtree(folder)
@@ -250,13 +274,13 @@ def run_point(point, folder, cell, bias, models, nets):
     shutil.copyfile(ROOT / ".spiceinit", folder / ".spiceinit")
     for edge in EDGES:
         log = folder / f"{edge}.log"
-        for attempt, solver in enumerate(SOLVERS, 1):
-            run_deck(folder, edge, deck(point, edge, cell, bias, models, nets, solver))
+        for attempt, solver in enumerate(solvers, 1):
+            run_deck(folder, edge, deck(point, edge, cell, bias, models, nets, solver, reltol, max_step))
             try:
                 read_log(point, edge, log.read_text(errors="replace"))
                 break
             except NotMeasured:
-                if attempt < len(SOLVERS):
+                if attempt < len(solvers):
                     log.rename(folder / f"{edge}.try{attempt}.log")
 
 
@@ -372,7 +396,10 @@ def shown(path):
 
 def command(options):
     words = ["python3", shown(__file__), "--cell", shown(options.cell), "--bias", shown(options.bias),
-             "--points", options.points, "--jobs", str(options.jobs), "--out", shown(options.out)]
+             "--points", options.points, "--reltol", options.reltol, "--max-step", options.max_step]
+    if options.solver is not None:
+        words += ["--solver", options.solver]
+    words += ["--jobs", str(options.jobs), "--out", shown(options.out)]
     return " ".join(words + (["--reread"] if options.reread else []))
 
 
@@ -381,6 +408,9 @@ def main(argv=None):
     parser.add_argument("--cell", type=Path, default=ROOT / "cells" / "LSUP_X1.spice", help="LSUP_X1 netlist")
     parser.add_argument("--bias", type=Path, default=ROOT / "cells" / "LSBIAS_X1.spice", help="LSBIAS_X1 netlist")
     parser.add_argument("--points", default="key", help="key, all, or a comma list of PROCESS:TEMP:VDD:VDDQ")
+    parser.add_argument("--reltol", default=RELTOL, help="ngspice reltol of the decks")
+    parser.add_argument("--max-step", default=MAX_STEP, help="largest transient step, with f, p or n (2p)")
+    parser.add_argument("--solver", help=f"run only this solver setting, 1 to {len(SOLVERS)}, with no fallback")
     parser.add_argument("--jobs", type=int, default=1, help="points at once, each one ngspice thread")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "lsbias_pvt", help="folder for the runs")
     parser.add_argument("--reread", action="store_true", help="read the logs already in --out and run nothing")
@@ -388,6 +418,8 @@ def main(argv=None):
 
     try:
         points = parse_points(options.points)
+        solvers = parse_solver(options.solver)
+        reltol, max_step = parse_reltol(options.reltol), parse_max_step(options.max_step)
         limit = read_limit()
         if not options.reread:
             root = os.environ.get("PDK_ROOT")
@@ -411,7 +443,7 @@ def main(argv=None):
         folder = options.out / point.name
         if not options.reread:
             try:
-                run_point(point, folder, cell, bias, models, nets)
+                run_point(point, folder, cell, bias, models, nets, solvers, reltol, max_step)
             except OSError as error:
                 return Result(point, reason=f"not run, {error}")
         return read_point(point, folder)
