@@ -37,13 +37,16 @@ END = 14e-9
 # X must be within a tenth of VDDQ of the rail that A asks for at the end of a deck
 FOLLOW = 0.1
 OPTIONS = "method=gear"
+# The spikes need a tight tolerance. On the chosen cell at the key points, ngspice's default reltol of 1e-3
+# gave N3 spikes 14.9 to 46.8 mV lower where they stayed the worst pair, and 1e-7 with a 0.25 ps step gave
+# them 0.4 to 2.4 mV higher.
 RELTOL = "1e-6"
 MAX_STEP = "2p"
 SCALES = {"f": -15, "p": -12, "n": -9}
-# The operating point of the long bias chains now and then fails at cold points, and ngspice then
-# falls back to a short transient that is not a DC rest. Which solver gets through differs from point
-# to point, so a deck is run again with the next setting until one reads cleanly. Where two settings
-# converge they agree within 0.1 mV.
+# The operating point of the long bias chains now and then fails, and ngspice then falls back to a short
+# transient that is not a DC rest, or stops. Which solver gets through differs from point to point, so a
+# deck is run again with the next setting until one reads cleanly. On the chosen cell at the key points,
+# the settings that converged gave the same table to the last digit but for one spike 0.1 mV apart.
 SOLVERS = ("klu itl1=1000", "itl1=1000 rshunt=1e18", "klu itl1=1000 rshunt=1e16")
 # VBIAS must come out the same in both decks of a point
 VBIAS_MATCH = 1e-3

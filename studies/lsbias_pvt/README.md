@@ -99,9 +99,34 @@ The worst lv_max is N3 drain-source on the rise of A for every cell. The old cel
 
 Each point is two decks written by trial.py. Both start from an operating point, which is taken as the DC rest, and then run a 14 ns transient in which A switches with a 20 ps edge at 10 ns: up in the rise deck, down in the fall deck. VBIAS and the bias current come from the operating point, INT1 from that of the rise deck (A low) and INT2 from that of the fall deck (A high). ngspice's .meas records the largest magnitude of every terminal pair of N1 to N4 over the transient, and the level of X 0.1 ns before the end. The bias cell has its own VDDQ source, so its current is read alone. Every figure here is a schematic figure from a 20 ps edge after a DC rest. The PVT sweep of studies/pvt runs the stress bench on the extracted LSUP_X1 with the chosen cell, and its worst point (1.5378 V at ss -40 C 1.08/3.60 V) is 30 mV under this study's 1.5681 V there.
 
-The decks use reltol=1e-6 with a 2 ps maximum step. Single decks run again with the .option line edited gave spikes 15 to 40 mV lower with ngspice's default reltol of 1e-3, and 1 to 3 mV higher with reltol=1e-7 and a 0.25 ps maximum step.
+The decks use reltol=1e-6 with a 2 ps maximum step. The chosen cell was also run at the key points with ngspice's default reltol of 1e-3, and with reltol=1e-7 and a 0.25 ps maximum step, at commit 6b41158 with the commands in the first lines of results/chain18_vdd_diode3x8p5_key_reltol1e-3.txt and results/chain18_vdd_diode3x8p5_key_reltol1e-7_step0p25p.txt. The same commit reproduces the default run, results/chain18_vdd_diode3x8p5_key.txt, row for row. The worst pair is that of the default run, and a pair in parentheses is the worst pair of another run where it differs.
 
-The operating point of the long bias chains sometimes fails at cold points, and ngspice then falls back to a short transient that is not a DC rest. A log that shows this fallback, an error line, a non-zero exit, or a missing or non-numeric value is not read. The deck is run again with the next solver setting of trial.py (KLU, then Sparse with a 1e18 ohm shunt on every node, then KLU with a 1e16 ohm shunt), up to three times. On the decks tried by hand, the settings that converged agreed within 0.1 mV. A point whose VBIAS differs by more than 1 mV between its two decks is not measured either. A point that still cannot be read is printed as not measured and makes trial.py exit with 2.
+| Point | Worst pair | lv_max, reltol 1e-3 (V) | lv_max, reltol 1e-6, 2 ps (V) | lv_max, reltol 1e-7, 0.25 ps (V) |
+|---|---|---|---|---|
+| tt 25 C 1.20/3.30 V | N3 ds | 1.3640 | 1.3874 | 1.3878 |
+| ss 125 C 1.08/3.00 V | N3 ds | 1.2059 | 1.2208 | 1.2225 |
+| ff -40 C 1.32/3.60 V | N3 ds | 1.4467 (N4 gs) | 1.4650 | 1.4664 |
+| ss -40 C 1.32/3.60 V | N3 ds | 1.5446 | 1.5678 | 1.5691 |
+| sf -40 C 1.32/3.60 V | N3 ds | 1.5098 | 1.5263 | 1.5287 |
+| fs -40 C 1.32/3.60 V | N3 ds | 1.4749 | 1.5217 | 1.5235 |
+| ss -40 C 1.32/3.00 V | N2 gs | 1.4412 (N4 gs) | 1.4435 | 1.4438 |
+| tt -40 C 1.32/3.60 V | N3 ds | 1.4930 | 1.5295 | 1.5308 |
+| ff 125 C 1.08/3.00 V | N4 gs | 1.1800 | 1.1801 | 1.1802 |
+| ss 125 C 1.32/3.60 V | N4 gs | 1.4346 | 1.4346 | 1.4347 |
+
+With reltol 1e-3 the N3 spike comes out 14.9 mV lower at ss 125 C 1.08/3.00 V and 46.8 mV lower at fs -40 C 1.32/3.60 V, the least and the most over the six points where it stays the worst pair. At ff -40 C 1.32/3.60 V it drops below the N4 gate-source voltage, so it is at least 18.3 mV lower there. With reltol=1e-7 and a 0.25 ps maximum step the spike comes out 0.4 mV higher at tt 25 C 1.20/3.30 V and 2.4 mV higher at sf -40 C 1.32/3.60 V, the least and the most over the seven points where it is the worst pair. Where lv_max is a gate-source voltage it moves by at most 2.3 mV. VBIAS and the bias current do not change in the digits printed, and INT is at most 2 mV lower with reltol 1e-3 (fs -40 C 1.32/3.60 V).
+
+The operating point of the long bias chains sometimes fails, and ngspice then either falls back to a short transient that is not a DC rest or stops. A log that shows this fallback, an error line, a non-zero exit, or a missing or non-numeric value is not read. The deck is run again with the next solver setting of trial.py, up to three times. A point whose VBIAS differs by more than 1 mV between its two decks is not measured either. A point that still cannot be read is printed as not measured and makes trial.py exit with 2.
+
+With --solver N, only setting N is run and there is no fallback. The chosen cell was run at the key points with each setting alone, at commit 6b41158 with the commands in the first lines of results/chain18_vdd_diode3x8p5_key_solver1.txt, results/chain18_vdd_diode3x8p5_key_solver2.txt and results/chain18_vdd_diode3x8p5_key_solver3.txt.
+
+| Setting | Solver | Key points not measured with this setting alone |
+|---|---|---|
+| 1 | KLU | tt 25 C 1.20/3.30 V (fall deck, transient fallback), sf -40 C and tt -40 C 1.32/3.60 V (rise deck, no operating point, ngspice exit 1) |
+| 2 | Sparse with a 1e18 ohm shunt on every node | ff -40 C and fs -40 C 1.32/3.60 V (rise deck, transient fallback) |
+| 3 | KLU with a 1e16 ohm shunt | none |
+
+Two or more settings converged at every key point. Their figures agree in every column to the last digit printed (1 mV for VBIAS and INT, 0.1 nA for the bias current, 0.1 mV for lv_max), except lv_max at ss -40 C 1.32/3.60 V, which is 1.5678 V with settings 1 and 2 and 1.5677 V with setting 3. The default run, which ran three decks again with setting 2, gives the same figures as the settings alone.
 
 ## Running
 
@@ -114,7 +139,7 @@ taskset -c 5,6,7 python3 studies/lsbias_pvt/trial.py --cell cells/LSUP_X1.spice 
     --out build/lsbias_pvt/chain18_vdd_diode3x8p5_key > studies/lsbias_pvt/results/chain18_vdd_diode3x8p5_key.txt
 ```
 
---points takes key, all, or a comma list of PROCESS:TEMP:VDD:VDDQ (ss:-40:1.32:3.6). Each point gets a folder under --out with its decks (rise.sp, fall.sp), their logs, and the logs of any earlier attempts (rise.try1.log). --reread prints the table again from the logs already there and runs nothing.
+--points takes key, all, or a comma list of PROCESS:TEMP:VDD:VDDQ (ss:-40:1.32:3.6). --reltol and --max-step set the tolerance and the largest transient step of the decks (1e-6 and 2p by default, the step with an f, p or n suffix), and --solver N runs only setting N of the solver table, with no fallback. Each point gets a folder under --out with its decks (rise.sp, fall.sp), their logs, and the logs of any earlier attempts (rise.try1.log). --reread prints the table again from the logs already there and runs nothing.
 
 | Exit | Meaning |
 |---|---|
