@@ -1,6 +1,8 @@
 """Checks a cell's GDS against the cell template: frame, rails, ties, wells, oxide and pin tracks."""
 
 import argparse
+import json
+import os
 import pathlib
 import sys
 
@@ -12,6 +14,9 @@ from template import (  # noqa: E402
     ACTIV,
     BOUNDARY,
     CELL_HEIGHT,
+    CONT,
+    CONT_SIZE,
+    GATPOLY,
     METAL1,
     METAL1_TEXT,
     METAL2,
@@ -43,6 +48,34 @@ RAIL_NETS = ("VDD", "VSS", "VDDQ")
 
 # how far beyond its nominal edges a rail or tie is searched
 RAIL_SEARCH = 1.0
+
+# kit rule values: NWell enclosure of an NWell tie, GatPoly to Activ space, Activ enclosure of Cont
+RULE_FILE = pathlib.PurePosixPath("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+RULES = ("NW_e", "Gat_d", "Cnt_c")
+
+
+def kit_rules():
+    """The values of RULES, in um, from the kit's tech data under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so the kit's rule values cannot be read")
+    path = pathlib.Path(root) / RULE_FILE
+    if not path.is_file():
+        raise FileNotFoundError(f"no rule file {path}")
+    try:
+        data = json.loads(path.read_text())
+    except ValueError as error:
+        raise ValueError(f"{path} is not a JSON rule file: {error}") from error
+    table = data.get("drc_rules") if isinstance(data, dict) else None
+    if not isinstance(table, dict):
+        raise ValueError(f"{path} holds no drc_rules table")
+    rules = {}
+    for name in RULES:
+        value = table.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise ValueError(f"{path}: rule {name} is {value!r}, not a positive number")
+        rules[name] = value
+    return rules
 
 
 def open_rows(bottom, top, blockers):
@@ -95,6 +128,7 @@ class Checker:
         if self.cell is None:
             raise ValueError(f"{path} holds no cell {cell_name}")
         self.name = cell_name
+        self.rules = kit_rules()
         self.dbu = self.layout.dbu
         self.violations = []
         self.frame = None
@@ -201,10 +235,78 @@ class Checker:
 
     def check_ties(self):
         activ = self.region(ACTIV)
+        ties = []
         for y in VSS_RAILS_Y:
-            self.check_band("substrate tie", "Activ", activ, self.band(y, TIE_HEIGHT))
+            band = self.band(y, TIE_HEIGHT)
+            self.check_band("substrate tie", "Activ", activ, band)
+            ties.append((f"substrate tie at y = {self.um(band.center().y)}", band.center().y, db.Region(band)))
+        for well in self.vdd_nwells():
+            ties.append(self.check_nwell_tie(well, activ))
+
+        contacts = db.Region(self.cell.begin_shapes_rec(self.layout.layer(*CONT)))
+        centres = [polygon.bbox().center() for polygon in contacts.each()]
+        for where, y, area in ties:
+            if not area.is_empty():
+                self.check_rail_contacts(where, y, area, activ & area, centres)
+
+    def check_nwell_tie(self, well, activ):
+        """Flags VDD NWell under the VDD rail that the tie leaves open, and returns the tie's name, centre and area."""
+        frame = self.frame
+        band = self.band(VDD_RAIL_Y, TIE_HEIGHT)
+        where = f"VDD NWell tie at y = {self.um(band.center().y)} in the VDD NWell at {self.box_text(well.bbox())}"
+        area = db.Region(well) & db.Region(band)
+
+        # at a side edge the well runs on into the neighbour, so only edges inside the cell hold the tie back
+        inner = [
+            edge
+            for edge in (db.Region(well).edges() & db.Region(frame)).each()
+            if not (edge.dx() == 0 and edge.p1.x in (frame.left, frame.right))
+        ]
+        enclosure = self.units(self.rules["NW_e"])
+        keep_out = db.Edges(inner).extended(enclosure, enclosure, enclosure, enclosure, False)
+
+        space = self.units(self.rules["Gat_d"])
+        for piece in (self.region(GATPOLY) & db.Region(band)).each():
+            box = piece.bbox()
+            if box.bottom <= band.bottom and box.top >= band.top:
+                keep_out.insert(piece.sized(space))
+
+        for gap in ((area - keep_out) - activ).each():
+            self.fail(f"{where}: no Activ at {self.box_text(gap.bbox())}")
+        return where, band.center().y, area
+
+    def check_rail_contacts(self, where, y, area, tie_activ, centres):
+        """Contacts in a tie band sit on x = 0.24 + 0.48 k, one at every such x with room in the tie."""
+        pitch = self.units(SITE_WIDTH)
+        offset = pitch // 2
+        reach = self.units(CONT_SIZE / 2 + self.rules["Cnt_c"])
+        box = area.bbox()
+
+        placed = set()
+        for point in centres:
+            if not any(polygon.inside(point) for polygon in area.each()):
+                continue
+            if (point.x - offset) % pitch:
+                self.fail(f"{where}: contact at x = {self.um(point.x)} is off the grid x = {self.um(offset)} + {self.um(pitch)} k")
+            placed.add(point.x)
+
+        first = -((offset - box.left) // pitch)
+        last = (box.right - offset) // pitch
+        for k in range(first, last + 1):
+            x = offset + k * pitch
+            room = db.Region(db.Box(x - reach, y - reach, x + reach, y + reach))
+            if x not in placed and (room - tie_activ).is_empty():
+                self.fail(f"{where}: no contact at x = {self.um(x)}, where one fits in the tie's Activ")
 
     # wells and oxide
+
+    def at_side(self, polygon):
+        box = polygon.bbox()
+        return box.left <= self.frame.left or box.right >= self.frame.right
+
+    def vdd_nwells(self):
+        """NWell that reaches a side edge; every other NWell is VDDQ NWell."""
+        return [polygon for polygon in self.region(NWELL).each() if self.at_side(polygon)]
 
     def check_nwell(self):
         frame = self.frame
@@ -212,15 +314,15 @@ class Checker:
         bottom, top = (self.units(y) for y in VDD_NWELL_Y)
         others = db.Region()
         for polygon in self.region(NWELL).each():
+            if not self.at_side(polygon):
+                others.insert(polygon)
+                continue
             box = polygon.bbox()
             edges = []
             if box.left <= frame.left:
                 edges.append(("left", db.Box(frame.left - overhang, bottom, frame.left, top), box.left, frame.left))
             if box.right >= frame.right:
                 edges.append(("right", db.Box(frame.right, bottom, frame.right + overhang, top), frame.right, box.right))
-            if not edges:
-                others.insert(polygon)
-                continue
             for side, expected, outer, inner in edges:
                 outside = db.Region(polygon) & db.Region(db.Box(outer, box.bottom, inner, box.top))
                 if not (outside ^ db.Region(expected)).is_empty():

@@ -1,3 +1,5 @@
+import json
+import os
 import pathlib
 import subprocess
 import sys
@@ -12,6 +14,8 @@ from template import (  # noqa: E402
     ACTIV,
     BOUNDARY,
     CELL_HEIGHT,
+    CONT,
+    GATPOLY,
     METAL1,
     METAL1_TEXT,
     METAL2,
@@ -25,7 +29,7 @@ from template import (  # noqa: E402
     VDDQ_RAIL_WIDTH,
     VDDQ_RAIL_Y,
 )
-from template_check import check  # noqa: E402
+from template_check import RULE_FILE, check  # noqa: E402
 
 NAME = "TEMPLATE_FIXTURE"
 WIDTH = 12 * SITE_WIDTH
@@ -33,8 +37,21 @@ HALF = RAIL_WIDTH / 2
 VDDQ_HALF = VDDQ_RAIL_WIDTH / 2
 
 
+def vdd_tie(x0, x1):
+    return (ACTIV, x0, 3.63, x1, 3.93)
+
+
+def contact(x, y):
+    return (CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def tie_contacts(tie, y, xs):
+    return {f"{tie}_cont_{x:.2f}": contact(x, y) for x in xs}
+
+
 def template_cell(width):
     """Shapes and labels of a cell that meets the template."""
+    vss_contacts = [0.24 + 0.48 * k for k in range(round(width / SITE_WIDTH)) if 0.24 + 0.48 * k + 0.15 <= width]
     shapes = {
         "boundary": (BOUNDARY, 0, 0, width, CELL_HEIGHT),
         "vss_bottom": (METAL1, 0, -HALF, width, HALF),
@@ -44,9 +61,13 @@ def template_cell(width):
         "tie_bottom": (ACTIV, 0, -0.15, width, 0.15),
         "tie_top": (ACTIV, 0, 7.41, width, 7.71),
         "vdd_nwell": (NWELL, -0.24, 1.75, 1.40, 5.81),
+        "tie_vdd": vdd_tie(0, 1.16),
         "vddq_nwell": (NWELL, 2.04, 2.32, width - 2.04, 7.16),
         "thickgateox": (THICKGATEOX, 1.80, 0.43, width - 0.43, 7.13),
         "pin_a": (METAL1, 0.30, 1.17, 1.20, 1.43),
+        **tie_contacts("tie_bottom", 0, vss_contacts),
+        **tie_contacts("tie_top", CELL_HEIGHT, vss_contacts),
+        **tie_contacts("tie_vdd", VDD_RAIL_Y, (0.24, 0.72)),
     }
     labels = {
         "vss_bottom": ("VSS", METAL1_TEXT, width / 2, 0),
@@ -56,6 +77,15 @@ def template_cell(width):
         "pin_a": ("A", METAL1_TEXT, 0.75, 1.30),
     }
     return shapes, labels
+
+
+def right_well(overhang=0.24, tie=(WIDTH - 1.16, WIDTH)):
+    """A VDD NWell at the right edge with its tie and contacts."""
+    return {
+        "vdd_nwell_right": (NWELL, WIDTH - 1.40, 1.75, WIDTH + overhang, 5.81),
+        "tie_vdd_right": vdd_tie(*tie),
+        **tie_contacts("tie_vdd_right", VDD_RAIL_Y, (WIDTH - 0.72, WIDTH - 0.24)),
+    }
 
 
 def write(path, shapes, labels, name=NAME, child=None, offset=(0, 0)):
@@ -239,8 +269,7 @@ def test_vdd_nwell_at_left_edge(tmp_path, x0, y0, y1):
 
 @pytest.mark.parametrize("overhang, clean", [(0.24, True), (0.23, False), (0.25, False)])
 def test_vdd_nwell_at_right_edge(tmp_path, overhang, clean):
-    shapes = {"vdd_nwell_right": (NWELL, WIDTH - 1.40, 1.75, WIDTH + overhang, 5.81)}
-    found = run(tmp_path, shapes=shapes)
+    found = run(tmp_path, shapes=right_well(overhang))
     assert_verdict(found, clean, "VDD NWell at the right edge")
 
 
@@ -251,6 +280,164 @@ def test_vdd_nwell_not_drawn_passes(tmp_path):
 def test_vdd_nwell_not_rectangular_outside(tmp_path):
     shapes = {"vdd_nwell_notch": (NWELL, -0.24, 1.75, 0, 5.81), "vdd_nwell": (NWELL, -0.10, 5.81, 1.40, 6.00)}
     assert_flags(run(tmp_path, shapes=shapes), "VDD NWell at the left edge")
+
+
+# VDD NWell ties
+
+
+def test_vdd_tie_missing(tmp_path):
+    found = run(tmp_path, shapes={"tie_vdd": None})
+    assert_verdict(found, False, "VDD NWell tie at y = 3.780", "no Activ at x 0.000 to 1.160, y 3.630 to 3.930")
+
+
+@pytest.mark.parametrize("end, clean", [(1.155, False), (1.16, True)])
+def test_vdd_tie_end_at_well_edge(tmp_path, end, clean):
+    found = run(tmp_path, shapes={"tie_vdd": vdd_tie(0, end)})
+    assert_verdict(found, clean, "VDD NWell tie", "no Activ at x 1.155 to 1.160")
+
+
+@pytest.mark.parametrize(
+    "tie, clean, words",
+    [
+        ((4.60, WIDTH), True, ()),
+        ((4.605, WIDTH), False, ("x 4.360 to 6.000", "no Activ at x 4.600 to 4.605")),
+        ((4.60, WIDTH - 0.005), False, ("x 4.360 to 6.000", "no Activ at x 5.755 to 5.760")),
+    ],
+)
+def test_vdd_tie_in_right_well(tmp_path, tie, clean, words):
+    found = run(tmp_path, shapes=right_well(tie=tie))
+    assert_verdict(found, clean, *words)
+
+
+@pytest.mark.parametrize("start, clean", [(0.005, False), (0, True)])
+def test_vdd_tie_runs_to_the_cell_edge(tmp_path, start, clean):
+    found = run(tmp_path, shapes={"tie_vdd": vdd_tie(start, 1.16)})
+    assert_verdict(found, clean, "VDD NWell tie", "no Activ at x 0.000 to 0.005")
+
+
+def test_vdd_tie_runs_to_a_well_without_overhang(tmp_path):
+    found = run(tmp_path, shapes={"vdd_nwell": (NWELL, 0, 1.75, 1.40, 5.81), "tie_vdd": vdd_tie(0.005, 1.16)})
+    assert_flags(found, "VDD NWell tie", "no Activ at x 0.000 to 0.005")
+
+
+@pytest.mark.parametrize("bottom, top", [(3.635, 3.93), (3.63, 3.925)])
+def test_vdd_tie_height(tmp_path, bottom, top):
+    found = run(tmp_path, shapes={"tie_vdd": (ACTIV, 0, bottom, 1.16, top)})
+    assert_verdict(found, False, "VDD NWell tie", "no Activ at x 0.000 to 1.160")
+
+
+@pytest.mark.parametrize("gap, clean", [((0.40, 0.50), False), ((0.45, 0.45), True)])
+def test_vdd_tie_gap(tmp_path, gap, clean):
+    shapes = {"tie_vdd": vdd_tie(0, gap[0]), "tie_vdd_rest": vdd_tie(gap[1], 1.16)}
+    found = run(tmp_path, shapes=shapes)
+    assert_verdict(found, clean, "VDD NWell tie", "no Activ at x 0.400 to 0.500")
+
+
+@pytest.mark.parametrize("end, clean", [(0.93, True), (0.925, False)])
+def test_vdd_tie_beside_poly(tmp_path, end, clean):
+    shapes = {"tie_vdd": vdd_tie(0, end), "poly": (GATPOLY, 1.00, 3.40, 1.13, 4.20)}
+    found = run(tmp_path, shapes=shapes)
+    assert_verdict(found, clean, "VDD NWell tie", "no Activ at x 0.925 to 0.930")
+
+
+def test_vdd_tie_beside_poly_that_ends_in_the_band(tmp_path):
+    shapes = {"tie_vdd": vdd_tie(0, 0.93), "poly": (GATPOLY, 1.00, 3.40, 1.13, 3.90)}
+    found = run(tmp_path, shapes=shapes)
+    assert_verdict(found, False, "VDD NWell tie", "no Activ at x 0.930 to 1.160")
+
+
+@pytest.mark.parametrize(
+    "well_right, poly_left, end, clean",
+    [
+        (1.43, 1.25, 1.18, True),
+        (1.43, 1.25, 1.175, False),
+        (1.40, 1.30, 1.16, True),
+        (1.40, 1.30, 1.155, False),
+    ],
+)
+def test_vdd_tie_nearer_of_well_edge_and_poly(tmp_path, well_right, poly_left, end, clean):
+    shapes = {
+        "vdd_nwell": (NWELL, -0.24, 1.75, well_right, 5.81),
+        "tie_vdd": vdd_tie(0, end),
+        "poly": (GATPOLY, poly_left, 0.70, poly_left + 0.13, 4.13),
+    }
+    found = run(tmp_path, shapes=shapes)
+    limit = min(well_right - 0.24, poly_left - 0.07)
+    assert_verdict(found, clean, "VDD NWell tie", f"no Activ at x {end:.3f} to {limit:.3f}")
+
+
+@pytest.mark.parametrize("short_left", [True, False])
+def test_vdd_tie_short_in_one_of_two_wells(tmp_path, short_left):
+    shapes = right_well()
+    if short_left:
+        shapes["tie_vdd"] = vdd_tie(0, 1.155)
+        words = ("x -0.240 to 1.400", "no Activ at x 1.155 to 1.160")
+    else:
+        shapes["tie_vdd_right"] = vdd_tie(4.605, WIDTH)
+        words = ("x 4.360 to 6.000", "no Activ at x 4.600 to 4.605")
+    assert_verdict(run(tmp_path, shapes=shapes), False, *words)
+
+
+# rail contacts
+
+
+@pytest.mark.parametrize(
+    "tie, y, x, moved",
+    [
+        ("tie_bottom", 0, 0.72, 0.725),
+        ("tie_top", CELL_HEIGHT, 5.52, 5.515),
+        ("tie_vdd", VDD_RAIL_Y, 0.24, 0.245),
+        ("tie_vdd", VDD_RAIL_Y, 0.72, 0.715),
+    ],
+)
+def test_rail_contact_off_grid(tmp_path, tie, y, x, moved):
+    found = run(tmp_path, shapes={f"{tie}_cont_{x:.2f}": contact(moved, y)})
+    assert len(found) == 2
+    assert_flags(found, f"y = {y:.3f}", f"contact at x = {moved:.3f} is off the grid x = 0.240 + 0.480 k")
+    assert_flags(found, f"y = {y:.3f}", f"no contact at x = {x:.3f}")
+
+
+@pytest.mark.parametrize("tie, y, x", [("tie_bottom", 0, 5.52), ("tie_top", CELL_HEIGHT, 0.24), ("tie_vdd", VDD_RAIL_Y, 0.72)])
+def test_rail_contact_missing(tmp_path, tie, y, x):
+    found = run(tmp_path, shapes={f"{tie}_cont_{x:.2f}": None})
+    assert_verdict(found, False, f"y = {y:.3f}", f"no contact at x = {x:.3f}", "fits")
+
+
+@pytest.mark.parametrize(
+    "poly_left, end, contacts, clean",
+    [
+        (1.42, 1.35, (0.24, 0.72), False),
+        (1.42, 1.35, (0.24, 0.72, 1.20), True),
+        (1.415, 1.345, (0.24, 0.72), True),
+    ],
+)
+def test_rail_contact_where_one_fits(tmp_path, poly_left, end, contacts, clean):
+    shapes = {
+        "vdd_nwell": (NWELL, -0.24, 1.75, 1.80, 5.81),
+        "tie_vdd": vdd_tie(0, end),
+        "poly": (GATPOLY, poly_left, 3.40, poly_left + 0.13, 4.20),
+        "tie_vdd_cont_0.24": None,
+        "tie_vdd_cont_0.72": None,
+        **tie_contacts("tie_vdd", VDD_RAIL_Y, contacts),
+    }
+    found = run(tmp_path, shapes=shapes)
+    assert_verdict(found, clean, "VDD NWell tie", "no contact at x = 1.200")
+
+
+def test_poly_contact_under_the_vdd_rail_outside_the_well(tmp_path):
+    shapes = {"poly_pad": (GATPOLY, 4.37, 3.63, 4.67, 3.93), "poly_contact": contact(4.52, VDD_RAIL_Y)}
+    assert run(tmp_path, shapes=shapes) == []
+
+
+def test_contact_on_the_vdd_tie_between_grid_points(tmp_path):
+    found = run(tmp_path, shapes={"stray_contact": contact(0.48, VDD_RAIL_Y)})
+    assert_verdict(found, False, "VDD NWell tie", "contact at x = 0.480 is off the grid")
+
+
+def test_rail_contacts_in_a_subcell(tmp_path):
+    child = [contact(0.005, 0)]
+    found = run(tmp_path, shapes={"tie_bottom_cont_0.72": None}, child=child, offset=(0.72, 0))
+    assert_flags(found, "substrate tie at y = 0.000", "contact at x = 0.725 is off the grid")
 
 
 # VDDQ NWell keep-out
@@ -429,6 +616,86 @@ def test_metal3_label_in_a_subcell(tmp_path):
     assert_flags(found, "Metal3 label Y", "(1.500, 5.670)")
 
 
+# kit rule values
+
+RULES = {"NW_e": 0.24, "Gat_d": 0.07, "Cnt_c": 0.07}
+
+
+def kit(root, text):
+    """A kit under root whose rule file holds text."""
+    path = root / RULE_FILE
+    path.parent.mkdir(parents=True)
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    else:
+        path.write_text(text)
+    return root
+
+
+def rules_text(**changes):
+    rules = {**RULES, **changes}
+    return json.dumps({"drc_rules": {name: value for name, value in rules.items() if value is not None}})
+
+
+def test_rules_from_the_kit_under_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(kit(tmp_path / "kit", rules_text())))
+    assert run(tmp_path) == []
+
+
+@pytest.mark.parametrize(
+    "rule, value, shapes, words",
+    [
+        ("NW_e", 0.235, {}, "no Activ at x 1.160 to 1.165"),
+        ("Gat_d", 0.065, {"tie_vdd": vdd_tie(0, 0.93), "poly": (GATPOLY, 1.00, 3.40, 1.13, 4.20)}, "no Activ at x 0.930 to 0.935"),
+        (
+            "Cnt_c",
+            0.065,
+            {"vdd_nwell": (NWELL, -0.24, 1.75, 1.80, 5.81), "tie_vdd": vdd_tie(0, 1.345), "poly": (GATPOLY, 1.415, 3.40, 1.545, 4.20)},
+            "no contact at x = 1.200",
+        ),
+    ],
+)
+def test_rule_value_taken_from_the_kit(tmp_path, monkeypatch, rule, value, shapes, words):
+    clean = run(tmp_path, shapes=shapes)
+    monkeypatch.setenv("PDK_ROOT", str(kit(tmp_path / "kit", rules_text(**{rule: value}))))
+    found = run(tmp_path, shapes=shapes)
+    assert clean == []
+    assert_verdict(found, False, "VDD NWell tie", words)
+
+
+def test_pdk_root_unset(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT"):
+        run(tmp_path)
+
+
+def test_rule_file_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(FileNotFoundError, match="no rule file"):
+        run(tmp_path)
+
+
+@pytest.mark.parametrize(
+    "text, words",
+    [
+        ("not a rule file\n", "is not a JSON rule file"),
+        (b"\xff\xfe", "is not a JSON rule file"),
+        ("[]", "no drc_rules table"),
+        (json.dumps({"rules": RULES}), "no drc_rules table"),
+        (rules_text(NW_e=None), "rule NW_e is None"),
+        (rules_text(Gat_d=None), "rule Gat_d is None"),
+        (rules_text(Cnt_c=None), "rule Cnt_c is None"),
+        (rules_text(NW_e="0.24"), "rule NW_e is '0.24'"),
+        (rules_text(Cnt_c=True), "rule Cnt_c is True"),
+        (rules_text(Cnt_c=0), "rule Cnt_c is 0"),
+    ],
+)
+def test_rule_file_garbled(tmp_path, monkeypatch, text, words):
+    monkeypatch.setenv("PDK_ROOT", str(kit(tmp_path / "kit", text)))
+    with pytest.raises(ValueError, match=words):
+        run(tmp_path)
+
+
 # inputs that cannot be checked
 
 
@@ -459,9 +726,9 @@ def test_cell_without_boundary(tmp_path):
 # command line
 
 
-def command(*arguments):
+def command(*arguments, env=None):
     script = ROOT / "layout" / "template_check.py"
-    return subprocess.run([sys.executable, str(script), *map(str, arguments)], capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(script), *map(str, arguments)], capture_output=True, text=True, env=env)
 
 
 def test_command_line_clean(tmp_path):
@@ -483,3 +750,16 @@ def test_command_line_missing_file(tmp_path):
     result = command(tmp_path / "absent.gds", NAME)
     assert result.returncode == 2
     assert "could not run" in result.stderr
+
+
+@pytest.mark.parametrize("kit_root, words", [(None, "PDK_ROOT is not set"), ("empty", "no rule file"), ("garbled", "is not a JSON rule file")])
+def test_command_line_without_rules(tmp_path, kit_root, words):
+    shapes, labels = template_cell(WIDTH)
+    env = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    if kit_root == "empty":
+        env["PDK_ROOT"] = str(tmp_path)
+    elif kit_root == "garbled":
+        env["PDK_ROOT"] = str(kit(tmp_path / "kit", "not a rule file\n"))
+    result = command(write(tmp_path / "cell.gds", shapes, labels), NAME, env=env)
+    assert result.returncode == 2
+    assert "could not run" in result.stderr and words in result.stderr
