@@ -290,6 +290,10 @@ class Checker:
                 self.fail(f"{where}: contact at x = {self.um(point.x)} is off the grid x = {self.um(offset)} + {self.um(pitch)} k")
             placed.add(point.x)
 
+        # a tie too short for a contact on the grid leaves its well floating
+        if not placed:
+            self.fail(f"{where}: holds no contact")
+
         first = -((offset - box.left) // pitch)
         last = (box.right - offset) // pitch
         for k in range(first, last + 1):

@@ -403,6 +403,20 @@ def test_rail_contact_missing(tmp_path, tie, y, x):
     assert_verdict(found, False, f"y = {y:.3f}", f"no contact at x = {x:.3f}", "fits")
 
 
+@pytest.mark.parametrize("well_right, clean", [(0.62, False), (0.63, True)])
+def test_vdd_tie_with_room_for_no_contact(tmp_path, well_right, clean):
+    # the contact at 0.24 needs the tie to reach 0.39, which the NW.e limit allows from a well edge at 0.63
+    end = round(well_right - 0.24, 3)
+    contacts = {"tie_vdd_cont_0.72": None}
+    if clean:
+        contacts["tie_vdd_cont_0.24"] = contact(0.24, VDD_RAIL_Y)
+    else:
+        contacts["tie_vdd_cont_0.24"] = None
+    shapes = {"vdd_nwell": (NWELL, -0.24, 1.75, well_right, 5.81), "tie_vdd": vdd_tie(0, end), **contacts}
+    found = run(tmp_path, shapes=shapes)
+    assert_verdict(found, clean, "VDD NWell tie", "holds no contact")
+
+
 @pytest.mark.parametrize(
     "poly_left, end, contacts, clean",
     [
