@@ -6,7 +6,7 @@ ucross-level cells are double-height cells for IHP SG13G2 that sit in sg13g2_std
 Cell template
 -------------
 
-Every layout generator draws its cell on the template of layout/template.py, and ``make cells`` checks each cell against this table with layout/template_check.py.
+Every layout generator draws its cell on the template of layout/template.py, and ``make cells`` checks each cell's GDS against every row of this table with layout/template_check.py (the site's LEF class and symmetry are written by layout/lef.py and judged by signoff's LEF check), which reads the values of NW.e, Gat.d and Cnt.c from the kit's rule deck data. A VDD NWell is an NWell that reaches a side edge of the cell.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ Every layout generator draws its cell on the template of layout/template.py, and
    * - VDDQ rail
      - Metal3, 0.80 um, centred on y = 5.67 um, full width
    * - Rail ties
-     - Activ 0.30 um under the VSS rails (substrate ties), and under the VDD rail wherever VDD NWell lies below it, contacts on x = 0.24 + 0.48 k um
+     - Activ 0.30 um centred under the VSS rails across the full width (substrate ties) and under the VDD rail over every VDD NWell (NWell ties). An NWell tie runs to the side edge and stops short only within NW.e of a well edge inside the cell or within Gat.d of GatPoly that crosses the rail, and it holds at least one contact. Every contact in a tie is centred on x = 0.24 + 0.48 k um, and every such x at which a contact fits in the tie's Activ with the Cnt.c enclosure holds one.
    * - VDD NWell at a side edge
      - y from 1.75 to 5.81 um, 0.24 um beyond the edge, as two rows of sg13g2_stdcell
    * - VDDQ NWell
@@ -36,7 +36,7 @@ Every layout generator draws its cell on the template of layout/template.py, and
    * - Metal3
      - the VDDQ rail only
 
-The VDDQ NWell keep-out is rule NW.b1 of the SG13G2 Layout Rules (1.80 um between NWells of different nets) plus the overhang of a kit cell's NWell, and rule NW.f (substrate ties under the VSS rails). The ThickGateOx keep-out lets two abutted cells keep TGO.e and every cell keep TGO.b to a kit cell's Activ.
+The VDDQ NWell keep-out is rule NW.b1 of the SG13G2 Layout Rules (1.80 um between NWells of different nets) plus the overhang of a kit cell's NWell, and rule NW.f (substrate ties under the VSS rails). The ThickGateOx keep-out lets two abutted cells keep TGO.e and every cell keep TGO.b to a kit cell's Activ. In LSUP_X1 the A input crosses the VDD rail in GatPoly at x = 1.25 um, so its NWell tie ends at x = 1.18 um, Gat.d from the poly, in a VDD NWell that ends at 1.43 um.
 
 Corners
 -------
