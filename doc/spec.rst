@@ -6,7 +6,7 @@ ucross-level cells are double-height cells for IHP SG13G2 that sit in sg13g2_std
 Cell template
 -------------
 
-Every layout generator draws its cell on the template of layout/template.py, and ``make cells`` checks each cell's GDS against every row of this table with layout/template_check.py (the site's LEF class and symmetry are written by layout/lef.py and judged by signoff's LEF check), which reads the values of NW.e, Gat.d and Cnt.c from the kit's rule deck data. A VDD NWell is an NWell that reaches a side edge of the cell.
+Every layout generator draws its cell on the template of layout/template.py, and ``make cells`` checks each cell's GDS against every row of this table with layout/template_check.py (the site's class and symmetry are LEF properties, written by layout/lef.py and not held by this check), which reads the values of NW.e, Gat.d and Cnt.c from the kit's rule deck data. A VDD NWell is an NWell that reaches a side edge of the cell.
 
 .. list-table::
    :header-rows: 1
