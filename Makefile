@@ -41,16 +41,23 @@ signoff:
 test: pytest signoff
 
 # pvt sweep of stress_lsup_x1
-# A run of chosen POINTS writes its table to build/pvt, so that the one in studies/pvt is always of a full sweep.
+# A run of chosen POINTS or with other SPICE_OPTIONS writes its table to build/pvt, so that the one in
+# studies/pvt is always of a full sweep with the bench's own options.
 POINTS ?=
 JOBS ?= $(shell nproc)
-PVT_TABLE = $(if $(strip $(POINTS)),build/pvt,studies/pvt)
+SPICE_OPTIONS ?=
+PVT_CONFIG = $(if $(strip $(SPICE_OPTIONS)),build/pvt_options.toml,studies/pvt/pvt.toml)
+PVT_TABLE = $(if $(strip $(POINTS)$(SPICE_OPTIONS)),build/pvt,studies/pvt)
 
 .PHONY: pvt
 pvt: cells
+ifeq ($(strip $(SPICE_OPTIONS)),)
 	$(PYTHON) studies/pvt/corners.py --check
-	$(PYTHON) studies/pvt/sweep.py --jobs $(JOBS) --out build/pvt $(POINTS)
-	$(PYTHON) studies/pvt/summary.py --results build/pvt --out $(PVT_TABLE)
+else
+	$(PYTHON) studies/pvt/corners.py --spice-options '$(strip $(SPICE_OPTIONS))' --out $(PVT_CONFIG)
+endif
+	$(PYTHON) studies/pvt/sweep.py --config $(PVT_CONFIG) --jobs $(JOBS) --out build/pvt $(POINTS)
+	$(PYTHON) studies/pvt/summary.py --config $(PVT_CONFIG) --results build/pvt --out $(PVT_TABLE)
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import shlex
 import shutil
 import subprocess
 import sys
@@ -14,11 +15,43 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 CONFIG = HERE / "pvt.toml"
 BENCH = "stress_lsup_x1"
-DESIGN = ("cells", "layout", "benches", "lef", "signoff")
+OPTIONS = "--spice-options"
 
 
-def point_names(config):
-    return [corner["name"] for corner in tomllib.loads(config.read_text())["corner"]]
+class BadConfig(Exception):
+    pass
+
+
+def read_config(config):
+    """The point names and the bench's command of a sweep configuration."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+        names = [corner["name"] for corner in data["corner"]]
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise BadConfig(f"cannot read the points of {relative(config)}: {error}") from None
+    benches = [bench for bench in data.get("bench", []) if bench.get("name") == BENCH]
+    if len(benches) != 1 or not isinstance(benches[0].get("command"), str):
+        raise BadConfig(f"{relative(config)} has no single [[bench]] {BENCH} with a command")
+    return names, benches[0]["command"]
+
+
+def spice_options(command):
+    """The text given to the bench's --spice-options, or None where the bench keeps its default."""
+    try:
+        words = shlex.split(command)
+    except ValueError as error:
+        raise BadConfig(f"cannot split the bench command: {error}") from None
+    found = []
+    for index, word in enumerate(words):
+        if word == OPTIONS:
+            if index + 1 == len(words):
+                raise BadConfig(f"{OPTIONS} without a value in the bench command")
+            found.append(words[index + 1])
+        elif word.startswith(OPTIONS + "="):
+            found.append(word.split("=", 1)[1])
+    if len(found) > 1:
+        raise BadConfig(f"{OPTIONS} given {len(found)} times in the bench command")
+    return found[0] if found else None
 
 
 def output(*command):
@@ -27,6 +60,29 @@ def output(*command):
     except OSError:
         return None
     return done.stdout.strip() if done.returncode == 0 else None
+
+
+def changed_paths(root=ROOT, git="git"):
+    """Every path of the work tree that differs from HEAD, untracked ones included, or None where git fails."""
+    try:
+        done = subprocess.run([git, "status", "--porcelain", "-z", "--untracked-files=all"], cwd=root,
+                              capture_output=True)
+    except OSError:
+        return None
+    if done.returncode != 0:
+        return None
+    paths = []
+    entries = iter(done.stdout.decode(errors="replace").split("\0"))
+    for entry in entries:
+        if not entry:
+            continue
+        if len(entry) < 4 or entry[2] != " ":
+            return None
+        paths.append(entry[3:])
+        # a rename or copy is followed by the path it came from
+        if "R" in entry[:2] or "C" in entry[:2]:
+            next(entries, None)
+    return paths
 
 
 def relative(path):
@@ -72,7 +128,12 @@ def main(argv=None):
     parser.add_argument("--signoff", default="signoff", help="the signoff command")
     options = parser.parse_args(argv)
 
-    known = point_names(options.config)
+    try:
+        known, command = read_config(options.config)
+        spice = spice_options(command)
+    except BadConfig as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 2
     chosen = options.points or known
     if unknown := [name for name in chosen if name not in known]:
         print(f"sweep: no point {', '.join(unknown)} in {relative(options.config)}", file=sys.stderr)
@@ -85,14 +146,15 @@ def main(argv=None):
     if options.out.exists():
         shutil.rmtree(options.out)
     options.out.mkdir(parents=True)
-    changed = output("git", "status", "--porcelain", "--", *DESIGN)
     sweep = {
         "config": relative(options.config),
+        "bench_command": command,
+        "spice_options": spice,
         "points": chosen,
         "all_points": len(chosen) == len(known),
         "jobs": options.jobs,
         "commit": output("git", "rev-parse", "HEAD"),
-        "design_changed": bool(changed) if changed is not None else None,
+        "changed": changed_paths(),
         "date": output("date"),
     }
     (options.out / "sweep.json").write_text(json.dumps(sweep, indent=1) + "\n")
