@@ -532,6 +532,14 @@ def test_tree_without_git_is_unknown(tmp_path, repo):
     assert sweep.changed_paths(repo, git=str(tmp_path / "missing" / "git")) is None
 
 
+@pytest.mark.parametrize("script", ["printf 'garbled'", "printf ' M Makefile'; exit 1"])
+def test_unreadable_git_status_is_unknown(repo, tmp_path, script):
+    git_command = tmp_path / "git"
+    git_command.write_text(f"#!/bin/sh\n{script}\n")
+    git_command.chmod(0o755)
+    assert sweep.changed_paths(repo, git=str(git_command)) is None
+
+
 @pytest.mark.parametrize("changed, words", [
     ([], "on commit 000000000000 with a clean work tree, started"),
     ([".spiceinit", "Makefile"], "on commit 000000000000, with uncommitted changes to .spiceinit and Makefile, started"),
