@@ -34,7 +34,7 @@ ROW = re.compile(rf"(?P<device>\S+)\s+(?P<nets>\S+ \S+ \S+ \S+)\s+v(?P<pair>[dgs
 # each half of LSUP_X1 is every 1.2 V device with a terminal on one of its nets
 HALVES = {"N3": ("int1", "m1"), "N4": ("int2", "m2")}
 MEMBERS = {"N3": "N1 and N3", "N4": "N2 and N4"}
-# a list of points longer than this is given by its count
+# a list of points or paths longer than this is given by its count
 NAMED = 5
 
 
