@@ -11,8 +11,8 @@ LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PAIRS = ("gs", "gd", "gb", "ds")
 GROUND = ("0", "gnd")
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-            "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class BenchError(Exception):
@@ -24,8 +24,9 @@ class ConvergenceError(BenchError):
 
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
-                         text.strip().lower())
+    # ngspice reads 1e as 1, which is more likely a cut exponent, so a unit may not start with e
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)"
+                         r"(?:(meg|mil|[tgkmunpfa])[a-z]*|(?!e)[a-z]*)", text.strip().lower())
     if not match:
         raise BenchError(f"not a number: {text!r}")
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
@@ -303,40 +304,52 @@ def read_raw(path):
         data = path.read_bytes()
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error}") from None
-    marker = max(data.find(b"Binary:\n"), data.find(b"Values:\n"))
-    if marker < 0:
-        raise BenchError(f"{path} holds no data section")
-    header = data[:marker].decode(errors="replace").splitlines()
+
+    # header, up to the line that opens the data
+    start = 0
+    while True:
+        end = data.find(b"\n", start)
+        if end < 0:
+            raise BenchError(f"{path} holds no data section")
+        kind = data[start:end]
+        if kind in (b"Binary:", b"Values:"):
+            break
+        start = end + 1
+    header = data[:start].decode(errors="replace").splitlines()
+    body = data[end + 1:]
     fields = {}
-    names = []
+    names = None
     for index, line in enumerate(header):
         key, _, value = line.partition(":")
-        fields[key.strip().lower()] = value.strip()
         if key.strip().lower() == "variables":
-            names = [entry.split()[1] for entry in header[index + 1:] if entry.strip()]
+            names = _variables(path, header[index + 1:])
             break
+        fields[key.strip().lower()] = value.strip()
     try:
         count = int(fields["no. variables"])
         points = int(fields["no. points"])
     except (KeyError, ValueError):
         raise BenchError(f"{path} has no variable or point count") from None
-    if "complex" in fields.get("flags", "") or len(names) != count:
+    if names is None:
+        raise BenchError(f"{path} has no variable list")
+    if "complex" in fields.get("flags", "") or count < 1 or len(names) != count:
         raise BenchError(f"{path} is not a real-valued raw file of {count} vectors")
-    body = data[marker + 8:]
-    if data[marker:marker + 7] == b"Binary:":
-        if len(body) < 8 * count * points:
-            raise BenchError(f"{path} is truncated")
-        table = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
-    else:
-        words = body.split()
-        numbers = [float(word) for index, word in enumerate(words) if index % (count + 1) != 0]
-        if len(numbers) < count * points:
-            raise BenchError(f"{path} is truncated")
-        table = np.array(numbers[:count * points]).reshape(points, count)
-    if points == 0:
+    if points < 1:
         raise BenchError(f"{path} holds no time points")
+
+    # values
+    if kind == b"Binary:":
+        size = 8 * count * points
+        if len(body) < size:
+            raise BenchError(f"{path} is truncated, {len(body)} bytes for {points} points")
+        if len(body) > size:
+            raise BenchError(f"{path} holds {len(body) - size} bytes past its {points} points")
+        table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    else:
+        table = _ascii_values(path, body, count, points)
     if not np.all(np.isfinite(table)):
         raise BenchError(f"{path} holds values that are not finite")
+
     waves = {}
     for index, name in enumerate(names):
         key = name.lower()
@@ -346,6 +359,40 @@ def read_raw(path):
     if "time" not in waves:
         raise BenchError(f"{path} is not a transient result")
     return waves
+
+
+def _variables(path, lines):
+    """Names from the lines of index, name and type that follow Variables:."""
+    rows = [line.split() for line in lines if line.strip()]
+    for number, row in enumerate(rows):
+        if len(row) < 3 or row[0] != str(number):
+            raise BenchError(f"{path}: cannot read variable {number}, {' '.join(row)!r}")
+    return [row[1] for row in rows]
+
+
+def _ascii_values(path, body, count, points):
+    """The table of a Values: section, a line for each vector and the point's index first."""
+    lines = [line.split() for line in body.decode(errors="replace").splitlines() if line.strip()]
+    if not body.endswith(b"\n"):
+        raise BenchError(f"{path} is truncated inside its last line")
+    if len(lines) < count * points:
+        raise BenchError(f"{path} is truncated, {len(lines)} value lines for {points} points"
+                         f" of {count} vectors")
+    if len(lines) > count * points:
+        raise BenchError(f"{path} holds {len(lines)} value lines, more than {points} points"
+                         f" of {count} vectors")
+    numbers = []
+    for number, words in enumerate(lines):
+        point, column = divmod(number, count)
+        if column == 0 and (len(words) != 2 or words[0] != str(point)):
+            raise BenchError(f"{path}: point {point} does not start with its index")
+        if column and len(words) != 1:
+            raise BenchError(f"{path}: point {point} has {len(words)} words for vector {column}")
+        try:
+            numbers.append(float(words[-1]))
+        except ValueError:
+            raise BenchError(f"{path}: point {point} holds {words[-1]!r}") from None
+    return np.array(numbers).reshape(points, count)
 
 
 # measurement

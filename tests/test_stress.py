@@ -15,7 +15,7 @@ sys.dont_write_bytecode = True
 
 import stress  # noqa: E402
 from stresslib import (BenchError, Device, instance_line, kit_subckts, lv_devices,  # noqa: E402
-                       lv_max, read_netlist, read_raw, run_ngspice)
+                       lv_max, read_netlist, read_raw, run_ngspice, spice_number)
 
 LIMIT = 1.65
 
@@ -248,6 +248,146 @@ def test_runner_fails_on_any_sign_of_trouble(tmp_path, monkeypatch, script, mess
         run_ngspice(deck, tmp_path, ROOT / ".spiceinit")
 
 
+# numbers and raw files
+
+@pytest.mark.parametrize("text", ["1.2.3", "abc", "", "1e", "u"])
+def test_garbled_number_fails(text):
+    with pytest.raises(BenchError, match="not a number"):
+        spice_number(text)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("1.2", 1.2), ("10f", 1e-14), ("150n", 150e-9), ("1e-3", 1e-3), ("5meg", 5e6),
+    ("1mil", 25.4e-6), ("2a", 2e-18), ("3.3V", 3.3), ("+.5u", 0.5e-6)])
+def test_number_reads_as_ngspice_reads_it(text, value):
+    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+RAW_NAMES = ["time", "v(a)", "v(xdut.int1)"]
+RAW_TABLE = [[0.0, 0.0, 1.8], [1e-9, 0.6, 1.85], [2e-9, 1.2, 1.9]]
+
+
+def raw_header(points=len(RAW_TABLE), names=RAW_NAMES, flags="real"):
+    lines = ["Title: * stress", "Date: Thu Jan  1 00:00:00  1970", "Plotname: Transient Analysis",
+             f"Flags: {flags}", f"No. Variables: {len(names)}", f"No. Points: {points:<8}",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}"
+              for index, name in enumerate(names)]
+    return "\n".join(lines) + "\n"
+
+
+def raw_values(form, table=RAW_TABLE):
+    if form == "binary":
+        return b"Binary:\n" + np.array(table, dtype="<f8").tobytes()
+    lines = ["Values:"]
+    for index, row in enumerate(table):
+        lines.append(f"{index}\t\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+    return ("\n".join(lines) + "\n").encode()
+
+
+def write_raw(folder, data):
+    path = folder / "stress.raw"
+    path.write_bytes(data)
+    return path
+
+
+@pytest.mark.parametrize("form", ["binary", "ascii"])
+def test_hand_written_raw_file_reads_back(tmp_path, form):
+    result = read_raw(write_raw(tmp_path, raw_header().encode() + raw_values(form)))
+    assert list(result) == ["time", "a", "xdut.int1"]
+    for index, name in enumerate(result):
+        assert list(result[name]) == [row[index] for row in RAW_TABLE]
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="cannot read"):
+        read_raw(tmp_path / "stress.raw")
+
+
+@pytest.mark.parametrize("form", ["binary", "ascii"])
+@pytest.mark.parametrize("case, message", [
+    ("last point cut", "is truncated"),
+    ("more points declared", "is truncated"),
+    ("fewer points declared", "past its 2 points|more than 2 points"),
+    ("empty data section", "is truncated"),
+    ("no data section", "holds no data section"),
+    ("no variable count", "has no variable or point count"),
+    ("no point count", "has no variable or point count"),
+    ("garbled point count", "has no variable or point count"),
+    ("no header", "has no variable or point count"),
+    ("no variable list", "has no variable list"),
+    ("variable missing", "not a real-valued raw file of 3 vectors"),
+    ("garbled variable", "cannot read variable 1"),
+    ("complex", "not a real-valued raw file"),
+    ("nan", "not finite"),
+    ("inf", "not finite"),
+])
+def test_garbled_raw_file_fails(tmp_path, form, case, message):
+    header = raw_header()
+    table = [list(row) for row in RAW_TABLE]
+    if case == "more points declared":
+        header = raw_header(points=4)
+    elif case == "fewer points declared":
+        header = raw_header(points=2)
+    elif case == "no variable count":
+        header = header.replace("No. Variables: 3\n", "")
+    elif case == "no point count":
+        header = re.sub(r"No. Points: .*\n", "", header)
+    elif case == "garbled point count":
+        header = re.sub(r"No. Points: .*\n", "No. Points: 3x\n", header)
+    elif case == "no header":
+        header = ""
+    elif case == "no variable list":
+        header = header.replace("Variables:\n", "")
+    elif case == "variable missing":
+        header = header.replace("\t2\tv(xdut.int1)\tvoltage\n", "")
+    elif case == "garbled variable":
+        header = header.replace("\t1\tv(a)\tvoltage", "\tv(a)")
+    elif case == "complex":
+        header = header.replace("Flags: real", "Flags: complex")
+    elif case in ("nan", "inf"):
+        table[1][2] = float(case)
+    values = raw_values(form, table)
+    if case == "last point cut":
+        values = values[:-8] if form == "binary" else values[:values.rindex(b"\n2\t") + 1]
+    elif case == "empty data section":
+        values = values.partition(b":\n")[0] + b":\n"
+    elif case == "no data section":
+        values = values.partition(b":\n")[2]
+    with pytest.raises(BenchError, match=message):
+        read_raw(write_raw(tmp_path, header.encode() + values))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("cut inside a number", "is truncated"),
+    ("extra row", "more than 3 points"),
+    ("short row", "point 1 has 2 words for vector 2"),
+    ("two values on one line", "point 1 has 2 words for vector 1"),
+    ("row index out of order", "point 1 does not start with its index"),
+    ("value not a number", "point 1 holds '1.2.3'"),
+])
+def test_garbled_ascii_values_fail(tmp_path, case, message):
+    lines = raw_values("ascii").decode().splitlines(True)
+    if case == "cut inside a number":
+        text = "".join(lines)[:-6]
+    elif case == "extra row":
+        text = "".join(lines) + "3\t\t3.000000000000000e-09\n\t1.2\n\t1.9\n"
+    elif case == "short row":
+        text = "".join(lines[:6] + lines[7:]) + "\t1.9\n"
+    elif case == "two values on one line":
+        lines[5] = lines[5].rstrip("\n") + lines[6]
+        text = "".join(lines[:6] + lines[7:]) + "\t1.9\n"
+    elif case == "row index out of order":
+        lines[4] = lines[4].replace("1\t", "2\t", 1)
+        text = "".join(lines)
+    else:
+        lines[5] = "\t1.2.3\n"
+        text = "".join(lines)
+    with pytest.raises(BenchError, match=message):
+        read_raw(write_raw(tmp_path, raw_header().encode() + text.encode()))
+
+
 # ngspice
 
 HAND = {"d": [0, 1.9, 0.3, 0], "g": [0, 0.2, 1.2, 0], "s": [0, 0.5, 0, 0], "b": [0, 0, 0, 0]}
@@ -300,6 +440,18 @@ def test_spiceinit_without_osdi_fails(tmp_path, monkeypatch):
                                  if "osdi" not in line))
     with pytest.raises(BenchError, match="ngspice"):
         run_ngspice(deck, tmp_path, spiceinit, stop_time=3e-9)
+
+
+def test_ascii_raw_file_of_ngspice_reads_as_the_binary_one(tmp_path):
+    deck, _ = hand_deck(tmp_path)
+    binary = run_ngspice(deck, tmp_path, ROOT / ".spiceinit", stop_time=3e-9)
+    spiceinit = tmp_path / "ascii.spiceinit"
+    spiceinit.write_text((ROOT / ".spiceinit").read_text() + "set filetype=ascii\n")
+    ascii = run_ngspice(deck, tmp_path, spiceinit, stop_time=3e-9)
+    assert b"\nValues:\n" in (tmp_path / "hand.raw").read_bytes()
+    assert list(ascii) == list(binary)
+    for name, values in binary.items():
+        np.testing.assert_allclose(ascii[name], values, rtol=1e-13, atol=1e-18)
 
 
 def test_extracted_style_netlist_nodes_reach_the_results(tmp_path):
