@@ -488,9 +488,17 @@ def rest_value(waves, net, scenario):
 def check_holds(line, waves, nets, vddq, tolerance):
     """Every powered hold must end with X at the level of A, and settled unless marked otherwise."""
     time = waves["time"]
-    for phase in line.phases:
-        if not phase.check:
-            continue
+    missing = [net for net in ["x", *nets] if net not in waves]
+    if missing:
+        raise BenchError(f"{line.name}: {', '.join(missing)} missing from the results")
+    checked = [phase for phase in line.phases if phase.check]
+    if not checked:
+        raise BenchError(f"{line.name} has no hold to check")
+    for phase in checked:
+        inside = (time >= phase.start) & (time <= phase.stop)
+        if inside.sum() < 2 or time[-1] < phase.stop * (1 - 1e-9):
+            raise BenchError(f"{line.name}: the results do not cover '{phase.label}'"
+                             f" ({phase.start * 1e6:g} to {phase.stop * 1e6:g} us)")
         end = (abs(time - phase.stop)).argmin()
         quarter = (abs(time - (phase.stop - (phase.stop - phase.start) / 4))).argmin()
         for net in nets if phase.settled else []:

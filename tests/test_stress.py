@@ -889,6 +889,77 @@ def check_sequence(line, run):
     stress.check_holds(line, run, ["int1"], 3.3, 5e-3)
 
 
+def held(high, drift=0.0, output=None, moved_at=7):
+    """A checked hold of 8 ns with A high or low, INT1 moving by drift from moved_at ns."""
+    line = stress.Timeline("vdd_first", 1.2, 3.3, *STEPS)
+    line.points["frac"] = [(0.0, 1.0 if high else 0.0)]
+    line.hold(8e-9, f"hold A {'high' if high else 'low'}", check=True)
+    int1 = np.full(9, 2.0)
+    int1[moved_at:] += drift
+    x = np.full(9, 3.3 if high else 0.0)
+    if output is not None:
+        x[-1] = output
+    return line, waves(int1=int1, x=x)
+
+
+@pytest.mark.parametrize("high", [True, False])
+@pytest.mark.parametrize("drift", [4.99e-3, -4.99e-3, 5.01e-3, -5.01e-3])
+def test_hold_drift_just_inside_and_past_the_tolerance(high, drift):
+    line, run = held(high, drift)
+    if abs(drift) < 5e-3:
+        check_sequence(line, run)
+    else:
+        with pytest.raises(stress.SettleError,
+                           match=f"vdd_first: int1 still moves by 5.0 mV in the last quarter of"
+                                 f" 'hold A {'high' if high else 'low'}', which ends at 0.008 us"):
+            check_sequence(line, run)
+
+
+@pytest.mark.parametrize("moved_at, settled", [(6, True), (7, False)])
+def test_drift_counts_from_the_last_quarter_of_the_hold(moved_at, settled):
+    line, run = held(False, 50e-3, moved_at=moved_at)
+    if settled:
+        check_sequence(line, run)
+    else:
+        with pytest.raises(stress.SettleError, match="int1 still moves by 50.0 mV"):
+            check_sequence(line, run)
+
+
+@pytest.mark.parametrize("high, output, follows", [
+    (True, 0.9 * 3.3 + 1e-3, True), (True, 0.9 * 3.3 - 1e-3, False),
+    (False, 0.1 * 3.3 - 1e-3, True), (False, 0.1 * 3.3 + 1e-3, False)])
+def test_x_level_just_inside_and_past(high, output, follows):
+    line, run = held(high, output=output)
+    if follows:
+        check_sequence(line, run)
+    else:
+        state = "high" if high else "low"
+        with pytest.raises(BenchError, match=f"vdd_first: X is {output:.3f} V at the end of"
+                                             f" 'hold A {state}' \\(0.008 us\\), so the cell"
+                                             " does not follow A"):
+            check_sequence(line, run)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no net", "vdd_first: int1 missing from the results"),
+    ("no x", "vdd_first: x missing from the results"),
+    ("short", "vdd_first: the results do not cover 'hold A low' \\(0 to 0.008 us\\)"),
+    ("no hold", "vdd_first has no hold to check"),
+])
+def test_hold_check_without_input_fails(case, message):
+    line, run = held(False)
+    if case == "no net":
+        del run["int1"]
+    elif case == "no x":
+        del run["x"]
+    elif case == "short":
+        run = {name: values[:5] for name, values in run.items()}
+    else:
+        line.phases[0].check = False
+    with pytest.raises(BenchError, match=message):
+        check_sequence(line, run)
+
+
 def test_sequence_that_settles_on_the_second_run():
     made = []
     notes = []
