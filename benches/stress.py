@@ -236,10 +236,15 @@ def scenarios(vdd, vddq, hold_up, hold_state, steps, settle_hold, still):
     return made
 
 
+def nets_of(cell):
+    return {node.lower() for element in cell.elements for node in element.nodes}
+
+
 @dataclass
 class Bench:
     header: Path
     netlist: Path
+    schematic: Path
     cell: str
     bias: Path | None
     bias_cell: str
@@ -279,8 +284,14 @@ class Bench:
             bias_nets = {port: port for port in ("vbias", "vdd", "vddq", "vss")}
             self.bias_line = instance_line("xbias", bias, bias_nets)
             self.bias_devices = lv_devices(bias_subckts, self.bias_cell, "xbias", bias_nets, kit)
-        # a fault copy may lack one of the nets, so watch those that exist
-        present = {node.lower() for element in self.dut.elements for node in element.nodes}
+        # a fault copy removes a net from the schematic and the layout alike, so only a net
+        # that the schematic holds must reach the netlist under its own name
+        present = nets_of(self.dut)
+        drawn = self.drawn_nets()
+        lost = [net for net in self.settle_nets if net.lower() in drawn - present]
+        if lost:
+            raise BenchError(f"{self.netlist} has no net {', '.join(lost)} in {self.cell}, which"
+                             f" {self.schematic} holds, so it cannot be watched for settling")
         self.unwatched = [net for net in self.settle_nets if net.lower() not in present]
         self.settle_nets = [net for net in self.settle_nets if net.lower() in present]
         if not self.settle_nets:
@@ -293,6 +304,14 @@ class Bench:
         if absent:
             raise BenchError(f"{self.cell} has no {', '.join(absent)} to give at rest")
         self.rest_waves = [f"xdut.{net.lower()}" for net in self.rest_nets]
+
+    def drawn_nets(self):
+        if not Path(self.schematic).is_file():
+            raise BenchError(f"schematic {self.schematic} does not exist")
+        subckts = read_netlist(self.schematic)
+        if self.cell.lower() not in subckts:
+            raise BenchError(f"schematic {self.schematic} holds no .subckt {self.cell}")
+        return nets_of(subckts[self.cell.lower()])
 
     def saved(self):
         nets = {"vdd", "vddq", "a", "x", "vss"}
@@ -574,6 +593,7 @@ def environment(name):
 def arguments(argv):
     parser = argparse.ArgumentParser(description="1.2 V device stress of a level-up shifter")
     parser.add_argument("--cell", required=True)
+    parser.add_argument("--schematic", type=Path, required=True)
     parser.add_argument("--bias", type=Path)
     parser.add_argument("--bias-cell", default="LSBIAS_X1")
     parser.add_argument("--load", default="10f")
@@ -623,7 +643,8 @@ def run(argv):
                          " at least 1")
 
     bench = Bench(Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST")),
-                  options.cell, options.bias, options.bias_cell, spice_number(options.load),
+                  options.schematic, options.cell, options.bias, options.bias_cell,
+                  spice_number(options.load),
                   [net for net in options.settle_nets.split(",") if net], options.spiceinit,
                   options.spice_options, rest_nets, spice_number(options.stall_step))
     log = []
@@ -634,6 +655,7 @@ def run(argv):
 
     note(f"stress bench of {options.cell} at {corner}, VDD {vdd:g} V, VDDQ {vddq:g} V")
     note(f"cell netlist {bench.netlist} {title(bench.netlist)}")
+    note(f"cell schematic {bench.schematic} {title(bench.schematic)}")
     note(f"bias netlist {bench.bias} {title(bench.bias)}" if bench.bias else
          "bias netlist none")
     bench.prepare()
@@ -641,7 +663,8 @@ def run(argv):
     note(f"1.2 V devices: {len(bench.devices)} in {options.cell},"
          f" {len(bench.bias_devices)} in {bias_cell}")
     if bench.unwatched:
-        note(f"not watched for settling, absent from {options.cell}: {', '.join(bench.unwatched)}")
+        note(f"not watched for settling, absent from the schematic and the netlist of"
+             f" {options.cell}: {', '.join(bench.unwatched)}")
 
     def plan(hold_up=min_hold, hold_state=min_hold, settle=settle_hold):
         made = scenarios(vdd, vddq, hold_up, hold_state, steps, settle, still)

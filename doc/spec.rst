@@ -151,6 +151,8 @@ The limit holds wherever the cell may be used, not only at the three corners. LS
 
 The cases of the bench that follow a long hold start from the DC operating point, with the supplies at their final values and A static, and the bench fails when INT1, INT2, M1, M2 or VBIAS moves by 1 mV or more in the first 5 us. Settling holds are judged against those rest values and grow fourfold, at most three times. The rest_low deck of the sweep's worst point, run again with reltol=1e-6 in place of the default, read the N3 spike 3.4 mV higher (1.5412 against 1.5378 V), so the bench's tolerance leaves the figure within a few mV.
 
+Every one of INT1, INT2, M1 and M2 that the schematic of LSUP_X1 holds must keep its name in the netlist under test, so a label lost in the layout fails the bench. A net that a fault copy removes from the schematic and the layout alike is not watched, and the bench log names it.
+
 .. list-table:: LSUP_X1 with the first and the present LSBIAS_X1
    :header-rows: 1
 

@@ -516,7 +516,8 @@ def bench_environment(monkeypatch, folder, netlist):
     monkeypatch.setenv("PDK", "sky130A")
 
 
-QUICK = ["--cell", "STRESS_REFERENCE", "--settle-nets", "LSDR1,LSDR2", "--rest-nets", "LSDR1,LSDR2",
+QUICK = ["--cell", "STRESS_REFERENCE", "--schematic", str(CASES / "stress_reference.spice"),
+         "--settle-nets", "LSDR1,LSDR2", "--rest-nets", "LSDR1,LSDR2",
          "--settle-hold", "40u", "--edge-step", "50p", "--fine-step", "10p", "--edge-window", "1n"]
 
 
@@ -570,6 +571,7 @@ def test_bench_holds_the_bias_cell_on_the_cell_vdd(tmp_path, monkeypatch, capsys
     bench_environment(monkeypatch, tmp_path, ROOT / "cells" / "LSUP_X1.spice")
     bias = ROOT / "cells" / "LSBIAS_X1.spice"
     arguments = ["--cell", "LSUP_X1", "--bias", str(bias)] + QUICK[2:]
+    arguments[arguments.index("--schematic") + 1] = str(ROOT / "cells" / "LSUP_X1.spice")
     arguments[arguments.index("--settle-nets") + 1] = "INT1,INT2"
     arguments[arguments.index("--rest-nets") + 1] = "INT1,INT2"
     assert stress.main(arguments) == 0
@@ -683,8 +685,8 @@ def settle_bench(tmp_path, nets):
                        "XN3 INT1 VDD M1 VSS sg13_lv_nmos w=1u l=0.13u\n"
                        "XP1 X INT1 VDDQ VDDQ sg13_hv_pmos w=1u l=0.45u\n"
                        ".ends CELL\n")
-    bench = stress.Bench(write_header(tmp_path), netlist, "CELL", None, "LSBIAS_X1", 1e-14,
-                         nets, ROOT / ".spiceinit", "")
+    bench = stress.Bench(write_header(tmp_path), netlist, netlist, "CELL", None, "LSBIAS_X1",
+                         1e-14, nets, ROOT / ".spiceinit", "")
     bench.prepare()
     return bench
 
@@ -700,14 +702,116 @@ def test_no_settle_net_fails(tmp_path):
         settle_bench(tmp_path, ["INT2", "M2"])
 
 
+LSUP = ROOT / "cells" / "LSUP_X1.spice"
+LSBIAS = ROOT / "cells" / "LSBIAS_X1.spice"
+WATCHED = ["INT1", "INT2", "M1", "M2"]
+
+
+def lsup_bench(folder, netlist, schematic=LSUP):
+    bench = stress.Bench(write_header(folder), netlist, schematic, "LSUP_X1", LSBIAS, "LSBIAS_X1",
+                         1e-14, list(WATCHED), ROOT / ".spiceinit", "", ["INT1", "INT2"])
+    bench.prepare()
+    return bench
+
+
+def lsup_copy(folder, name, edit):
+    path = folder / name
+    path.write_text(edit(LSUP.read_text()))
+    return path
+
+
+def without_n3(text):
+    """As tests/faults/cut_n3.patch leaves the schematic: N1 drains INT1, and M1 is gone."""
+    text = text.replace("XN1 M1 A VSS", "XN1 INT1 A VSS")
+    return "".join(line for line in text.splitlines(True) if not line.startswith("XN3 "))
+
+
+def test_extracted_names_in_lower_case_are_watched(tmp_path):
+    bench = lsup_bench(tmp_path, lsup_copy(tmp_path, "extracted.spice", str.lower))
+    assert bench.settle_nets == WATCHED + ["VBIAS"]
+    assert bench.unwatched == []
+
+
+@pytest.mark.parametrize("lost", [["INT1"], ["INT2"], ["M1"], ["M2"], ["INT2", "M1"]])
+def test_watched_net_renamed_in_the_cell_netlist_fails(tmp_path, lost):
+    def rename(text):
+        for index, net in enumerate(lost):
+            text = re.sub(rf"\b{net}\b", f"a_{120 + 48 * index}_n40#", text)
+        return text
+
+    netlist = lsup_copy(tmp_path, "extracted.spice", rename)
+    with pytest.raises(BenchError, match=f"extracted.spice has no net {', '.join(lost)} in LSUP_X1,"
+                                         f" which .*LSUP_X1.spice holds"):
+        lsup_bench(tmp_path, netlist)
+
+
+def test_net_absent_from_schematic_and_netlist_is_not_watched(tmp_path):
+    schematic = lsup_copy(tmp_path, "schematic.spice", without_n3)
+    netlist = lsup_copy(tmp_path, "extracted.spice", lambda text: without_n3(text).lower())
+    bench = lsup_bench(tmp_path, netlist, schematic)
+    assert bench.settle_nets == ["INT1", "INT2", "M2", "VBIAS"]
+    assert bench.unwatched == ["M1"]
+
+
+def test_net_absent_from_the_schematic_alone_is_still_watched(tmp_path):
+    schematic = lsup_copy(tmp_path, "schematic.spice", without_n3)
+    bench = lsup_bench(tmp_path, LSUP, schematic)
+    assert bench.settle_nets == WATCHED + ["VBIAS"]
+    assert bench.unwatched == []
+
+
+def test_bench_logs_the_net_it_does_not_watch(tmp_path, monkeypatch):
+    schematic = lsup_copy(tmp_path, "schematic.spice", without_n3)
+    netlist = lsup_copy(tmp_path, "extracted.spice", lambda text: without_n3(text).lower())
+    bench_environment(monkeypatch, tmp_path, netlist)
+
+    # stop at the first simulation, as only the log of prepare is wanted
+    def stop(*arguments):
+        raise BenchError("stopped before the first simulation")
+
+    monkeypatch.setattr(stress.Bench, "simulate", stop)
+    assert stress.main(["--cell", "LSUP_X1", "--schematic", str(schematic),
+                        "--bias", str(LSBIAS)]) == 1
+    log = (tmp_path / "run" / "stress.log").read_text().splitlines()
+    assert f"cell schematic {schematic} (* LSUP_X1 protected level-up shifter, X = A, A at VDD," \
+           " X at VDDQ)" in log
+    assert "not watched for settling, absent from the schematic and the netlist of LSUP_X1: M1" \
+        in log
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "schematic .*LSUP_X1.spice does not exist"),
+    ("garbled", "stress_garbled.spice:4"),
+    ("other cell", "schematic .*stress_hand.spice holds no .subckt LSUP_X1"),
+])
+def test_schematic_that_cannot_be_read_fails(tmp_path, case, message):
+    schematic = {"missing": tmp_path / "LSUP_X1.spice", "garbled": CASES / "stress_garbled.spice",
+                 "other cell": CASES / "stress_hand.spice"}[case]
+    with pytest.raises(BenchError, match=message):
+        lsup_bench(tmp_path, LSUP, schematic)
+
+
+def test_bench_without_a_schematic_gives_no_figure(tmp_path, monkeypatch, capsys):
+    bench_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
+    arguments = list(QUICK)
+    index = arguments.index("--schematic")
+    del arguments[index:index + 2]
+    with pytest.raises(SystemExit) as stopped:
+        stress.main(arguments)
+    assert stopped.value.code == 2
+    out = capsys.readouterr()
+    assert out.out == "" and "--schematic" in out.err
+
+
 # rest and settling
 
 STEPS = [50e-12, 10e-12, 1e-9]
 
 
 def rest_run(folder, case, cell):
-    bench = stress.Bench(write_header(folder), CASES / case, cell, None, "LSBIAS_X1", 1e-14,
-                         ["INT"], ROOT / ".spiceinit", "method=gear", ["INT", "INT"])
+    bench = stress.Bench(write_header(folder), CASES / case, CASES / case, cell, None,
+                         "LSBIAS_X1", 1e-14, ["INT"], ROOT / ".spiceinit", "method=gear",
+                         ["INT", "INT"])
     bench.prepare()
     plan = stress.scenarios(1.2, 3.3, 10e-6, 10e-6, STEPS, 40e-6, 5e-6)
     line = {line.name: line for line in plan}["rest_low"]
@@ -1026,7 +1130,8 @@ def test_sequence_where_x_does_not_follow_a_fails_at_once():
     assert made == HOLDS[:1]
 
 
-GROWING = ["--cell", "STRESS_STILL", "--settle-nets", "INT", "--rest-nets", "INT,LSDR2",
+GROWING = ["--cell", "STRESS_STILL", "--schematic", str(CASES / "stress_still.spice"),
+           "--settle-nets", "INT", "--rest-nets", "INT,LSDR2",
            "--settle-hold", "40u", "--edge-step", "50p", "--fine-step", "10p",
            "--edge-window", "1n"]
 
