@@ -15,7 +15,7 @@ sys.dont_write_bytecode = True
 
 import stress  # noqa: E402
 from stresslib import (BenchError, Device, instance_line, kit_subckts, lv_devices,  # noqa: E402
-                       lv_max, read_netlist, read_raw, run_ngspice)
+                       lv_max, read_netlist, read_raw, run_ngspice, spice_number)
 
 LIMIT = 1.65
 
@@ -248,6 +248,146 @@ def test_runner_fails_on_any_sign_of_trouble(tmp_path, monkeypatch, script, mess
         run_ngspice(deck, tmp_path, ROOT / ".spiceinit")
 
 
+# numbers and raw files
+
+@pytest.mark.parametrize("text", ["1.2.3", "abc", "", "1e", "u"])
+def test_garbled_number_fails(text):
+    with pytest.raises(BenchError, match="not a number"):
+        spice_number(text)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("1.2", 1.2), ("10f", 1e-14), ("150n", 150e-9), ("1e-3", 1e-3), ("5meg", 5e6),
+    ("1mil", 25.4e-6), ("2a", 2e-18), ("3.3V", 3.3), ("+.5u", 0.5e-6)])
+def test_number_reads_as_ngspice_reads_it(text, value):
+    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+RAW_NAMES = ["time", "v(a)", "v(xdut.int1)"]
+RAW_TABLE = [[0.0, 0.0, 1.8], [1e-9, 0.6, 1.85], [2e-9, 1.2, 1.9]]
+
+
+def raw_header(points=len(RAW_TABLE), names=RAW_NAMES, flags="real"):
+    lines = ["Title: * stress", "Date: Thu Jan  1 00:00:00  1970", "Plotname: Transient Analysis",
+             f"Flags: {flags}", f"No. Variables: {len(names)}", f"No. Points: {points:<8}",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}"
+              for index, name in enumerate(names)]
+    return "\n".join(lines) + "\n"
+
+
+def raw_values(form, table=RAW_TABLE):
+    if form == "binary":
+        return b"Binary:\n" + np.array(table, dtype="<f8").tobytes()
+    lines = ["Values:"]
+    for index, row in enumerate(table):
+        lines.append(f"{index}\t\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+    return ("\n".join(lines) + "\n").encode()
+
+
+def write_raw(folder, data):
+    path = folder / "stress.raw"
+    path.write_bytes(data)
+    return path
+
+
+@pytest.mark.parametrize("form", ["binary", "ascii"])
+def test_hand_written_raw_file_reads_back(tmp_path, form):
+    result = read_raw(write_raw(tmp_path, raw_header().encode() + raw_values(form)))
+    assert list(result) == ["time", "a", "xdut.int1"]
+    for index, name in enumerate(result):
+        assert list(result[name]) == [row[index] for row in RAW_TABLE]
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="cannot read"):
+        read_raw(tmp_path / "stress.raw")
+
+
+@pytest.mark.parametrize("form", ["binary", "ascii"])
+@pytest.mark.parametrize("case, message", [
+    ("last point cut", "is truncated"),
+    ("more points declared", "is truncated"),
+    ("fewer points declared", "past its 2 points|more than 2 points"),
+    ("empty data section", "is truncated"),
+    ("no data section", "holds no data section"),
+    ("no variable count", "has no variable or point count"),
+    ("no point count", "has no variable or point count"),
+    ("garbled point count", "has no variable or point count"),
+    ("no header", "has no variable or point count"),
+    ("no variable list", "has no variable list"),
+    ("variable missing", "not a real-valued raw file of 3 vectors"),
+    ("garbled variable", "cannot read variable 1"),
+    ("complex", "not a real-valued raw file"),
+    ("nan", "not finite"),
+    ("inf", "not finite"),
+])
+def test_garbled_raw_file_fails(tmp_path, form, case, message):
+    header = raw_header()
+    table = [list(row) for row in RAW_TABLE]
+    if case == "more points declared":
+        header = raw_header(points=4)
+    elif case == "fewer points declared":
+        header = raw_header(points=2)
+    elif case == "no variable count":
+        header = header.replace("No. Variables: 3\n", "")
+    elif case == "no point count":
+        header = re.sub(r"No. Points: .*\n", "", header)
+    elif case == "garbled point count":
+        header = re.sub(r"No. Points: .*\n", "No. Points: 3x\n", header)
+    elif case == "no header":
+        header = ""
+    elif case == "no variable list":
+        header = header.replace("Variables:\n", "")
+    elif case == "variable missing":
+        header = header.replace("\t2\tv(xdut.int1)\tvoltage\n", "")
+    elif case == "garbled variable":
+        header = header.replace("\t1\tv(a)\tvoltage", "\tv(a)")
+    elif case == "complex":
+        header = header.replace("Flags: real", "Flags: complex")
+    elif case in ("nan", "inf"):
+        table[1][2] = float(case)
+    values = raw_values(form, table)
+    if case == "last point cut":
+        values = values[:-8] if form == "binary" else values[:values.rindex(b"\n2\t") + 1]
+    elif case == "empty data section":
+        values = values.partition(b":\n")[0] + b":\n"
+    elif case == "no data section":
+        values = values.partition(b":\n")[2]
+    with pytest.raises(BenchError, match=message):
+        read_raw(write_raw(tmp_path, header.encode() + values))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("cut inside a number", "is truncated"),
+    ("extra row", "more than 3 points"),
+    ("short row", "point 1 has 2 words for vector 2"),
+    ("two values on one line", "point 1 has 2 words for vector 1"),
+    ("row index out of order", "point 1 does not start with its index"),
+    ("value not a number", "point 1 holds '1.2.3'"),
+])
+def test_garbled_ascii_values_fail(tmp_path, case, message):
+    lines = raw_values("ascii").decode().splitlines(True)
+    if case == "cut inside a number":
+        text = "".join(lines)[:-6]
+    elif case == "extra row":
+        text = "".join(lines) + "3\t\t3.000000000000000e-09\n\t1.2\n\t1.9\n"
+    elif case == "short row":
+        text = "".join(lines[:6] + lines[7:]) + "\t1.9\n"
+    elif case == "two values on one line":
+        lines[5] = lines[5].rstrip("\n") + lines[6]
+        text = "".join(lines[:6] + lines[7:]) + "\t1.9\n"
+    elif case == "row index out of order":
+        lines[4] = lines[4].replace("1\t", "2\t", 1)
+        text = "".join(lines)
+    else:
+        lines[5] = "\t1.2.3\n"
+        text = "".join(lines)
+    with pytest.raises(BenchError, match=message):
+        read_raw(write_raw(tmp_path, raw_header().encode() + text.encode()))
+
+
 # ngspice
 
 HAND = {"d": [0, 1.9, 0.3, 0], "g": [0, 0.2, 1.2, 0], "s": [0, 0.5, 0, 0], "b": [0, 0, 0, 0]}
@@ -300,6 +440,18 @@ def test_spiceinit_without_osdi_fails(tmp_path, monkeypatch):
                                  if "osdi" not in line))
     with pytest.raises(BenchError, match="ngspice"):
         run_ngspice(deck, tmp_path, spiceinit, stop_time=3e-9)
+
+
+def test_ascii_raw_file_of_ngspice_reads_as_the_binary_one(tmp_path):
+    deck, _ = hand_deck(tmp_path)
+    binary = run_ngspice(deck, tmp_path, ROOT / ".spiceinit", stop_time=3e-9)
+    spiceinit = tmp_path / "ascii.spiceinit"
+    spiceinit.write_text((ROOT / ".spiceinit").read_text() + "set filetype=ascii\n")
+    ascii = run_ngspice(deck, tmp_path, spiceinit, stop_time=3e-9)
+    assert b"\nValues:\n" in (tmp_path / "hand.raw").read_bytes()
+    assert list(ascii) == list(binary)
+    for name, values in binary.items():
+        np.testing.assert_allclose(ascii[name], values, rtol=1e-13, atol=1e-18)
 
 
 def test_extracted_style_netlist_nodes_reach_the_results(tmp_path):
@@ -364,7 +516,8 @@ def bench_environment(monkeypatch, folder, netlist):
     monkeypatch.setenv("PDK", "sky130A")
 
 
-QUICK = ["--cell", "STRESS_REFERENCE", "--settle-nets", "LSDR1,LSDR2", "--rest-nets", "LSDR1,LSDR2",
+QUICK = ["--cell", "STRESS_REFERENCE", "--schematic", str(CASES / "stress_reference.spice"),
+         "--settle-nets", "LSDR1,LSDR2", "--rest-nets", "LSDR1,LSDR2",
          "--settle-hold", "40u", "--edge-step", "50p", "--fine-step", "10p", "--edge-window", "1n"]
 
 
@@ -418,6 +571,7 @@ def test_bench_holds_the_bias_cell_on_the_cell_vdd(tmp_path, monkeypatch, capsys
     bench_environment(monkeypatch, tmp_path, ROOT / "cells" / "LSUP_X1.spice")
     bias = ROOT / "cells" / "LSBIAS_X1.spice"
     arguments = ["--cell", "LSUP_X1", "--bias", str(bias)] + QUICK[2:]
+    arguments[arguments.index("--schematic") + 1] = str(ROOT / "cells" / "LSUP_X1.spice")
     arguments[arguments.index("--settle-nets") + 1] = "INT1,INT2"
     arguments[arguments.index("--rest-nets") + 1] = "INT1,INT2"
     assert stress.main(arguments) == 0
@@ -531,8 +685,8 @@ def settle_bench(tmp_path, nets):
                        "XN3 INT1 VDD M1 VSS sg13_lv_nmos w=1u l=0.13u\n"
                        "XP1 X INT1 VDDQ VDDQ sg13_hv_pmos w=1u l=0.45u\n"
                        ".ends CELL\n")
-    bench = stress.Bench(write_header(tmp_path), netlist, "CELL", None, "LSBIAS_X1", 1e-14,
-                         nets, ROOT / ".spiceinit", "")
+    bench = stress.Bench(write_header(tmp_path), netlist, netlist, "CELL", None, "LSBIAS_X1",
+                         1e-14, nets, ROOT / ".spiceinit", "")
     bench.prepare()
     return bench
 
@@ -548,14 +702,116 @@ def test_no_settle_net_fails(tmp_path):
         settle_bench(tmp_path, ["INT2", "M2"])
 
 
+LSUP = ROOT / "cells" / "LSUP_X1.spice"
+LSBIAS = ROOT / "cells" / "LSBIAS_X1.spice"
+WATCHED = ["INT1", "INT2", "M1", "M2"]
+
+
+def lsup_bench(folder, netlist, schematic=LSUP):
+    bench = stress.Bench(write_header(folder), netlist, schematic, "LSUP_X1", LSBIAS, "LSBIAS_X1",
+                         1e-14, list(WATCHED), ROOT / ".spiceinit", "", ["INT1", "INT2"])
+    bench.prepare()
+    return bench
+
+
+def lsup_copy(folder, name, edit):
+    path = folder / name
+    path.write_text(edit(LSUP.read_text()))
+    return path
+
+
+def without_n3(text):
+    """As tests/faults/cut_n3.patch leaves the schematic: N1 drains INT1, and M1 is gone."""
+    text = text.replace("XN1 M1 A VSS", "XN1 INT1 A VSS")
+    return "".join(line for line in text.splitlines(True) if not line.startswith("XN3 "))
+
+
+def test_extracted_names_in_lower_case_are_watched(tmp_path):
+    bench = lsup_bench(tmp_path, lsup_copy(tmp_path, "extracted.spice", str.lower))
+    assert bench.settle_nets == WATCHED + ["VBIAS"]
+    assert bench.unwatched == []
+
+
+@pytest.mark.parametrize("lost", [["INT1"], ["INT2"], ["M1"], ["M2"], ["INT2", "M1"]])
+def test_watched_net_renamed_in_the_cell_netlist_fails(tmp_path, lost):
+    def rename(text):
+        for index, net in enumerate(lost):
+            text = re.sub(rf"\b{net}\b", f"a_{120 + 48 * index}_n40#", text)
+        return text
+
+    netlist = lsup_copy(tmp_path, "extracted.spice", rename)
+    with pytest.raises(BenchError, match=f"extracted.spice has no net {', '.join(lost)} in LSUP_X1,"
+                                         f" which .*LSUP_X1.spice holds"):
+        lsup_bench(tmp_path, netlist)
+
+
+def test_net_absent_from_schematic_and_netlist_is_not_watched(tmp_path):
+    schematic = lsup_copy(tmp_path, "schematic.spice", without_n3)
+    netlist = lsup_copy(tmp_path, "extracted.spice", lambda text: without_n3(text).lower())
+    bench = lsup_bench(tmp_path, netlist, schematic)
+    assert bench.settle_nets == ["INT1", "INT2", "M2", "VBIAS"]
+    assert bench.unwatched == ["M1"]
+
+
+def test_net_absent_from_the_schematic_alone_is_still_watched(tmp_path):
+    schematic = lsup_copy(tmp_path, "schematic.spice", without_n3)
+    bench = lsup_bench(tmp_path, LSUP, schematic)
+    assert bench.settle_nets == WATCHED + ["VBIAS"]
+    assert bench.unwatched == []
+
+
+def test_bench_logs_the_net_it_does_not_watch(tmp_path, monkeypatch):
+    schematic = lsup_copy(tmp_path, "schematic.spice", without_n3)
+    netlist = lsup_copy(tmp_path, "extracted.spice", lambda text: without_n3(text).lower())
+    bench_environment(monkeypatch, tmp_path, netlist)
+
+    # stop at the first simulation, as only the log of prepare is wanted
+    def stop(*arguments):
+        raise BenchError("stopped before the first simulation")
+
+    monkeypatch.setattr(stress.Bench, "simulate", stop)
+    assert stress.main(["--cell", "LSUP_X1", "--schematic", str(schematic),
+                        "--bias", str(LSBIAS)]) == 1
+    log = (tmp_path / "run" / "stress.log").read_text().splitlines()
+    assert f"cell schematic {schematic} (* LSUP_X1 protected level-up shifter, X = A, A at VDD," \
+           " X at VDDQ)" in log
+    assert "not watched for settling, absent from the schematic and the netlist of LSUP_X1: M1" \
+        in log
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "schematic .*LSUP_X1.spice does not exist"),
+    ("garbled", "stress_garbled.spice:4"),
+    ("other cell", "schematic .*stress_hand.spice holds no .subckt LSUP_X1"),
+])
+def test_schematic_that_cannot_be_read_fails(tmp_path, case, message):
+    schematic = {"missing": tmp_path / "LSUP_X1.spice", "garbled": CASES / "stress_garbled.spice",
+                 "other cell": CASES / "stress_hand.spice"}[case]
+    with pytest.raises(BenchError, match=message):
+        lsup_bench(tmp_path, LSUP, schematic)
+
+
+def test_bench_without_a_schematic_gives_no_figure(tmp_path, monkeypatch, capsys):
+    bench_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
+    arguments = list(QUICK)
+    index = arguments.index("--schematic")
+    del arguments[index:index + 2]
+    with pytest.raises(SystemExit) as stopped:
+        stress.main(arguments)
+    assert stopped.value.code == 2
+    out = capsys.readouterr()
+    assert out.out == "" and "--schematic" in out.err
+
+
 # rest and settling
 
 STEPS = [50e-12, 10e-12, 1e-9]
 
 
 def rest_run(folder, case, cell):
-    bench = stress.Bench(write_header(folder), CASES / case, cell, None, "LSBIAS_X1", 1e-14,
-                         ["INT"], ROOT / ".spiceinit", "method=gear", ["INT", "INT"])
+    bench = stress.Bench(write_header(folder), CASES / case, CASES / case, cell, None,
+                         "LSBIAS_X1", 1e-14, ["INT"], ROOT / ".spiceinit", "method=gear",
+                         ["INT", "INT"])
     bench.prepare()
     plan = stress.scenarios(1.2, 3.3, 10e-6, 10e-6, STEPS, 40e-6, 5e-6)
     line = {line.name: line for line in plan}["rest_low"]
@@ -737,6 +993,77 @@ def check_sequence(line, run):
     stress.check_holds(line, run, ["int1"], 3.3, 5e-3)
 
 
+def held(high, drift=0.0, output=None, moved_at=7):
+    """A checked hold of 8 ns with A high or low, INT1 moving by drift from moved_at ns."""
+    line = stress.Timeline("vdd_first", 1.2, 3.3, *STEPS)
+    line.points["frac"] = [(0.0, 1.0 if high else 0.0)]
+    line.hold(8e-9, f"hold A {'high' if high else 'low'}", check=True)
+    int1 = np.full(9, 2.0)
+    int1[moved_at:] += drift
+    x = np.full(9, 3.3 if high else 0.0)
+    if output is not None:
+        x[-1] = output
+    return line, waves(int1=int1, x=x)
+
+
+@pytest.mark.parametrize("high", [True, False])
+@pytest.mark.parametrize("drift", [4.99e-3, -4.99e-3, 5.01e-3, -5.01e-3])
+def test_hold_drift_just_inside_and_past_the_tolerance(high, drift):
+    line, run = held(high, drift)
+    if abs(drift) < 5e-3:
+        check_sequence(line, run)
+    else:
+        with pytest.raises(stress.SettleError,
+                           match=f"vdd_first: int1 still moves by 5.0 mV in the last quarter of"
+                                 f" 'hold A {'high' if high else 'low'}', which ends at 0.008 us"):
+            check_sequence(line, run)
+
+
+@pytest.mark.parametrize("moved_at, settled", [(6, True), (7, False)])
+def test_drift_counts_from_the_last_quarter_of_the_hold(moved_at, settled):
+    line, run = held(False, 50e-3, moved_at=moved_at)
+    if settled:
+        check_sequence(line, run)
+    else:
+        with pytest.raises(stress.SettleError, match="int1 still moves by 50.0 mV"):
+            check_sequence(line, run)
+
+
+@pytest.mark.parametrize("high, output, follows", [
+    (True, 0.9 * 3.3 + 1e-3, True), (True, 0.9 * 3.3 - 1e-3, False),
+    (False, 0.1 * 3.3 - 1e-3, True), (False, 0.1 * 3.3 + 1e-3, False)])
+def test_x_level_just_inside_and_past(high, output, follows):
+    line, run = held(high, output=output)
+    if follows:
+        check_sequence(line, run)
+    else:
+        state = "high" if high else "low"
+        with pytest.raises(BenchError, match=f"vdd_first: X is {output:.3f} V at the end of"
+                                             f" 'hold A {state}' \\(0.008 us\\), so the cell"
+                                             " does not follow A"):
+            check_sequence(line, run)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no net", "vdd_first: int1 missing from the results"),
+    ("no x", "vdd_first: x missing from the results"),
+    ("short", "vdd_first: the results do not cover 'hold A low' \\(0 to 0.008 us\\)"),
+    ("no hold", "vdd_first has no hold to check"),
+])
+def test_hold_check_without_input_fails(case, message):
+    line, run = held(False)
+    if case == "no net":
+        del run["int1"]
+    elif case == "no x":
+        del run["x"]
+    elif case == "short":
+        run = {name: values[:5] for name, values in run.items()}
+    else:
+        line.phases[0].check = False
+    with pytest.raises(BenchError, match=message):
+        check_sequence(line, run)
+
+
 def test_sequence_that_settles_on_the_second_run():
     made = []
     notes = []
@@ -803,7 +1130,8 @@ def test_sequence_where_x_does_not_follow_a_fails_at_once():
     assert made == HOLDS[:1]
 
 
-GROWING = ["--cell", "STRESS_STILL", "--settle-nets", "INT", "--rest-nets", "INT,LSDR2",
+GROWING = ["--cell", "STRESS_STILL", "--schematic", str(CASES / "stress_still.spice"),
+           "--settle-nets", "INT", "--rest-nets", "INT,LSDR2",
            "--settle-hold", "40u", "--edge-step", "50p", "--fine-step", "10p",
            "--edge-window", "1n"]
 
