@@ -375,7 +375,9 @@ def readme(sweep, points, limit, config, results):
     lines = [
         "# PVT sweep of LSUP_X1 stress",
         "",
-        f"The stress bench stress_lsup_x1 is run on {CELL} with the bias cell LSBIAS_X1 at {point_set()}"
+        f"The stress bench stress_lsup_x1 is run on the netlist that signoff extracts from the layout of {CELL},"
+        " with the bias cell LSBIAS_X1 from the netlist that the bench command's --bias names, at"
+        f" {point_set()}"
         f" Every point is its own `signoff sim` run of {config}, and lv_max_v, the largest stress of any 1.2 V"
         f" device, must stay at or below {limit:g} V at every point. INT1 and INT2 at rest are the bench's"
         " int1_rest_v and int2_rest_v. The points table also gives the worst 1.2 V device of each half of"
