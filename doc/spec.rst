@@ -147,7 +147,7 @@ Stress
 
 No terminal pair of a 1.2 V device may see more than 1.65 V in magnitude (the SG13G2 Process Specification, section 2.1, states VGS at most 1.65 V for the 1.2 V devices). The figure is ``stress_lsup_x1.lv_max_v``, the largest of \|Vgs\|, \|Vgd\|, \|Vgb\| and \|Vds\| of every sg13_lv device of the cell and of its bias cell, over toggling at several rates, long static holds and the supply steps of both power-up orders. It is a locked row.
 
-The limit holds wherever the cell may be used, not only at the three corners. LSUP_X1 with LSBIAS_X1 is designed for lv_max_v at most 1.55 V, 100 mV under the limit, at every point of the PVT sweep: tt, ff, ss, fs and sf, -40, 25 and 125 C, and the supply pairs (VDD, VDDQ) of (1.08, 3.0), (1.20, 3.3), (1.32, 3.6), (1.08, 3.6) and (1.32, 3.0) V. ``make pvt`` runs stress_lsup_x1 at each of the 75 points as its own signoff sim run and writes studies/pvt/README.md. The sweep at commit 07d4a6c gave at most 1.5378 V, on N3 at ss, -40 C, 1.08 V and 3.6 V, with every point measured.
+The limit holds wherever the cell may be used, not only at the three corners. LSUP_X1 with LSBIAS_X1 is designed for lv_max_v at most 1.55 V, 100 mV under the limit, at every point of the PVT sweep: tt, ff, ss, fs and sf, -40, 25 and 125 C, and the supply pairs (VDD, VDDQ) of (1.08, 3.0), (1.20, 3.3), (1.32, 3.6), (1.08, 3.6) and (1.32, 3.0) V. ``make pvt`` runs stress_lsup_x1 at each of the 75 points as its own signoff sim run and writes studies/pvt/README.md. The sweep at commit fa14ff4 gave at most 1.5378 V, on N3 at ss, -40 C, 1.08 V and 3.6 V, and at most 1.4694 V on N4 at the same point, with every point measured.
 
 The cases of the bench that follow a long hold start from the DC operating point, with the supplies at their final values and A static, and the bench fails when INT1, INT2, M1, M2 or VBIAS moves by 1 mV or more in the first 5 us. Settling is judged against those rest values. Each settle run and each power sequence runs at most three times, with holds of 1, 4 and 16 times the base, and the bench gives no figure from a run in which a watched net has not settled. The rest_low deck of the sweep's worst point, run again with reltol=1e-6 in place of the default, read the N3 spike 3.4 mV higher (1.5412 against 1.5378 V), so the bench's tolerance leaves the figure within a few mV.
 
@@ -187,7 +187,7 @@ Every one of INT1, INT2, M1 and M2 that the schematic of LSUP_X1 holds must keep
    * - lv_max_v over the PVT sweep (V)
      - 1.7817 (7 of 75 points over 1.65 V)
      - 1.5378 (none over)
-     - two-diode bias: schematic decks of studies/lsbias_pvt; LSBIAS_X1: make pvt on the extracted cell
+     - two-diode bias: schematic decks of studies/lsbias_pvt; LSBIAS_X1: make pvt on the extracted cell at commit fa14ff4 (07d4a6c gave the same figures)
    * - spread of INT at rest over the PVT sweep (V)
      - 0.877
      - 0.471
