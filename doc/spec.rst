@@ -149,7 +149,23 @@ No terminal pair of a 1.2 V device may see more than 1.65 V in magnitude (the SG
 
 The limit holds wherever the cell may be used, not only at the three corners. LSUP_X1 with LSBIAS_X1 is designed for lv_max_v at most 1.55 V, 100 mV under the limit, at every point of the PVT sweep: tt, ff, ss, fs and sf, -40, 25 and 125 C, and the supply pairs (VDD, VDDQ) of (1.08, 3.0), (1.20, 3.3), (1.32, 3.6), (1.08, 3.6) and (1.32, 3.0) V. ``make pvt`` runs stress_lsup_x1 at each of the 75 points as its own signoff sim run and writes studies/pvt/README.md. The sweep at commit fa14ff4 gave at most 1.5378 V, on N3 at ss, -40 C, 1.08 V and 3.6 V, and at most 1.4694 V on N4 at the same point, with every point measured.
 
-The cases of the bench that follow a long hold start from the DC operating point, with the supplies at their final values and A static, and the bench fails when INT1, INT2, M1, M2 or VBIAS moves by 1 mV or more in the first 5 us. Settling is judged against those rest values. Each settle run and each power sequence runs at most three times, with holds of 1, 4 and 16 times the base, and the bench gives no figure from a run in which a watched net has not settled. The rest_low deck of the sweep's worst point, run again with reltol=1e-6 in place of the default, read the N3 spike 3.4 mV higher (1.5412 against 1.5378 V), so the bench's tolerance leaves the figure within a few mV.
+The cases of the bench that follow a long hold start from the DC operating point, with the supplies at their final values and A static, and the bench fails when INT1, INT2, M1, M2 or VBIAS moves by 1 mV or more in the first 5 us. Settling is judged against those rest values. Each settle run and each power sequence runs at most three times, with holds of 1, 4 and 16 times the base, and the bench gives no figure from a run in which a watched net has not settled. The bench runs ngspice at its default reltol of 1e-3. At the sweep's worst point, ss_1p08V_3p60V_m40C, the whole bench was run again with tighter tolerances (``make pvt POINTS=ss_1p08V_3p60V_m40C JOBS=1 SPICE_OPTIONS="method=gear reltol=1e-6"`` and the same with 1e-7, at commit 2c15c17). The N3 figure rose by 3.4 and 4.0 mV and the N4 figure moved by at most 1.0 mV, as the table shows. No other point was run at a tighter tolerance, so the figures of the sweep may read a few mV low.
+
+.. list-table:: stress_lsup_x1 at ss_1p08V_3p60V_m40C and three tolerances
+   :header-rows: 1
+
+   * - reltol
+     - lv_max_v, N3 (V)
+     - N4 half (V)
+   * - 1e-3, the bench's default (sweep of commit fa14ff4)
+     - 1.537790
+     - 1.4694
+   * - 1e-6
+     - 1.541187
+     - 1.4693
+   * - 1e-7
+     - 1.541802
+     - 1.4704
 
 Every one of INT1, INT2, M1 and M2 that the schematic of LSUP_X1 holds must keep its name in the netlist under test, so a label lost in the layout fails the bench. A net that a fault copy removes from the schematic and the layout alike is not watched, and the bench log names it.
 
