@@ -1,5 +1,6 @@
 import csv
 import json
+import os
 import re
 import subprocess
 import sys
@@ -673,8 +674,10 @@ def test_bench_command_options_unreadable(command, reason):
 
 
 def make_pvt(*arguments):
-    done = subprocess.run(["make", "-n", "-o", "build/venv/.done", "-o", "cells", "pvt", *arguments], cwd=ROOT,
-                          capture_output=True, text=True, check=True)
+    # under make test this runs as a sub-make, which would name its folder and take the parent's flags
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    done = subprocess.run(["make", "--no-print-directory", "-n", "-o", "build/venv/.done", "-o", "cells", "pvt",
+                           *arguments], cwd=ROOT, env=environment, capture_output=True, text=True, check=True)
     return done.stdout.splitlines()
 
 
