@@ -289,6 +289,10 @@ def measured_at(points, name):
     return f"{len(points) - len(missing)} of {len(points)} {noun}, not at {where}"
 
 
+def terminals(nets):
+    return " or ".join(net.upper() for net in nets)
+
+
 def point_set():
     """The points and passive corners of corners.py, in words."""
     temperatures = listed(f"{value:g}" for value in corners.TEMPERATURES)
@@ -300,7 +304,7 @@ def point_set():
     passives = f"The {listed(processes)} points use the kit's {first} resistors and capacitors"
     clauses = [f"the {listed(processes)} points {passive}" for passive, processes in others]
     if clauses:
-        passives += ", " + ", ".join(clauses[:-1]) + (", and " if len(clauses) > 1 else "and ") + clauses[-1]
+        passives += ", " + ", ".join(clauses[:-1] + [f"and {clauses[-1]}"])
     return (f"{len(list(corners.points()))} points: the processes {listed(corners.PROCESSES)}, the temperatures"
             f" {temperatures} C, and the supply pairs (VDD, VDDQ) of {supplies} V. {passives}.")
 
@@ -369,9 +373,10 @@ def readme(sweep, points, limit, config, results):
         chosen += f' SPICE_OPTIONS="{options}"'
     simulator = ("the bench's default simulator options" if options is None
                  else f"the simulator options `{options}` in place of the bench's default")
-    halves = [f"the {half} half every one with a terminal on {' or '.join(net.upper() for net in nets)}"
-              f" ({MEMBERS[half]})" for half, nets in HALVES.items()]
-    halves[0] = halves[0].replace("the", "The", 1).replace(" half every one", " half is every 1.2 V device", 1)
+    (first, first_nets), (second, second_nets) = HALVES.items()
+    halves = (f"The {first} half is every 1.2 V device with a terminal on {terminals(first_nets)}"
+              f" ({MEMBERS[first]}) and the {second} half every one with a terminal on {terminals(second_nets)}"
+              f" ({MEMBERS[second]})")
     lines = [
         "# PVT sweep of LSUP_X1 stress",
         "",
@@ -381,7 +386,7 @@ def readme(sweep, points, limit, config, results):
         f" Every point is its own `signoff sim` run of {config}, and lv_max_v, the largest stress of any 1.2 V"
         f" device, must stay at or below {limit:g} V at every point. INT1 and INT2 at rest are the bench's"
         " int1_rest_v and int2_rest_v. The points table also gives the worst 1.2 V device of each half of"
-        f" {CELL}, read from the device table of stress.log. {listed(halves)}. The input"
+        f" {CELL}, read from the device table of stress.log. {halves}. The input"
         " inverter is in neither half.",
         "",
         f"These results are from `make pvt JOBS={sweep.get('jobs')}{chosen}` on {tree(sweep)}, started"
