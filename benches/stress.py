@@ -18,7 +18,9 @@ RAMP_WINDOW = 1e-6
 RAMP_STEP = 5e-9
 SETTLE = ("settle_low", "settle_high")
 REST = {"rest_low": ("settle_low", "low"), "rest_high": ("settle_high", "high")}
-SEQUENCES = ("vdd_first", "vddq_first", "vdd_off", "vddq_off")
+EARLY = {"early_50ns": 50e-9, "early_1us": 1e-6}
+EARLY_DELAYS = (0.3e-6, 1e-6, 3e-6)
+SEQUENCES = ("vdd_first", "vddq_first", "vdd_off", "vddq_off", *EARLY)
 
 
 class SettleError(BenchError):
@@ -35,6 +37,8 @@ class Phase:
     period: float = 0.0
     settled: bool = True
     still: bool = False
+    follow: bool = True
+    watch: tuple | None = None
 
 
 @dataclass
@@ -60,10 +64,12 @@ class Timeline:
             self.points[source].append((self.time, last_value))
         self.points[source].append((self.time + duration, value))
 
-    def _phase(self, label, duration, check=False, period=0.0, settled=True, still=False):
+    def _phase(self, label, duration, check=False, period=0.0, settled=True, still=False,
+               watch=None):
         levels = {source: self.level(source) for source in SOURCES}
+        follow = levels["vdd"] > 0 and levels["vddq"] > 0
         self.phases.append(Phase(label, self.time, self.time + duration, levels, check, period,
-                                 settled, still))
+                                 settled, still, follow, watch))
         self.time += duration
 
     def rest(self, high):
@@ -82,7 +88,7 @@ class Timeline:
         self._move(source, target, duration)
         self._phase(f"{source.upper()} {'up' if up else 'down'} in {duration * 1e6:g} us", duration)
 
-    def hold(self, duration, label=None, check=None, settled=True, still=False):
+    def hold(self, duration, label=None, check=None, settled=True, still=False, watch=None):
         powered = self.level("vdd") > 0 and self.level("vddq") > 0
         state = "high" if self.level("frac") > 0.5 else "low"
         if not label and self.level("vdd") == 0:
@@ -91,7 +97,7 @@ class Timeline:
         elif not label:
             label = f"hold A {state}" + (", VDDQ off" if self.level("vddq") == 0 else "")
         self._phase(label, duration, powered if check is None else check, settled=settled,
-                    still=still)
+                    still=still, watch=watch)
 
     def _guard(self, duration):
         # the worst stress comes within tens of ps of the end of a fast edge, so step finely there
@@ -101,10 +107,10 @@ class Timeline:
         self.guards.append((end, end + 50 * self.fine_step, self.fine_step))
         self.guards.append((end, end + self.edge_window, self.edge_step))
 
-    def edge(self, high, duration):
+    def edge(self, high, duration, when=""):
         self._guard(duration)
         self._move("frac", 1.0 if high else 0.0, duration)
-        self._phase(f"A {'rises' if high else 'falls'} in {duration * 1e12:g} ps", duration)
+        self._phase(f"A {'rises' if high else 'falls'} in {duration * 1e12:g} ps{when}", duration)
 
     def burst(self, period, edge, cycles):
         start = self.time
@@ -233,6 +239,26 @@ def scenarios(vdd, vddq, hold_up, hold_state, steps, settle_hold, still):
     line.hold(hold_up)
     line.edge(False, 20e-12)
     line.hold(hold_state)
+
+    # edges of A soon after VDD rises with VDDQ up, while VBIAS still carries the lift of its
+    # decap: a VDDQ-first power-up, then VDD off and back once for every delay and direction.
+    # Delays count from the end of the ramp, and the holds with VDD off must leave VBIAS settled.
+    for (name, ramp), first_rising in zip(EARLY.items(), (True, False)):
+        line = timeline(name)
+        cases = [(EARLY_DELAYS[0], first_rising)]
+        cases += [(delay, rising) for delay in EARLY_DELAYS for rising in (True, False)]
+        for count, (delay, rising) in enumerate(cases):
+            if count:
+                line.ramp("vdd", False, ramp)
+            if (line.level("frac") > 0.5) == rising:
+                line.edge(not rising, 1e-9)
+            if not count:
+                line.ramp("vddq", True, 5e-6)
+            line.hold(hold_up, check=True, watch=("vbias",))
+            line.ramp("vdd", True, ramp)
+            line.hold(delay, f"hold {delay * 1e6:g} us after VDD is up", check=False)
+            line.edge(rising, 20e-12, f", {delay * 1e6:g} us after VDD is up")
+            line.hold(hold_up)
     return made
 
 
@@ -514,18 +540,21 @@ def check_holds(line, waves, nets, vddq, tolerance):
     if not checked:
         raise BenchError(f"{line.name} has no hold to check")
     for phase in checked:
+        watched = nets if phase.watch is None else [net for net in nets if net in phase.watch]
         inside = (time >= phase.start) & (time <= phase.stop)
         if inside.sum() < 2 or time[-1] < phase.stop * (1 - 1e-9):
             raise BenchError(f"{line.name}: the results do not cover '{phase.label}'"
                              f" ({phase.start * 1e6:g} to {phase.stop * 1e6:g} us)")
         end = (abs(time - phase.stop)).argmin()
         quarter = (abs(time - (phase.stop - (phase.stop - phase.start) / 4))).argmin()
-        for net in nets if phase.settled else []:
+        for net in watched if phase.settled else []:
             drift = abs(waves[net][end] - waves[net][quarter])
             if drift > tolerance:
                 raise SettleError(f"{line.name}: {net} still moves by {drift * 1e3:.1f} mV in the"
                                   f" last quarter of '{phase.label}', which ends at"
                                   f" {phase.stop * 1e6:.3f} us")
+        if not phase.follow:
+            continue
         output = waves["x"][end]
         high = phase.levels["frac"] > 0.5
         if (high and output < 0.9 * vddq) or (not high and output > 0.1 * vddq):

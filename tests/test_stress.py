@@ -118,7 +118,7 @@ def test_scenarios_cover_the_required_stimulus():
     plan = stress.scenarios(1.2, 3.3, 15e-6, 10e-6, [10e-12, 2e-12, 2e-9], 200e-6, 5e-6)
     names = [line.name for line in plan]
     assert names == ["settle_low", "settle_high", "rest_low", "rest_high", "vdd_first",
-                     "vddq_first", "vdd_off", "vddq_off"]
+                     "vddq_first", "vdd_off", "vddq_off", "early_50ns", "early_1us"]
     labels = {line.name: [phase.label for phase in line.phases] for line in plan}
     for line in plan:
         fractions = [value for _, value in line.points["frac"]]
@@ -139,6 +139,60 @@ def test_scenarios_cover_the_required_stimulus():
     bursts = [label for label in labels["vdd_first"] if label.startswith("toggle")]
     assert len(bursts) >= 3 and any("20 ps edges" in label for label in bursts)
     assert any(label.endswith("in 0.05 us") for label in labels["vdd_off"] + labels["vddq_off"])
+
+
+def early_edges(line):
+    """(ramp, delay, rising, after a VDDQ-first power-up) of every edge of A after VDD rises."""
+    found = []
+    phases = line.phases
+    for index, phase in enumerate(phases):
+        if not phase.label.startswith("VDD up in "):
+            continue
+        wait, edge = phases[index + 1], phases[index + 2]
+        assert wait.label.startswith("hold ") and not wait.check
+        assert edge.start == pytest.approx(phase.stop + (wait.stop - wait.start))
+        ramp = phase.stop - phase.start
+        first = not any(earlier.label.startswith("VDD down") for earlier in phases[:index])
+        found.append((round(ramp * 1e9), round((wait.stop - wait.start) * 1e9),
+                      edge.label.startswith("A rises"), first))
+        assert edge.label.endswith(f", {(wait.stop - wait.start) * 1e6:g} us after VDD is up")
+    return found
+
+
+def test_early_edges_follow_every_rise_of_vdd():
+    plan = {line.name: line for line in stress.scenarios(
+        1.32, 3.6, 31e-6, 15e-6, [10e-12, 2e-12, 2e-9], 200e-6, 5e-6)}
+    found = early_edges(plan["early_50ns"]) + early_edges(plan["early_1us"])
+    assert len(found) == 14
+    for ramp in (50, 1000):
+        for delay in (300, 1000, 3000):
+            for rising in (True, False):
+                assert (ramp, delay, rising, False) in found
+    assert [case for case in found if case[3]] == [(50, 300, True, True), (1000, 300, False, True)]
+
+    # VDDQ is up before VDD in both, and A is set while VDD is off
+    for line in (plan["early_50ns"], plan["early_1us"]):
+        assert line.phases[0].label.startswith(("VDDQ up", "A rises in 1000 ps"))
+        for phase in line.phases:
+            assert phase.levels["vddq"] == 3.6 or phase.label.startswith(("VDDQ up", "A rises"))
+            if phase.label.startswith("hold VDD off"):
+                assert phase.check and not phase.follow and phase.watch == ("vbias",)
+                assert phase.stop - phase.start == pytest.approx(31e-6)
+            if phase.label in ("hold A high", "hold A low"):
+                assert phase.check and phase.follow and phase.settled and phase.watch is None
+                assert phase.stop - phase.start == pytest.approx(31e-6)
+            if "A at 0 V" not in phase.label and phase.levels["vdd"] == 0 and phase.check:
+                pytest.fail(f"{line.name}: '{phase.label}' is checked with VDD off")
+
+
+def test_edge_after_vdd_rises_is_fine_stepped():
+    plan = {line.name: line for line in stress.scenarios(
+        1.32, 3.6, 31e-6, 15e-6, [10e-12, 2e-12, 2e-9], 200e-6, 5e-6)}
+    line = plan["early_1us"]
+    edge = next(phase for phase in line.phases if phase.label.endswith("3 us after VDD is up"))
+    times = np.array([time for time, _ in line.guard_points()])
+    after = times[(times > edge.stop) & (times < edge.stop + 100e-12)]
+    assert len(after) >= 40 and np.diff(after).max() <= 2e-12 + 1e-18
 
 
 def test_supply_ramp_is_followed_by_fine_steps():
@@ -980,6 +1034,7 @@ def test_rest_deck_starts_from_the_settle_values(tmp_path):
 def sequence(hold_up, hold_state, drift=None):
     """A hold A low after VDD comes up, INT1 relaxing with 3 ns, and X low."""
     line = stress.Timeline("vdd_off", 1.2, 3.3, *STEPS)
+    line.rest(False)
     line.hold(hold_up, "hold A low", check=True)
     count = int(round(hold_up / 1e-9)) + 1
     relaxing = 2.0 - 0.1 * np.exp(-np.arange(count) / 3.0)
@@ -996,7 +1051,7 @@ def check_sequence(line, run):
 def held(high, drift=0.0, output=None, moved_at=7):
     """A checked hold of 8 ns with A high or low, INT1 moving by drift from moved_at ns."""
     line = stress.Timeline("vdd_first", 1.2, 3.3, *STEPS)
-    line.points["frac"] = [(0.0, 1.0 if high else 0.0)]
+    line.rest(high)
     line.hold(8e-9, f"hold A {'high' if high else 'low'}", check=True)
     int1 = np.full(9, 2.0)
     int1[moved_at:] += drift
@@ -1042,6 +1097,38 @@ def test_x_level_just_inside_and_past(high, output, follows):
                                              f" 'hold A {state}' \\(0.008 us\\), so the cell"
                                              " does not follow A"):
             check_sequence(line, run)
+
+
+def off_hold(drift_net, drift):
+    """A hold of 8 ns with VDD off and VDDQ up, watched on VBIAS only, X floating at 1.7 V."""
+    line = stress.Timeline("early_50ns", 1.2, 3.3, *STEPS)
+    line.points = {"vdd": [(0.0, 0.0)], "vddq": [(0.0, 3.3)], "frac": [(0.0, 1.0)]}
+    line.hold(8e-9, check=True, watch=("vbias",))
+    nets = {"vbias": np.full(9, 1.7), "int1": np.full(9, 1.2)}
+    nets[drift_net][7:] += drift
+    return line, waves(x=np.full(9, 1.7), **nets)
+
+
+@pytest.mark.parametrize("drift, settled", [(4.99e-3, True), (-4.99e-3, True),
+                                            (5.01e-3, False), (-5.01e-3, False)])
+def test_hold_with_vdd_off_watches_vbias(drift, settled):
+    line, run = off_hold("vbias", drift)
+    assert line.phases[0].label == "hold VDD off, A at 0 V, set high"
+    if settled:
+        stress.check_holds(line, run, ["int1", "vbias"], 3.3, 5e-3)
+    else:
+        with pytest.raises(stress.SettleError,
+                           match="early_50ns: vbias still moves by 5.0 mV in the last quarter of"
+                                 " 'hold VDD off, A at 0 V, set high'"):
+            stress.check_holds(line, run, ["int1", "vbias"], 3.3, 5e-3)
+
+
+def test_hold_with_vdd_off_leaves_the_cell_and_x_alone():
+    line, run = off_hold("int1", 0.2)
+    stress.check_holds(line, run, ["int1", "vbias"], 3.3, 5e-3)
+    del run["vbias"]
+    with pytest.raises(BenchError, match="early_50ns: vbias missing from the results"):
+        stress.check_holds(line, run, ["int1", "vbias"], 3.3, 5e-3)
 
 
 @pytest.mark.parametrize("case, message", [
