@@ -87,6 +87,11 @@ The design review of the architecture looked for failures in ordinary operation,
      - medium
      - lsbias_int holds at the typical and slow corners only. At the fast corner and over the sweep the stress row bounds INT.
      - lsbias_int in signoff/ucross.toml names the two corners with its reason. Its figure waits for bench lsbias (plan:bench:lsbias). stress_lsup_x1 runs at all three corners, and the sweep at 75 points.
+   * - 16
+     - With VDDQ up and VDD at 0, VBIAS rests about 1.7 V above VSS. When VDD rises, the decap of LSBIAS_X1 on VDD lifts VBIAS about 0.39 V over its final value at the fast corner and INT1 with it, and an edge of A soon after puts N3 over the limit, while the bench waited for settling before the first edge after a supply came up. The bench with the early edges (commit e4abe09, ``make pvt`` at commit c311968) gives 1.6725 V on N3 at fast_1p32V_3p60V_m40C, 1.6031 V at the typical corner and 1.4789 V at the slow corner, and 21 of the 75 sweep points over 1.65 V, the worst 1.7200 V on N3 at ss, 125 C, 1.32 V and 3.6 V. Every point over the limit has VDDQ at 3.6 V. N4 reaches 1.6592 V at fs, -40 C, 1.32 V and 3.6 V.
+     - high
+     - stress_lsup_x1 puts edges of A, rising and falling, at 0.3, 1 and 3 us after the end of every rise of VDD with VDDQ up, after ramps of 50 ns and 1 us, in a VDDQ-first power-up and each time VDD returns. The hold with VDD off must leave VBIAS settled. The fix of the bias cell follows.
+     - early_50ns and early_1us of stress_lsup_x1 (tests/test_stress.py, test_early_edges_follow_every_rise_of_vdd). The stress row is listed in signoff/pending until the fix lands.
    * - case 2
      - Second-review case 2: stress and INT were never checked at high supply. At VDD 1.32 V and -40 C the diode-referenced bias raised INT above 2.0 V and N3 over the limit.
      - high
