@@ -26,6 +26,9 @@ XMS18 VBIAS VDD S17 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
 XMP1 D1 VDD VBIAS VBIAS sg13_hv_pmos w=0.15u l=8.5u ng=1
 XMP2 D2 VDD D1 VBIAS sg13_hv_pmos w=0.15u l=8.5u ng=1
 XMP3 VDD VDD D2 VBIAS sg13_hv_pmos w=0.15u l=8.5u ng=1
-* decap to VDD
-XMC VDD VBIAS VDD VSS sg13_hv_nmos w=26u l=5u ng=4
+* decap, two thirds to VDD and one third to VSS
+* VBIAS rests near 1.7 V while VDD is off, so a decap wholly on VDD would lift it far over its
+* final value when VDD returns
+XMCD VDD VBIAS VDD VSS sg13_hv_nmos w=17.2u l=5u ng=4
+XMCS VSS VBIAS VSS VSS sg13_hv_nmos w=7.6u l=5u ng=2
 .ends LSBIAS_X1
