@@ -265,7 +265,7 @@ def worst_run(runs):
     return max(runs, key=lambda run: run.peak.value)
 
 
-def budget(results, limit=LIMIT):
+def budget(results):
     """The largest Cc that passes below the smallest failing one, and that failing Cc or None.
     results maps Cc to lv_max; a pass above a failure does not count."""
     if not results:
@@ -275,12 +275,12 @@ def budget(results, limit=LIMIT):
             raise BudgetError(f"Cc {cc!r} is not a capacitance")
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
             raise BudgetError(f"lv_max {value!r} at Cc {cc!r} is not a voltage")
-    failing = [cc for cc, value in results.items() if value > limit]
+    failing = [cc for cc, value in results.items() if value > LIMIT]
     ceiling = min(failing) if failing else None
     passing = [cc for cc, value in results.items()
-               if value <= limit and (ceiling is None or cc < ceiling)]
+               if value <= LIMIT and (ceiling is None or cc < ceiling)]
     if not passing:
-        raise BudgetError(f"lv_max is over {limit} V at every Cc run, the least of them"
+        raise BudgetError(f"lv_max is over {LIMIT} V at every Cc run, the least of them"
                           f" {femto(min(results))}")
     return max(passing), ceiling
 
@@ -295,19 +295,19 @@ def bisection_steps(top, resolution):
     return steps
 
 
-def search(evaluate, top, resolution, limit=LIMIT):
+def search(evaluate, top, resolution):
     """Bisection between 0 and top, to resolution, in a number of runs fixed by the two.
     evaluate(cc) gives lv_max. Returns the results by Cc, the budget and the failing Cc."""
     steps = bisection_steps(top, resolution)
     results = {0.0: evaluate(0.0)}
     results[top] = evaluate(top)
-    low, high = budget(results, limit)
+    low, high = budget(results)
     if high is None:
         return results, low, high
     for _ in range(steps):
         middle = low + (high - low) / 2
         results[middle] = evaluate(middle)
-        low, high = budget(results, limit)
+        low, high = budget(results)
     return results, low, high
 
 
@@ -333,7 +333,6 @@ def arguments(argv):
     parser.add_argument("--top", default="128f", help="upper end of the bisection")
     parser.add_argument("--resolution", default="1f")
     parser.add_argument("--delay", default="2u", help="from the coupling edge to the edge of A")
-    parser.add_argument("--limit", type=float, default=LIMIT)
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--spice-options", default="method=gear")
     parser.add_argument("--spiceinit", type=Path, default=ROOT / ".spiceinit")
@@ -347,7 +346,7 @@ def run(argv):
                   options.bias_cell, options.out, options.spiceinit, options.spice_options,
                   spice_number(options.delay))
     print(f"{options.point}, bias {shown(options.bias)}, {LOADS} loads of {options.load_cell}"
-          f" from {shown(options.loads)}, limit {options.limit:g} V, A {options.delay}s after the"
+          f" from {shown(options.loads)}, limit {LIMIT:g} V, A {options.delay}s after the"
           f" coupling edge, options {options.spice_options}", flush=True)
     study.prepare()
     nodeset = study.bias_point()
@@ -363,12 +362,12 @@ def run(argv):
     if options.cc:
         values = [spice_number(value) for value in options.cc]
         results = {cc: evaluate(cc) for cc in values}
-        low, high = budget(results, options.limit)
+        low, high = budget(results)
     else:
         results, low, high = search(evaluate, spice_number(options.top),
-                                    spice_number(options.resolution), options.limit)
+                                    spice_number(options.resolution))
     if high is None:
-        raise BudgetError(f"no Cc run is over {options.limit:g} V, the largest being"
+        raise BudgetError(f"no Cc run is over {LIMIT:g} V, the largest being"
                           f" {femto(max(results))}, so the budget is not bracketed")
     print(f"budget {femto(low)}: lv_max {results[low]:.6f} V, and {results[high]:.6f} V at"
           f" {femto(high)}")
