@@ -26,6 +26,9 @@ XMS18 VBIAS VDD S17 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1
 XMP1 D1 VDD VBIAS VBIAS sg13_hv_pmos w=0.15u l=8.5u ng=1
 XMP2 D2 VDD D1 VBIAS sg13_hv_pmos w=0.15u l=8.5u ng=1
 XMP3 VDD VDD D2 VBIAS sg13_hv_pmos w=0.15u l=8.5u ng=1
-* decap to VDD
-XMC VDD VBIAS VDD VSS sg13_hv_nmos w=26u l=5u ng=4
+* decap, split between VDD and VSS
+* a share on VSS lands VBIAS near its final value when VDD rises with VDDQ already up
+* the larger share stays on VDD, so VBIAS still falls with VDD
+XMCD VDD VBIAS VDD VSS sg13_hv_nmos w=15.6u l=5u ng=4
+XMCS VSS VBIAS VSS VSS sg13_hv_nmos w=9.2u l=5u ng=2
 .ends LSBIAS_X1
