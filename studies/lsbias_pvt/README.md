@@ -29,7 +29,7 @@ The chain candidates share one structure. A source of N series sg13_hv_pmos of 0
 
 With the temperature drift gone, the supplies are what is left. The source current rises with VDDQ − VBIAS, and the diode turns that into VBIAS − VDD. For the chosen cell at tt 25 C and VDD 1.32 V, raising VDDQ from 3.0 to 3.6 V takes the current from 19.6 to 46.5 nA and VBIAS − VDD from 1.019 to 1.252 V. Every chain candidate ends up with an INT spread of 0.46 to 0.49 V over the key points, against 0.88 V for the old cell.
 
-Every candidate keeps the decap XMC (sg13_hv_nmos 26/5 um, 4 fingers, gate on VBIAS, source and drain on VDD). The netlists are in candidates/. All chain netlists are written by candidates.py, and chain18_vdd_diode3x8p5 has exactly the devices of cells/LSBIAS_X1.spice. two_diodes is the old cell with a new title line.
+Every candidate keeps the decap XMC (sg13_hv_nmos 26/5 um, 4 fingers, gate on VBIAS, source and drain on VDD). The netlists are in candidates/. All chain netlists are written by candidates.py, and chain18_vdd_diode3x8p5 has exactly the devices that cells/LSBIAS_X1.spice had before commit 18c998e, which split its decap between VDD and VSS. two_diodes is the old cell with a new title line.
 
 The cascode trial (candidates/lsup_wide_cascode.spice) is cells/LSUP_X1.spice with N3 and N4 at 4 um and N1 and N2 at 1 um. It is run with two_diodes, to see how far the cascode alone lowers the spike with the old bias.
 
