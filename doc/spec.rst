@@ -145,7 +145,7 @@ The sizes are the start values of the architecture. The cell is 21 sites wide.
 Stress
 ~~~~~~
 
-No terminal pair of a 1.2 V device may see more than 1.65 V in magnitude (the SG13G2 Process Specification, section 2.1, states VGS at most 1.65 V for the 1.2 V devices). The figure is ``stress_lsup_x1.lv_max_v``, the largest of \|Vgs\|, \|Vgd\|, \|Vgb\| and \|Vds\| of every sg13_lv device of the cell and of its bias cell, over toggling at several rates, long static holds and the supply steps of both power-up orders. It is a locked row.
+No terminal pair of a 1.2 V device may see more than 1.65 V in magnitude (the SG13G2 Process Specification, section 2.1, states VGS at most 1.65 V for the 1.2 V devices). The figure is ``stress_lsup_x1.lv_max_v``, the largest of \|Vgs\|, \|Vgd\|, \|Vgb\| and \|Vds\| of every sg13_lv device of the cell and of its bias cell, over toggling at several rates, long static holds, the supply steps of both power-up orders and edges of A soon after VDD rises. It is a locked row.
 
 The limit holds wherever the cell may be used, not only at the three corners. LSUP_X1 with LSBIAS_X1 is designed for lv_max_v at most 1.55 V, 100 mV under the limit, at every point of the PVT sweep: tt, ff, ss, fs and sf, -40, 25 and 125 C, and the supply pairs (VDD, VDDQ) of (1.08, 3.0), (1.20, 3.3), (1.32, 3.6), (1.08, 3.6) and (1.32, 3.0) V. ``make pvt`` runs stress_lsup_x1 at each of the 75 points as its own signoff sim run and writes studies/pvt/README.md. The sweep at commit fa14ff4 gave at most 1.5378 V, on N3 at ss, -40 C, 1.08 V and 3.6 V, and at most 1.4694 V on N4 at the same point, with every point measured.
 
@@ -166,6 +166,8 @@ The cases of the bench that follow a long hold start from the DC operating point
    * - 1e-7
      - 1.541802
      - 1.4704
+
+A core may switch A as soon as VDD is up, while VBIAS still moves after its rise. With VDDQ up, the bench therefore puts a 20 ps edge of A at 0.3, 1 and 3 us after the end of every rise of VDD, rising for the N3 half and falling for the N4 half, after VDD ramps of 50 ns (early_50ns) and 1 us (early_1us). Each early edge follows its own rise of VDD, the first in a VDDQ-first power-up and the others each time VDD returns after being off, and every hold with VDD off must end with VBIAS settled. The hold after each early edge follows the settling rules above. No limit on the VDD ramp rate or on the time at which A may switch is put on the user.
 
 Every one of INT1, INT2, M1 and M2 that the schematic of LSUP_X1 holds must keep its name in the netlist under test, so a label lost in the layout fails the bench. A net that a fault copy removes from the schematic and the layout alike is not watched, and the bench log names it.
 
