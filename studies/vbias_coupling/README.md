@@ -52,6 +52,12 @@ The split-decap variants in bias/ keep the source chain and the diode of cells/L
 | bias/LSBIAS_X1_split_1p5x.spice | 25.8/5, 6 | 11.4/5, 3 | 186 | +56 |
 | bias/LSBIAS_X1_split_2x.spice | 34.4/5, 8 | 15.2/5, 4 | 248 | +118 |
 
+## Budget of LSBIAS_X1
+
+LSBIAS_X1 with its decap split as in cells/LSBIAS_X1.spice (15.6/5 um on VDD and 9.2/5 um on VSS, since commit f03f365) keeps the margin up to 8 fF of total coupling from VDDQ-domain nets onto one VBIAS net with eight loads. At ss_1p08V_3p60V_m40C, the sweep's worst point, with A moving 10 ns after the coupling edge and reltol 1e-7, lv_max was 1.549318 V at 8 fF and 1.550253 V at 9 fF (run cell_delay_10n_e7 at commit 8586102, `--bias cells/LSBIAS_X1.spice --delay 10n --spice-options "method=gear reltol=1e-7" --jobs 1 --out build/vbias_coupling/cell_delay_10n_e7`). This is the cell's coupling budget in the specification.
+
+The results below were run at commit 50f333d, before the split. There, cells/LSBIAS_X1.spice held one decap of 26/5 um on VDD, which the rows below call the present cell, and the first split of the review, 17.2/5 um on VDD and 7.6/5 um on VSS, was bias/LSBIAS_X1_split.spice. The 1.5 and 2 times variants scale that first split.
+
 ## Results
 
 Every figure below comes from a run of commit 50f333d with ngspice 45, at ss_1p08V_3p60V_m40C, on the build/extracted/LSUP_X1.spice that `make -o build/venv/.done extract` wrote at that commit. A run's command is `build/venv/bin/python studies/vbias_coupling/coupling.py` followed by the arguments in the last table, and its output is in build/vbias_coupling under the run's name.
