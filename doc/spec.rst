@@ -214,7 +214,35 @@ Every one of INT1, INT2, M1 and M2 that the schematic of LSUP_X1 holds must keep
 LSBIAS_X1
 ---------
 
-LSBIAS_X1 holds the clamp gates of up to eight LSUP_X1 inputs on one VBIAS net and must share VDD with every LSUP it feeds, because VBIAS is referred to VDD and must fall with it. A chain of sixteen sg13_hv_pmos of 0.15/9 um in series, with their gates on VDD, feeds VBIAS from VDDQ. Three sg13_hv_pmos of 0.15/7.5 um in series, with their gates on VDD and their NWell on VBIAS, form one diode from VBIAS to VDD. At the chain's current of 21 to 78 nA the diode works near its zero temperature coefficient point, so VBIAS - VDD changes by about 0.1 V from -40 C to 125 C. An sg13_hv_nmos of 26/5 um with its source and drain on VDD decouples VBIAS. The cell has no layout yet.
+LSBIAS_X1 holds the clamp gates of up to eight LSUP_X1 inputs on one VBIAS net and must share VDD with every LSUP it feeds, because VBIAS is referred to VDD and must fall with it. A chain of eighteen sg13_hv_pmos of 0.15/9 um in series, with their gates on VDD, feeds VBIAS from VDDQ. Three sg13_hv_pmos of 0.15/8.5 um in series, with their gates on VDD and their NWell on VBIAS, form one diode from VBIAS to VDD. At the chain's current of 19 to 89 nA over the PVT sweep the diode works near its zero temperature coefficient point, so VBIAS - VDD changes by about 0.1 V from -40 C to 125 C. Two sg13_hv_nmos decaps hold VBIAS, XMCD with its source and drain on VDD and XMCS with its source and drain on VSS. The cell has no layout yet.
+
+.. list-table:: Devices of cells/LSBIAS_X1.spice
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um), fingers
+     - Role
+   * - XMS1 to XMS18
+     - sg13_hv_pmos
+     - 0.15/9, 1 each, in series
+     - current source from VDDQ, gates on VDD
+   * - XMP1 to XMP3
+     - sg13_hv_pmos
+     - 0.15/8.5, 1 each, in series
+     - diode from VBIAS to VDD, gates on VDD, NWell on VBIAS
+   * - XMCD
+     - sg13_hv_nmos
+     - 15.6/5, 4
+     - decap, gate on VBIAS, source and drain on VDD
+   * - XMCS
+     - sg13_hv_nmos
+     - 9.2/5, 2
+     - decap, gate on VBIAS, source and drain on VSS
+
+While VDD is off and VDDQ is up, the chain's gates sit at 0 V, its current rises to 198 nA at the fast corner and the diode holds VBIAS 1.50 to 1.70 V above VSS. When VDD returns, the capacitive divider of the decaps lifts VBIAS by the VDD share of its capacitance times the VDD step, and VBIAS must rise by 0.61 to 0.66 times VDD to land on its final value. A decap wholly on VDD has a share of about 0.96 and lifted VBIAS up to 0.44 V over its final value, and INT with it, which then took tens of microseconds to come back (Design review findings, finding 16). XMCD holds about five eighths of the gate area and XMCS the rest, so VBIAS lies within 40 mV of its final value from 0.3 us after a VDD ramp on, at every point that the bias study ran. XMCD keeps its plate on VDD, so that VBIAS still falls at once when VDD falls and pulls INT1 down with it.
+
+At the fast corner the divider of the decaps' own capacitance, taken from AC runs at the two operating points, gives a VBIAS step of 0.768 V for a 1.32 V rise of VDD in 50 ns, against 0.804 V in the transient, and 1.242 V against 1.273 V for the whole decap on VDD (the decap and early decks of the LSBIAS_X1 bias studies at commit 18c998e). The transient step is the larger in both, because the gates of the chain and the diode also sit on VDD.
 
 .. list-table:: Pins
    :header-rows: 1

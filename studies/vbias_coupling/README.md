@@ -45,9 +45,10 @@ Every run writes its decks, logs and waveforms to the folder named by --out and 
 
 The split-decap variants in bias/ keep the source chain and the diode of cells/LSBIAS_X1.spice and replace XMC by two sg13_hv_nmos decaps, about two thirds of the area on VDD and one third on VSS. The gate area is W times L summed over the decap devices.
 
-| Netlist | Decap to VDD (W/L um, fingers) | Decap to VSS (W/L um, fingers) | Gate area (um2) | Change from cells/LSBIAS_X1.spice (um2) |
+| Netlist | Decap to VDD (W/L um, fingers) | Decap to VSS (W/L um, fingers) | Gate area (um2) | Change from the 26/5 um decap (um2) |
 |---|---|---|---|---|
-| cells/LSBIAS_X1.spice | 26/5, 4 | none | 130 | 0 |
+| cells/LSBIAS_X1.spice at commit 50f333d | 26/5, 4 | none | 130 | 0 |
+| cells/LSBIAS_X1.spice since commit f03f365 | 15.6/5, 4 | 9.2/5, 2 | 124 | -6 |
 | bias/LSBIAS_X1_split.spice | 17.2/5, 4 | 7.6/5, 2 | 124 | -6 |
 | bias/LSBIAS_X1_split_1p5x.spice | 25.8/5, 6 | 11.4/5, 3 | 186 | +56 |
 | bias/LSBIAS_X1_split_2x.spice | 34.4/5, 8 | 15.2/5, 4 | 248 | +118 |
