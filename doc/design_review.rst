@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture looked for failures in ordinary operation, in limits and mode changes, and in budgets, on schematic sketches before any cell was drawn (findings 1 to 10). A second review added the fast corner, stress over PVT and the block's 3.3 V nets, from a stress run on the extracted LSUP_X1 and short schematic runs (findings 11 to 15), and took up the two cases of "Cases from a second review of the plan" (case 1 with finding 14, case 2 in its own row). Each finding below carries its fix and the test or run that covers it. Where that test does not exist yet, the row names its entry in signoff/pending. A figure in the failing-case column is the review's own (Design review of the architecture, under the finding's number) unless the row names a run of this repository, and every other figure names its run.
+The design review of the architecture looked for failures in ordinary operation, in limits and mode changes, and in budgets, on schematic sketches before any cell was drawn (findings 1 to 10). A second review added the fast corner, stress over PVT and the block's 3.3 V nets, from a stress run on the extracted LSUP_X1 and short schematic runs (findings 11 to 15), and took up the two cases of "Cases from a second review of the plan" (case 1 with finding 14, case 2 in its own row). A third review of the bias cell added the early edges of A after VDD rises, the coupling onto VBIAS and the specification's description of the cell (findings 16 to 18). Each finding below carries its fix and the test or run that covers it. Where that test does not exist yet, the row names its entry in signoff/pending. A figure in the failing-case column is the review's own (Design review of the architecture, under the finding's number) unless the row names a run of this repository, and every other figure names its run.
 
 .. list-table::
    :header-rows: 1
@@ -66,12 +66,12 @@ The design review of the architecture looked for failures in ordinary operation,
      - At ss, -40 C, VDD 1.32 V and VDDQ 3.6 V, INT rested at 2.22 V and N3 saw 1.735 V drain-source on a 20 ps rising edge of A, while the two CI corners of the time gave 1.39 and 1.21 V. The bench of commit 883f306, the last with the two-diode bias, gives 1.7357 V on N3 with INT at 2.225 V there (``signoff sim studies/pvt/pvt.toml stress_lsup_x1 --corner ss_1p32V_3p60V_m40C``).
      - high
      - The fast corner fast_1p32V_3p60V_m40C in the locked limits and a 75-point PVT sweep of the stress bench. LSBIAS_X1 now sets VBIAS with one long sg13_hv_pmos diode near its zero temperature coefficient point, fed by a chain of 18 sg13_hv_pmos with their gates on VDD, in place of the two diodes in weak inversion. INT at that point fell to 2.005 V (``make pvt`` at commit fa14ff4).
-     - stress_lsup_x1 at all three corners in ``signoff run signoff/ucross.toml``, and the sweep table of studies/pvt (``make pvt`` at commit fa14ff4): at most 1.5378 V, N3 drain-source at ss, -40 C, 1.08 V and 3.6 V, and none of the 75 points over 1.65 V. The candidates tried are in studies/lsbias_pvt.
+     - stress_lsup_x1 at all three corners in ``signoff run signoff/ucross.toml``, and the sweep table of studies/pvt (``make pvt`` at commit fa14ff4): at most 1.5378 V, N3 drain-source at ss, -40 C, 1.08 V and 3.6 V, and none of the 75 points over 1.65 V. The sweep with the early edges (``make pvt`` at commit 8586102) gives 1.5379 V there. The candidates tried are in studies/lsbias_pvt.
    * - 12
      - From the DC rest at the same cold point, N4 saw 1.671 V on the falling edge of A, and changing only one half of the cell left it over the limit. The run of commit 883f306 named under finding 11 gives 1.6494 V on N4 there, in rest_high.
      - medium
      - The bias change lowers INT1 and INT2 alike, and the sweep takes its figure from both edges after a DC rest (rest_low for N3, rest_high for N4).
-     - The sweep table of studies/pvt names the worst device of each half at every point. In the sweep of commit fa14ff4 N3 peaks at 1.5378 V and N4 at 1.4694 V, both at ss, -40 C, 1.08 V and 3.6 V, and N4 there on the falling edge of A from the DC rest (rest_high in that point's stress.log).
+     - The sweep table of studies/pvt names the worst device of each half at every point. In the sweep of commit fa14ff4 N3 peaks at 1.5378 V and N4 at 1.4694 V, both at ss, -40 C, 1.08 V and 3.6 V, and N4 there on the falling edge of A from the DC rest (rest_high in that point's stress.log). The sweep with the early edges at commit 8586102 gives 1.5379 and 1.4695 V at the same point.
    * - 13
      - At -40 C INT settles over 1 to 2 ms. The bench either stopped with "lengthen the holds", which drops the whole row from signoff's tables, or accepted INT a few mV short of rest and under-read the spike by 9 to 18 mV.
      - high
@@ -90,8 +90,18 @@ The design review of the architecture looked for failures in ordinary operation,
    * - 16
      - With VDDQ up and VDD at 0, VBIAS rests about 1.7 V above VSS. When VDD rises, the decap of LSBIAS_X1 on VDD lifts VBIAS about 0.39 V over its final value at the fast corner and INT1 with it, and an edge of A soon after puts N3 over the limit, while the bench waited for settling before the first edge after a supply came up. The bench with the early edges (commit e4abe09, ``make pvt`` at commit c311968) gives 1.6725 V on N3 at fast_1p32V_3p60V_m40C, 1.6031 V at the typical corner and 1.4789 V at the slow corner, and 21 of the 75 sweep points over 1.65 V, the worst 1.7200 V on N3 at ss, 125 C, 1.32 V and 3.6 V. Every point over the limit has VDDQ at 3.6 V. N4 reaches 1.6592 V at fs, -40 C, 1.32 V and 3.6 V.
      - high
-     - stress_lsup_x1 puts edges of A, rising and falling, at 0.3, 1 and 3 us after the end of every rise of VDD with VDDQ up, after ramps of 50 ns and 1 us, in a VDDQ-first power-up and each time VDD returns. The hold with VDD off must leave VBIAS settled. The fix of the bias cell follows.
-     - early_50ns and early_1us of stress_lsup_x1 (tests/test_stress.py, test_early_edges_follow_every_rise_of_vdd). The stress row is listed in signoff/pending until the fix lands.
+     - stress_lsup_x1 puts edges of A, rising and falling, at 0.3, 1 and 3 us after the end of every rise of VDD with VDDQ up, after ramps of 50 ns and 1 us, in a VDDQ-first power-up and each time VDD returns. The hold with VDD off must leave VBIAS settled. The decap of LSBIAS_X1 is split, 15.6/5 um with 4 fingers to VDD and 9.2/5 um with 2 fingers to VSS (commit f03f365), so that VBIAS lands within 40 mV of its final value from 0.3 us after the ramp on.
+     - early_50ns and early_1us of stress_lsup_x1 (tests/test_stress.py, test_early_edges_follow_every_rise_of_vdd) at all three corners in ``signoff run signoff/ucross.toml``: 1.3502, 1.2227 and 1.4297 V at the typical, slow and fast corners, and 75 of 75 sweep points at most 1.5379 V (``make pvt`` at commit 8586102). The fault decap_on_vdd puts the whole decap back on VDD and must fail the stress row. The VBIAS step on a 50 ns rise of VDD at the fast corner, 0.804 V, against 0.768 V from the capacitive divider of the decaps (the decap and early decks of the LSBIAS_X1 bias studies at commit 18c998e).
+   * - 17
+     - At ss, -40 C, 1.08/3.6 V, a 3.6 V edge through Cc onto VBIAS and an edge of A 2 us later gave 1.541 V on N3 at 0, 1.551 V at 20 fF, 1.575 V at 40 fF and 1.698 V at 80 fF, and the cell stated no limit on such coupling. With eight extracted loads the study below gives 1.537, 1.547, 1.568 and 1.688 V at the same values (run review at commit 50f333d), and an edge of A 10 ns after the coupling edge is worse than one 2 us after.
+     - medium
+     - The specification states the cell's coupling budget, 8 fF in total from VDDQ-domain nets onto one VBIAS net with its eight loads. The block routes VBIAS with spacing or a shield and checks the budget on its extraction.
+     - studies/vbias_coupling (coupling.py, tests/test_vbias_coupling.py), run cell_delay_10n_e7 at commit 8586102: 1.549318 V at 8 fF and 1.550253 V at 9 fF at ss_1p08V_3p60V_m40C. The block's check is pending (plan:check:vbias_coupling).
+   * - 18
+     - The specification gave LSBIAS_X1 a chain of sixteen, a 0.15/7.5 um diode and 21 to 78 nA, the candidate dropped for 99.8 nA at ff, -40 C, 1.08/3.6 V, while the netlist holds eighteen devices and a 0.15/8.5 um diode.
+     - low
+     - The LSBIAS_X1 section of the specification and its device table are written from cells/LSBIAS_X1.spice and the runs of the bias studies.
+     - None beyond reading the section against the netlist.
    * - case 2
      - Second-review case 2: stress and INT were never checked at high supply. At VDD 1.32 V and -40 C the diode-referenced bias raised INT above 2.0 V and N3 over the limit.
      - high

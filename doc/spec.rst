@@ -76,6 +76,54 @@ LSUP_X1
 
 LSUP_X1 is the protected level-up shifter of Fig. 6 of "Level Shifters for High-Speed 1-V to 3.3-V Interfaces in a 0.13-um Cu-Interconnection/Low-k CMOS Technology", with X = A. The 1.2 V switches N1 and N2 take A and its complement. Each carries a 1.2 V cascode (N3, N4) with its gate on VDD and above it a 3.3 V clamp (NA1, NA2) with its gate on VBIAS. The clamps' drains LSDR1 and LSDR2 are held by the cross-coupled 3.3 V PMOS pair P1 and P2, and a 3.3 V inverter on VDDQ drives X from LSDR1. The kit has no zero-Vt device, so the clamp gates are held at VBIAS from LSBIAS_X1 instead of taking the input as in the paper's Fig. 5(a).
 
+.. list-table:: LSBIAS_X1 with its whole decap on VDD and with the split decap
+   :header-rows: 1
+
+   * - Figure
+     - Decap on VDD
+     - Split decap
+     - Run
+   * - lv_max_v of stress_lsup_x1 with the early edges, typical, slow and fast (V)
+     - 1.6031, 1.4789, 1.6725
+     - 1.3502, 1.2227, 1.4297
+     - decap on VDD: ``signoff sim signoff/ucross.toml stress_lsup_x1`` at commit e4abe09; split: ``make pvt`` at commit 8586102, the points of the three corners
+   * - lv_max_v over the PVT sweep with the early edges (V)
+     - 1.7200 (21 of 75 points over 1.65 V)
+     - 1.5379 (none over 1.55 V)
+     - ``make pvt`` at commits c311968 and 8586102 (studies/pvt)
+   * - largest figure of an early edge over the sweep (V)
+     - 1.7200
+     - 1.4818
+     - as the row above
+   * - N3 on the early edges, schematic, worst of the bias study's seven points (V)
+     - 1.749
+     - 1.476
+     - early decks of the LSBIAS_X1 bias studies at commit 18c998e
+   * - VBIAS step on a 50 ns rise of VDD, fast corner (V)
+     - 1.273
+     - 0.804
+     - early deck, commit 18c998e
+   * - N3 gate-drain on a 10 ns fall of VDD, typical, slow and fast (V)
+     - 1.220, 1.085, 1.264
+     - 1.224, 1.145, 1.265
+     - plate decks, commit 18c998e
+   * - start-up, supplies together, typical, slow and fast (us)
+     - 15.7, 25.0, 10.1
+     - 21.5, 34.5, 13.7
+     - rest decks, commits 7533195 and 18c998e
+   * - decoupling on VBIAS, typical, slow and fast (fF)
+     - 530, 481, 570
+     - 524, 485, 557
+     - decap decks, commits 7533195 and 18c998e
+   * - decap gate area (um2)
+     - 130
+     - 124
+     - W times L of the netlists
+   * - coupling budget onto VBIAS, A 10 ns after the coupling edge, reltol 1e-7 (fF)
+     - 9
+     - 8
+     - studies/vbias_coupling, runs delay_10n_e7 at commit 50f333d and cell_delay_10n_e7 at commit 8586102
+
 .. list-table:: Pins
    :header-rows: 1
 
@@ -147,7 +195,7 @@ Stress
 
 No terminal pair of a 1.2 V device may see more than 1.65 V in magnitude (the SG13G2 Process Specification, section 2.1, states VGS at most 1.65 V for the 1.2 V devices). The figure is ``stress_lsup_x1.lv_max_v``, the largest of \|Vgs\|, \|Vgd\|, \|Vgb\| and \|Vds\| of every sg13_lv device of the cell and of its bias cell, over toggling at several rates, long static holds, the supply steps of both power-up orders and edges of A soon after VDD rises. It is a locked row.
 
-The limit holds wherever the cell may be used, not only at the three corners. LSUP_X1 with LSBIAS_X1 is designed for lv_max_v at most 1.55 V, 100 mV under the limit, at every point of the PVT sweep: tt, ff, ss, fs and sf, -40, 25 and 125 C, and the supply pairs (VDD, VDDQ) of (1.08, 3.0), (1.20, 3.3), (1.32, 3.6), (1.08, 3.6) and (1.32, 3.0) V. ``make pvt`` runs stress_lsup_x1 at each of the 75 points as its own signoff sim run and writes studies/pvt/README.md. The sweep at commit fa14ff4 gave at most 1.5378 V, on N3 at ss, -40 C, 1.08 V and 3.6 V, and at most 1.4694 V on N4 at the same point, with every point measured.
+The limit holds wherever the cell may be used, not only at the three corners. LSUP_X1 with LSBIAS_X1 is designed for lv_max_v at most 1.55 V, 100 mV under the limit, at every point of the PVT sweep: tt, ff, ss, fs and sf, -40, 25 and 125 C, and the supply pairs (VDD, VDDQ) of (1.08, 3.0), (1.20, 3.3), (1.32, 3.6), (1.08, 3.6) and (1.32, 3.0) V. ``make pvt`` runs stress_lsup_x1 at each of the 75 points as its own signoff sim run and writes studies/pvt/README.md. The sweep with the early edges of A, at commit 8586102, gave at most 1.5379 V, on N3 at ss, -40 C, 1.08 V and 3.6 V on the first edge after a DC rest, and at most 1.4695 V on N4 at the same point, with every point measured. The largest figure of an early edge was 1.4818 V, at ss, 25 C, 1.08 V and 3.6 V after a 1 us ramp of VDD, and an early edge gave a point's figure at 14 of the 75 points.
 
 The cases of the bench that follow a long hold start from the DC operating point, with the supplies at their final values and A static, and the bench fails when INT1, INT2, M1, M2 or VBIAS moves by 1 mV or more in the first 5 us. Settling is judged against those rest values. Each settle run and each power sequence runs at most three times, with holds of 1, 4 and 16 times the base, and the bench gives no figure from a run in which a watched net has not settled. The bench runs ngspice at its default reltol of 1e-3. At the sweep's worst point, ss_1p08V_3p60V_m40C, the whole bench was run again with tighter tolerances (``make pvt POINTS=ss_1p08V_3p60V_m40C JOBS=1 SPICE_OPTIONS="method=gear reltol=1e-6"`` and the same with 1e-7, at commit 2c15c17). The N3 figure rose by 3.4 and 4.0 mV and the N4 figure moved by at most 1.0 mV, as the table shows. No other point was run at a tighter tolerance, so the figures of the sweep may read a few mV low.
 
@@ -171,7 +219,9 @@ A core may switch A as soon as VDD is up, while VBIAS still moves after its rise
 
 Every one of INT1, INT2, M1 and M2 that the schematic of LSUP_X1 holds must keep its name in the netlist under test, so a label lost in the layout fails the bench. A net that a fault copy removes from the schematic and the layout alike is not watched, and the bench log names it.
 
-.. list-table:: LSUP_X1 with the first and the present LSBIAS_X1
+The table below compares the two-diode bias with LSBIAS_X1 as it stood before the early edges of the stress bench, with its whole decap on VDD. The split of that decap is compared under LSBIAS_X1.
+
+.. list-table:: LSUP_X1 with the two-diode bias and with LSBIAS_X1 before the early edges
    :header-rows: 1
 
    * - Figure
@@ -300,4 +350,43 @@ The upper edge keeps N3 clear of the stress limit on the first rising edge of A 
    * - VBIAS droop when eight LSUP_X1 loads switch together, either edge (V)
      - at most 0.25
 
-These rows are judged by bench lsbias, which needs the layout of LSBIAS_X1 and is still pending.
+These rows are judged by bench lsbias, which needs the layout of LSBIAS_X1 and is still pending. Until then they were run on the schematic with the decks of the LSBIAS_X1 bias studies at commit 18c998e, with one LSUP_X1 load (eight for the droop), and hold at all three corners.
+
+.. list-table:: Bias rows on the schematic
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_3p30V_25C
+     - slow_1p08V_3p00V_125C
+     - fast_1p32V_3p60V_m40C
+     - Deck
+   * - current from VDDQ (nA)
+     - 37.4
+     - 18.7
+     - 69.1
+     - rest
+   * - start-up, supplies together (us)
+     - 21.5
+     - 34.5
+     - 13.7
+     - rest
+   * - droop, eight loads, worse edge (V)
+     - 0.117
+     - 0.102
+     - 0.127
+     - droop
+   * - INT1 and INT2 at rest (V)
+     - 1.803
+     - 1.592
+     - 1.989
+     - rest
+   * - decoupling on VBIAS, XMCD and XMCS (fF)
+     - 524
+     - 485
+     - 557
+     - decap
+
+Coupling budget
+~~~~~~~~~~~~~~~
+
+VBIAS settles through tens of nanoamps, so charge coupled onto it stays for microseconds in the cold, and INT, lifted through the clamps, falls back only by leakage. The total coupling capacitance from VDDQ-domain nets onto one VBIAS net, with its eight loads, must therefore be at most 8 fF. This is the largest that kept lv_max at most 1.55 V at the sweep's worst point, ss_1p08V_3p60V_m40C, with a 3.6 V edge of 100 ps through the coupling and an edge of A on all eight loads 10 ns later, at reltol 1e-7: 1.549318 V at 8 fF and 1.550253 V at 9 fF (studies/vbias_coupling, run cell_delay_10n_e7 at commit 8586102). A later edge of A allows more, 19 fF at 2 us and 35 fF at 10 us for the decap before the split, whose budget at 10 ns was 9 fF (same study, commit 50f333d). At some 0.1 fF per um of minimum-spaced Metal2, 8 fF is about 80 um of parallel run, so the block routes VBIAS with spacing or a shield and checks the budget on its extraction (plan:check:vbias_coupling in signoff/pending). More decap buys little: 1.5 and 2 times the first split's decap raised the budget at 10 ns by 4 and 8 fF, for 62 and 124 um2 more gate area, at reltol 1e-6.
