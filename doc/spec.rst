@@ -86,7 +86,7 @@ LSUP_X1 is the protected level-up shifter of Fig. 6 of "Level Shifters for High-
    * - lv_max_v of stress_lsup_x1 with the early edges, typical, slow and fast (V)
      - 1.6031, 1.4789, 1.6725
      - 1.3502, 1.2227, 1.4297
-     - decap on VDD: ``signoff sim signoff/ucross.toml stress_lsup_x1`` at commit e4abe09; split: ``make pvt`` at commit 8586102, the points of the three corners
+     - decap on VDD: ``signoff sim signoff/ucross.toml stress_lsup_x1`` at commit e4abe09; split: ``signoff run signoff/ucross.toml`` at commit ad3e6c1
    * - lv_max_v over the PVT sweep with the early edges (V)
      - 1.7200 (21 of 75 points over 1.65 V)
      - 1.5379 (none over 1.55 V)

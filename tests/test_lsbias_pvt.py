@@ -221,6 +221,15 @@ def test_chosen_candidate_is_the_cell():
     assert devices(STUDY / "candidates" / f"{candidates.CHOSEN}.spice") == devices(ROOT / "cells" / "LSBIAS_X1.spice")
 
 
+def test_chosen_source_and_diode_are_the_cell():
+    def source_and_diode(path):
+        return [line for line in path.read_text().splitlines()
+                if line.startswith(("XMS", "XMP", ".subckt", ".ends"))]
+    chosen = source_and_diode(STUDY / "candidates" / f"{candidates.CHOSEN}.spice")
+    assert len(chosen) == 18 + 3 + 2
+    assert chosen == source_and_diode(ROOT / "cells" / "LSBIAS_X1.spice")
+
+
 def test_one_point_on_ngspice(tmp_path, capsys):
     found, rows, summary = run(tmp_path, [TYPICAL], capsys, reread=False)
     assert found == 0
