@@ -215,7 +215,7 @@ The cases of the bench that follow a long hold start from the DC operating point
      - 1.541802
      - 1.4704
 
-A core may switch A as soon as VDD is up, while VBIAS still moves after its rise. With VDDQ up, the bench therefore puts a 20 ps edge of A at 0.3, 1 and 3 us after the end of every rise of VDD, rising for the N3 half and falling for the N4 half, after VDD ramps of 50 ns (early_50ns) and 1 us (early_1us). Each early edge follows its own rise of VDD, the first in a VDDQ-first power-up and the others each time VDD returns after being off, and every hold with VDD off must end with VBIAS settled. The hold after each early edge follows the settling rules above. No limit on the VDD ramp rate or on the time at which A may switch is put on the user.
+A core may switch A as soon as VDD is up, while VBIAS still moves after its rise. With VDDQ up, the bench therefore puts a 20 ps edge of A at 0.3, 1 and 3 us after the end of every rise of VDD, rising for the N3 half and falling for the N4 half, after VDD ramps of 50 ns (early_50ns) and 1 us (early_1us). Each early edge follows its own rise of VDD, the first in a VDDQ-first power-up and the others each time VDD returns after being off, and every hold with VDD off must end with VBIAS settled. The hold after each early edge follows the settling rules above. No limit on the VDD ramp rate or on the time at which A may switch is put on the user. At reltol 1e-6 the early edges read 1.4700 V against 1.4676 V at fs, 25 C, 1.08 V and 3.6 V, where an early edge gives the point's figure, and the same 1.4296 V at the fast corner (``signoff sim`` of the configuration that ``studies/pvt/corners.py --spice-options "method=gear reltol=1e-6"`` writes, at commit 8586102). No other point was run at a tighter tolerance.
 
 Every one of INT1, INT2, M1 and M2 that the schematic of LSUP_X1 holds must keep its name in the netlist under test, so a label lost in the layout fails the bench. A net that a fault copy removes from the schematic and the layout alike is not watched, and the bench log names it.
 
