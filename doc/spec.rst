@@ -76,54 +76,6 @@ LSUP_X1
 
 LSUP_X1 is the protected level-up shifter of Fig. 6 of "Level Shifters for High-Speed 1-V to 3.3-V Interfaces in a 0.13-um Cu-Interconnection/Low-k CMOS Technology", with X = A. The 1.2 V switches N1 and N2 take A and its complement. Each carries a 1.2 V cascode (N3, N4) with its gate on VDD and above it a 3.3 V clamp (NA1, NA2) with its gate on VBIAS. The clamps' drains LSDR1 and LSDR2 are held by the cross-coupled 3.3 V PMOS pair P1 and P2, and a 3.3 V inverter on VDDQ drives X from LSDR1. The kit has no zero-Vt device, so the clamp gates are held at VBIAS from LSBIAS_X1 instead of taking the input as in the paper's Fig. 5(a).
 
-.. list-table:: LSBIAS_X1 with its whole decap on VDD and with the split decap
-   :header-rows: 1
-
-   * - Figure
-     - Decap on VDD
-     - Split decap
-     - Run
-   * - lv_max_v of stress_lsup_x1 with the early edges, typical, slow and fast (V)
-     - 1.6031, 1.4789, 1.6725
-     - 1.3502, 1.2227, 1.4297
-     - decap on VDD: ``signoff sim signoff/ucross.toml stress_lsup_x1`` at commit e4abe09; split: ``signoff run signoff/ucross.toml`` at commit ad3e6c1
-   * - lv_max_v over the PVT sweep with the early edges (V)
-     - 1.7200 (21 of 75 points over 1.65 V)
-     - 1.5379 (none over 1.55 V)
-     - ``make pvt`` at commits c311968 and 8586102 (studies/pvt)
-   * - largest figure of an early edge over the sweep (V)
-     - 1.7200
-     - 1.4818
-     - as the row above
-   * - N3 on the early edges, schematic, worst of the bias study's seven points (V)
-     - 1.749
-     - 1.476
-     - early decks of the LSBIAS_X1 bias studies at commit 18c998e
-   * - VBIAS step on a 50 ns rise of VDD, fast corner (V)
-     - 1.273
-     - 0.804
-     - early deck, commit 18c998e
-   * - N3 gate-drain on a 10 ns fall of VDD, typical, slow and fast (V)
-     - 1.220, 1.085, 1.264
-     - 1.224, 1.145, 1.265
-     - plate decks, commit 18c998e
-   * - start-up, supplies together, typical, slow and fast (us)
-     - 15.7, 25.0, 10.1
-     - 21.5, 34.5, 13.7
-     - rest decks, commits 7533195 and 18c998e
-   * - decoupling on VBIAS, typical, slow and fast (fF)
-     - 530, 481, 570
-     - 524, 485, 557
-     - decap decks, commits 7533195 and 18c998e
-   * - decap gate area (um2)
-     - 130
-     - 124
-     - W times L of the netlists
-   * - coupling budget onto VBIAS, A 10 ns after the coupling edge, reltol 1e-7 (fF)
-     - 9
-     - 8
-     - studies/vbias_coupling, runs delay_10n_e7 at commit 50f333d and cell_delay_10n_e7 at commit 8586102
-
 .. list-table:: Pins
    :header-rows: 1
 
@@ -293,6 +245,54 @@ LSBIAS_X1 holds the clamp gates of up to eight LSUP_X1 inputs on one VBIAS net a
 While VDD is off and VDDQ is up, the chain's gates sit at 0 V, its current rises to 198 nA at the fast corner and the diode holds VBIAS 1.50 to 1.70 V above VSS. When VDD returns, the capacitive divider of the decaps lifts VBIAS by the VDD share of its capacitance times the VDD step, and VBIAS must rise by 0.61 to 0.66 times VDD to land on its final value. A decap wholly on VDD has a share of about 0.96 and lifted VBIAS up to 0.44 V over its final value, and INT with it, which then took tens of microseconds to come back (Design review findings, finding 16). XMCD holds about five eighths of the gate area and XMCS the rest, so VBIAS lies within 40 mV of its final value from 0.3 us after a VDD ramp on, at every point that the bias study ran. XMCD keeps its plate on VDD, so that VBIAS still falls at once when VDD falls and pulls INT1 down with it.
 
 At the fast corner the divider of the decaps' own capacitance, taken from AC runs at the two operating points, gives a VBIAS step of 0.768 V for a 1.32 V rise of VDD in 50 ns, against 0.804 V in the transient, and 1.242 V against 1.273 V for the whole decap on VDD (the decap and early decks of the LSBIAS_X1 bias studies at commit 18c998e). The transient step is the larger in both, because the gates of the chain and the diode also sit on VDD.
+
+.. list-table:: LSBIAS_X1 with its whole decap on VDD and with the split decap
+   :header-rows: 1
+
+   * - Figure
+     - Decap on VDD
+     - Split decap
+     - Run
+   * - lv_max_v of stress_lsup_x1 with the early edges, typical, slow and fast (V)
+     - 1.6031, 1.4789, 1.6725
+     - 1.3502, 1.2227, 1.4297
+     - decap on VDD: ``signoff sim signoff/ucross.toml stress_lsup_x1`` at commit e4abe09; split: ``signoff run signoff/ucross.toml`` at commit ad3e6c1
+   * - lv_max_v over the PVT sweep with the early edges (V)
+     - 1.7200 (21 of 75 points over 1.65 V)
+     - 1.5379 (none over 1.55 V)
+     - ``make pvt`` at commits c311968 and 8586102 (studies/pvt)
+   * - largest figure of an early edge over the sweep (V)
+     - 1.7200
+     - 1.4818
+     - as the row above
+   * - N3 on the early edges, schematic, worst of the bias study's seven points (V)
+     - 1.749
+     - 1.476
+     - early decks of the LSBIAS_X1 bias studies at commit 18c998e
+   * - VBIAS step on a 50 ns rise of VDD, fast corner (V)
+     - 1.273
+     - 0.804
+     - early deck, commit 18c998e
+   * - N3 gate-drain on a 10 ns fall of VDD, typical, slow and fast (V)
+     - 1.220, 1.085, 1.264
+     - 1.224, 1.145, 1.265
+     - plate decks, commit 18c998e
+   * - start-up, supplies together, typical, slow and fast (us)
+     - 15.7, 25.0, 10.1
+     - 21.5, 34.5, 13.7
+     - rest decks, commits 7533195 and 18c998e
+   * - decoupling on VBIAS, typical, slow and fast (fF)
+     - 530, 481, 570
+     - 524, 485, 557
+     - decap decks, commits 7533195 and 18c998e
+   * - decap gate area (um2)
+     - 130
+     - 124
+     - W times L of the netlists
+   * - coupling budget onto VBIAS, A 10 ns after the coupling edge, reltol 1e-7 (fF)
+     - 9
+     - 8
+     - studies/vbias_coupling, runs delay_10n_e7 at commit 50f333d and cell_delay_10n_e7 at commit 8586102
 
 .. list-table:: Pins
    :header-rows: 1
