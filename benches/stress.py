@@ -10,7 +10,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from stresslib import (BenchError, ConvergenceError, instance_line, kit_subckts,  # noqa: E402
-                       lv_devices, lv_max, read_netlist, run_ngspice, spice_number)
+                       lv_devices, lv_max, netlist_cell, read_netlist, run_ngspice,
+                       spice_number)
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("vdd", "vddq", "frac")
@@ -283,10 +284,7 @@ class Bench:
 
     def prepare(self):
         kit = kit_subckts(self.header)
-        subckts = read_netlist(self.netlist)
-        if self.cell.lower() not in subckts:
-            raise BenchError(f"{self.netlist} holds no .subckt {self.cell}")
-        self.dut = subckts[self.cell.lower()]
+        subckts, self.dut = netlist_cell(self.netlist, self.cell)
         ports = {port.lower() for port in self.dut.ports}
         nets = {port: port for port in ("a", "x", "vdd", "vddq", "vss")}
         if "vbias" in ports:
@@ -300,13 +298,10 @@ class Bench:
         if "vbias" in ports:
             if self.bias is None:
                 raise BenchError(f"{self.cell} has a VBIAS port, so the bench needs --bias")
-            bias_subckts = read_netlist(self.bias)
-            if self.bias_cell.lower() not in bias_subckts:
-                raise BenchError(f"{self.bias} holds no .subckt {self.bias_cell}")
+            bias_subckts, bias = netlist_cell(self.bias, self.bias_cell)
             shared = sorted(set(bias_subckts) & set(subckts))
             if shared:
                 raise BenchError(f"{self.netlist} and {self.bias} both define {', '.join(shared)}")
-            bias = bias_subckts[self.bias_cell.lower()]
             bias_nets = {port: port for port in ("vbias", "vdd", "vddq", "vss")}
             self.bias_line = instance_line("xbias", bias, bias_nets)
             self.bias_devices = lv_devices(bias_subckts, self.bias_cell, "xbias", bias_nets, kit)

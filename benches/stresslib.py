@@ -151,6 +151,14 @@ def read_netlist(path):
     return subckts
 
 
+def netlist_cell(path, name):
+    """Every subcircuit of a netlist, and the one named, which must be there."""
+    subckts = read_netlist(path)
+    if name.lower() not in subckts:
+        raise BenchError(f"{path} holds no .subckt {name}")
+    return subckts, subckts[name.lower()]
+
+
 def _element(tokens, path, number):
     _check_name(tokens[0], path, number)
     if tokens[0][0].lower() != "x":

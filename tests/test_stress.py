@@ -15,7 +15,8 @@ sys.dont_write_bytecode = True
 
 import stress  # noqa: E402
 from stresslib import (BenchError, Device, instance_line, kit_subckts, lv_devices,  # noqa: E402
-                       lv_max, read_netlist, read_raw, run_ngspice, spice_number)
+                       lv_max, netlist_cell, read_netlist, read_raw, run_ngspice,
+                       spice_number)
 
 LIMIT = 1.65
 
@@ -228,6 +229,15 @@ def test_missing_netlist_fails(tmp_path):
         read_netlist(tmp_path / "LSUP_X1.spice")
 
 
+def test_netlist_cell_is_found_by_name_or_fails():
+    subckts, cell = netlist_cell(CASES / "stress_hand.spice", "STRESS_HAND")
+    assert cell is subckts["stress_hand"]
+    with pytest.raises(BenchError, match="stress_hand.spice holds no .subckt LSUP_X1"):
+        netlist_cell(CASES / "stress_hand.spice", "LSUP_X1")
+    with pytest.raises(BenchError, match="does not exist"):
+        netlist_cell(CASES / "nothing.spice", "STRESS_HAND")
+
+
 def test_garbled_netlist_fails():
     with pytest.raises(BenchError, match="stress_garbled.spice:4"):
         read_netlist(CASES / "stress_garbled.spice")
@@ -289,13 +299,8 @@ def test_failed_ngspice_run_fails(tmp_path, analysis, stop, message):
     ("echo 'doAnalyses: TRAN:  Timestep too small'\nexit 0", "reported an error"),
     ("echo 'simulation done'\nexit 0", "wrote no"),
 ])
-def test_runner_fails_on_any_sign_of_trouble(tmp_path, monkeypatch, script, message):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    fake = tools / "ngspice"
-    fake.write_text(f"#!/bin/sh\n{script}\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+def test_runner_fails_on_any_sign_of_trouble(tmp_path, fake_ngspice, script, message):
+    fake_ngspice(script)
     deck = tmp_path / "deck.sp"
     deck.write_text("* deck\n.end\n")
     with pytest.raises(BenchError, match=message):

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -32,15 +31,6 @@ def run_of(value, edge="rise", cc=0.0):
 def nmos(name):
     nodes = {"d": "d", "g": "g", "s": "s", "b": "0"}
     return Device(name, name.split(":")[0], "sg13_lv_nmos", nodes)
-
-
-def fake_ngspice(tmp_path, monkeypatch, body):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    fake = tools / "ngspice"
-    fake.write_text(f"#!/bin/sh\n{body}\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
 
 
 # budget
@@ -305,8 +295,8 @@ def test_start_away_from_rest_fails(tmp_path, monkeypatch):
     ("echo 'Error: no such model'\nexit 1", "ngspice exited with 1"),
     ("exit 0", "wrote no"),
 ])
-def test_failed_ngspice_run_fails_the_study(tmp_path, monkeypatch, capsys, body, message):
-    fake_ngspice(tmp_path, monkeypatch, body)
+def test_failed_ngspice_run_fails_the_study(tmp_path, fake_ngspice, capsys, body, message):
+    fake_ngspice(body)
     code = coupling.main(["--loads", str(SCHEMATIC), "--cc", "0", "--jobs", "1",
                           "--out", str(tmp_path / "run")])
     captured = capsys.readouterr()

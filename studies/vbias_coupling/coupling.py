@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "studies" / "pvt"))
 import corners  # noqa: E402
 import stress  # noqa: E402
 from stresslib import (BenchError, Peak, instance_line, kit_subckts, lv_devices,  # noqa: E402
-                       lv_max, read_netlist, run_ngspice, spice_number)
+                       lv_max, netlist_cell, run_ngspice, spice_number)
 
 LIMIT = 1.55
 LOADS = 8
@@ -124,17 +124,11 @@ class Study:
         self.header.write_text(text)
         kit = kit_subckts(self.header)
 
-        load_subckts = read_netlist(self.loads)
-        if self.load_cell.lower() not in load_subckts:
-            raise BenchError(f"{self.loads} holds no .subckt {self.load_cell}")
-        bias_subckts = read_netlist(self.bias)
-        if self.bias_cell.lower() not in bias_subckts:
-            raise BenchError(f"{self.bias} holds no .subckt {self.bias_cell}")
+        load_subckts, load = netlist_cell(self.loads, self.load_cell)
+        bias_subckts, bias = netlist_cell(self.bias, self.bias_cell)
         shared = sorted(set(bias_subckts) & set(load_subckts))
         if shared:
             raise BenchError(f"{self.loads} and {self.bias} both define {', '.join(shared)}")
-        load = load_subckts[self.load_cell.lower()]
-        bias = bias_subckts[self.bias_cell.lower()]
         missing = sorted({"int1", "int2"} - stress.nets_of(load))
         if missing:
             raise BenchError(f"{self.load_cell} in {self.loads} has no net"
