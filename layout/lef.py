@@ -21,6 +21,8 @@ ROUTING = [
 POWER = {"VDD", "VDDQ"}
 GROUND = {"VSS"}
 OUTPUTS = {"X", "Y"}
+# the bias cell drives the net that the shifters take as an input
+CELL_OUTPUTS = {"LSBIAS_X1": {"VBIAS"}}
 # the rails are the pins that abut
 RAILS = {"VDD", "VSS", "VDDQ"}
 
@@ -104,7 +106,8 @@ def macro(gds, name):
         elif net in GROUND:
             direction, use = "INOUT", "GROUND"
         else:
-            direction, use = ("OUTPUT" if net in OUTPUTS else "INPUT"), "SIGNAL"
+            outputs = OUTPUTS | CELL_OUTPUTS.get(name, set())
+            direction, use = ("OUTPUT" if net in outputs else "INPUT"), "SIGNAL"
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if net in RAILS:
             lines.append("    SHAPE ABUTMENT ;")
