@@ -395,9 +395,13 @@ class Bench:
         # because at ss 1.08 V 3.6 V -40 C vddq_off stalled at one time point with maximum steps
         # of 0.6 to 2.09 us and ran through at 150 ns. Gear stalled on the latch decision in
         # vdd_off at ff 1.32 V 3.6 V 25 C with steps down to 20 ns, where the trapezoidal rule
-        # ran through and read the cold N3 spike within 2 mV of gear, so the last run uses it
+        # ran through and read the cold N3 spike within 2 mV of gear, so the later runs use it.
+        # With the extracted bias cell, vddq_off at fs 1.08 V 3.6 V -40 C stalled on the latch
+        # as VDDQ came back with trap at 20 and 1 ns and gear at 20 and 5 ns, and ran through
+        # with trap at the 5 ns of the ramp windows.
         runs = [(max_step, None), (min(0.7 * max_step, base_step), None),
-                (min(0.7 * max_step, self.stall_step), "trap")]
+                (min(0.7 * max_step, self.stall_step), "trap"),
+                (min(0.7 * max_step, self.stall_step, RAMP_STEP), "trap")]
         for count, (step, method) in enumerate(runs):
             deck.write_text(self.deck(line, step, method))
             try:

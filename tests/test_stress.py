@@ -673,9 +673,9 @@ def test_bench_runs_a_stalled_deck_again(tmp_path, monkeypatch, capsys):
     assert "settle_low: ngspice exited with 1" in log and "running again" in log
 
 
-def test_bench_fails_when_the_third_run_stalls_too(tmp_path, monkeypatch, capsys):
+def test_bench_fails_when_the_fourth_run_stalls_too(tmp_path, monkeypatch, capsys):
     bench_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
-    stalling_ngspice(tmp_path, monkeypatch, 3)
+    stalling_ngspice(tmp_path, monkeypatch, 4)
     assert stress.main(QUICK) == 1
     out = capsys.readouterr()
     assert "lv_max_v" not in out.out and "Timestep too small" in out.err
@@ -1265,3 +1265,18 @@ def test_rest_nets_that_cannot_be_given_fail(tmp_path, monkeypatch, capsys, nets
     assert stress.main(arguments) == 1
     out = capsys.readouterr()
     assert out.out == "" and message in out.err
+
+
+@pytest.mark.parametrize("step", [2e-6, 150e-9])
+def test_thrice_stalled_run_takes_the_ramp_step_and_trap(tmp_path, monkeypatch, step):
+    bench = settle_bench(tmp_path, ["INT1", "M1"])
+    stalling_ngspice(tmp_path, monkeypatch, 3)
+    line = powered_line("vddq_off", 50e-9, 1e-6)
+    notes = []
+    result = bench.simulate(line, tmp_path, step, notes.append, 150e-9)
+    assert result["time"][-1] == pytest.approx(1.1e-6)
+    assert len(notes) == 3
+    assert notes[2].endswith("running again with a maximum step of 5 ns and the trap method")
+    deck = (tmp_path / "stress_vddq_off.sp").read_text()
+    assert ".tran 1e-11 1.1e-06 0 5e-09" in deck and ".option method=trap" in deck
+    assert (tmp_path / "stress_vddq_off_run3.log").exists()
