@@ -268,27 +268,36 @@ ERROR_PATTERNS = re.compile(
     r"|circuit not parsed|no such vector|could not find", re.IGNORECASE | re.MULTILINE)
 
 
-def run_ngspice(deck, workdir, spiceinit, stop_time=None):
-    """Run one deck in workdir and return its waveforms; any sign of trouble raises."""
+def run_batch(deck, workdir, spiceinit, raw=None):
+    """Run one deck in workdir, writing waveforms to raw if named, and return its log text; any
+    sign of trouble raises."""
     workdir = Path(workdir)
     deck = Path(deck)
     if not Path(spiceinit).is_file():
         raise BenchError(f"{spiceinit} does not exist")
     if Path(spiceinit).resolve() != (workdir / ".spiceinit").resolve():
         shutil.copyfile(spiceinit, workdir / ".spiceinit")
-    raw = workdir / (deck.stem + ".raw")
     log = workdir / (deck.stem + ".log")
-    raw.unlink(missing_ok=True)
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
+    command = ["ngspice", "-b"] + (["-r", Path(raw).name] if raw else []) + [deck.name]
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", "-r", raw.name, deck.name], cwd=workdir,
-                                stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        result = subprocess.run(command, cwd=workdir, stdout=out, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         _fail(text, f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
     if ERROR_PATTERNS.search(text):
         _fail(text, f"ngspice reported an error on {deck.name}, see {log}")
+    return text
+
+
+def run_ngspice(deck, workdir, spiceinit, stop_time=None):
+    """Run one deck in workdir and return its waveforms; any sign of trouble raises."""
+    raw = Path(workdir) / (Path(deck).stem + ".raw")
+    log = Path(workdir) / (Path(deck).stem + ".log")
+    raw.unlink(missing_ok=True)
+    run_batch(deck, workdir, spiceinit, raw)
     if not raw.is_file():
         raise BenchError(f"ngspice wrote no {raw.name}, see {log}")
     waves = read_raw(raw)
