@@ -31,7 +31,7 @@ The design review of the architecture looked for failures in ordinary operation,
      - Two stacked diodes at 50 nA set VBIAS near 3.0 V, INT settled at 2.37 V and N3 saw 1.85 V on the first rising edge after a hold.
      - high
      - INT window of the project's own (1.75 to 1.95 V at the typical corner, at most 1.95 V at the typical and slow corners), held by LSBIAS_X1.
-     - The stress row lsup_x1_stress at all three corners with LSBIAS_X1 on the cell's VDD, and the faults cut_n3 and cut_n4, which must fail it. The INT rows lsbias_int and lsbias_int_typ wait for bench lsbias (plan:bench:lsbias).
+     - The stress row lsup_x1_stress at all three corners with LSBIAS_X1 on the cell's VDD, and the faults cut_n3 and cut_n4, which must fail it. The INT rows lsbias_int and lsbias_int_typ of bench lsbias, met on the schematic of LSBIAS_X1 and pending until its layout is drawn (ucross:spec:lsbias_int, ucross:spec:lsbias_int_typ).
    * - 5
      - With VDD off and an ideal VBIAS of 2.64 V, INT1 sat at 1.99 V with the cascode's gate at 0 V.
      - high
@@ -46,7 +46,7 @@ The design review of the architecture looked for failures in ordinary operation,
      - One LSUP edge draws 8 to 10 fC from VBIAS on either edge; sixteen loads on 320 fF drooped 0.26 to 0.34 V.
      - medium
      - 10 fC an edge, 8 loads per bias cell, at least 400 fF of decoupling.
-     - Pending: droop_v of bench lsbias with eight extracted LSUP_X1 loads (ucross:spec:lsbias_droop).
+     - droop_v of bench lsbias with eight extracted LSUP_X1 loads, 0.094, 0.081 and 0.107 V at the typical, slow and fast corners on the schematic of LSBIAS_X1, and lsbias_decoupling, at least 400 fF. Both are pending until the layout of LSBIAS_X1 is drawn (ucross:spec:lsbias_droop, ucross:spec:lsbias_decoupling).
    * - 8
      - The kit's .spiceinit loads the OSDI models from $PDK_ROOT/$PDK, and PDK is sky130A, so a deck stops at "Error opening osdi lib".
      - medium
@@ -86,7 +86,7 @@ The design review of the architecture looked for failures in ordinary operation,
      - lsbias_int (at most 1.95 V) bound every corner, but at the fast corner INT rests above 2.0 V while N3 stays near 1.45 V, so the row had no basis there.
      - medium
      - lsbias_int holds at the typical and slow corners only. At the fast corner and over the sweep the stress row bounds INT.
-     - lsbias_int in signoff/ucross.toml names the two corners with its reason. Its figure waits for bench lsbias (plan:bench:lsbias). stress_lsup_x1 runs at all three corners, and the sweep at 75 points.
+     - lsbias_int in signoff/ucross.toml names the two corners with its reason. Bench lsbias gives its figure, on the schematic of LSBIAS_X1 until the layout is drawn. stress_lsup_x1 runs at all three corners, and the sweep at 75 points.
    * - 16
      - With VDDQ up and VDD at 0, VBIAS rests about 1.7 V above VSS. When VDD rises, the decap of LSBIAS_X1 on VDD lifts VBIAS about 0.39 V over its final value at the fast corner and INT1 with it, and an edge of A soon after puts N3 over the limit, while the bench waited for settling before the first edge after a supply came up. The bench with the early edges (commit e4abe09, ``make pvt`` at commit c311968) gives 1.6725 V on N3 at fast_1p32V_3p60V_m40C, 1.6031 V at the typical corner and 1.4789 V at the slow corner, and 21 of the 75 sweep points over 1.65 V, the worst 1.7200 V on N3 at ss, 125 C, 1.32 V and 3.6 V. Every point over the limit has VDDQ at 3.6 V. N4 reaches 1.6592 V at fs, -40 C, 1.32 V and 3.6 V.
      - high

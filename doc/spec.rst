@@ -350,41 +350,63 @@ The upper edge keeps N3 clear of the stress limit on the first rising edge of A 
    * - VBIAS droop when eight LSUP_X1 loads switch together, either edge (V)
      - at most 0.25
 
-These rows are judged by bench lsbias, which needs the layout of LSBIAS_X1 and is still pending. Until then they were run on the schematic with the decks of the LSBIAS_X1 bias studies at commit 18c998e, with one LSUP_X1 load (eight for the droop), and hold at all three corners.
+Bench lsbias (benches/lsbias.py) judges these rows, the INT window and the project's own row lsbias_decoupling, which asks for at least 400 fF on VBIAS. It holds one LSBIAS_X1 on its own VDDQ source and eight LSUP_X1 on one VBIAS net, all on the bias cell's VDD, each with 10 fF on X. The loads come from the netlist named by ``--load``, build/extracted/LSUP_X1.spice in signoff/ucross.toml, and the log names both netlists with their title lines. Every deck starts with both supplies at 0 V and ramps them up in 1 us, because with eight loads ngspice's DC operating point fails and its transient fallback starts VBIAS low (Design review findings, simulator notes of the third review). Three runs take the three power-up orders: both supplies together, VDD first and VDDQ first, with the second supply 20 us after the first. In the first run A of every load rises at 200 us and falls at 300 us, each in 20 ps, and the first load takes VBIAS through a 0 V source that measures its charge.
 
-.. list-table:: Bias rows on the schematic
+.. list-table:: Figures of bench lsbias
+   :header-rows: 1
+
+   * - Figure
+     - Measurement
+   * - int_v
+     - INT1 of the first load at 200 us, with A low, and INT2 at 300 us, with A high, printed once each
+   * - vbias_v
+     - VBIAS at 200 us
+   * - i_static_na
+     - current of the bias cell's own VDDQ source at 200 us
+   * - startup_us
+     - time from both supplies up to VBIAS staying within 50 mV of its value at 200 us, the latest of the three orders
+   * - droop_v
+     - VBIAS just before an edge of A less its lowest value after it, the larger of the rising and the falling edge
+   * - decap_ff
+     - capacitance of the small-signal admittance on VBIAS at 10 MHz, LSBIAS_X1 alone at its DC operating point with the supplies as AC ground
+
+A value counts as at rest only if it moved by less than 1 mV (1 nA for the current) over the 50 us before it is read. The DC operating point of the cell alone must put VBIAS within 1 mV of the rest with the loads. A value that is not still, a load whose X does not follow A, a missing or garbled netlist, a failed measurement or an ngspice failure stops the bench with a message and no figure. The time step is bounded by counts: the maximum step is a two-thousandth of the 200 us hold, a ramp takes at least 50 steps, and the 200 ps after an edge of A take steps of 1 ps and the next 4.8 ns steps of 10 ps. A run that stops with a time step too small is run again with maximum steps of 0.7 and 0.5 times that. The bench uses ngspice's gear method at the default tolerances.
+
+Until the layout of LSBIAS_X1 is drawn, signoff runs the bench on its schematic and the rows stay on the pending list. The table gives the figures of ``signoff sim signoff/ucross.toml lsbias --corner CORNER --schematic -j 1`` at commit f535e1d, with the extracted LSUP_X1 of that commit. Each corner took 19 to 22 s on one core. The droop, start-up and static current are compared with hand calculations in the study "Hand comparisons of bench lsbias".
+
+.. list-table:: Bench lsbias on the schematic of LSBIAS_X1
    :header-rows: 1
 
    * - Figure
      - typ_1p20V_3p30V_25C
      - slow_1p08V_3p00V_125C
      - fast_1p32V_3p60V_m40C
-     - Deck
-   * - current from VDDQ (nA)
-     - 37.4
-     - 18.7
-     - 69.1
-     - rest
-   * - start-up, supplies together (us)
-     - 21.5
-     - 34.5
-     - 13.7
-     - rest
-   * - droop, eight loads, worse edge (V)
-     - 0.117
-     - 0.102
-     - 0.127
-     - droop
    * - INT1 and INT2 at rest (V)
-     - 1.803
-     - 1.592
-     - 1.989
-     - rest
-   * - decoupling on VBIAS, XMCD and XMCS (fF)
-     - 524
-     - 485
-     - 557
-     - decap
+     - 1.8033
+     - 1.5922
+     - 1.9904
+   * - VBIAS at rest (V)
+     - 2.3832
+     - 2.1580
+     - 2.5669
+   * - current from VDDQ (nA)
+     - 37.38
+     - 18.69
+     - 69.09
+   * - start-up, supplies together, VDD first and VDDQ first (us)
+     - 24.10, 23.28, 0.58
+     - 38.62, 38.29, 2.71
+     - 15.29, 14.85, 0.95
+   * - droop, A rising and A falling (V)
+     - 0.0823, 0.0935
+     - 0.0715, 0.0814
+     - 0.0914, 0.1065
+   * - decoupling on VBIAS, cell alone (fF)
+     - 536.8
+     - 496.6
+     - 572.1
+
+The rest and decap decks of the bias studies, with one schematic LSUP_X1 load and 100 ps edges, gave the same VBIAS, current and capacitance within their printed digits, INT within 2 mV, and start-up times of 21.5, 34.5 and 13.7 us, which the eight loads' clamp gates lengthen here. The droop deck, with eight schematic loads, gave 0.117, 0.102 and 0.127 V on the falling edge. The bench run by hand at commit f535e1d with ``--load cells/LSUP_X1.spice``, on the same model headers, gave 0.113, 0.100 and 0.127 V. The extracted loads draw 16 to 20 percent less charge an edge from VBIAS than the schematic ones.
 
 Coupling budget
 ~~~~~~~~~~~~~~~
