@@ -268,14 +268,14 @@ class Bench:
         lv_devices(bias_subckts, self.cell, "xbias", bias_nets, kit)
         self.bias_line = instance_line("xbias", bias, bias_nets)
         self.decap_line = instance_line("xbias", bias, bias_nets | {"vddq": "vddq"})
-        self.load_lines = []
-        for number in range(1, self.loads + 1):
-            # the first load takes VBIAS through a 0 V source, which measures its charge
-            nets = {"a": "a", "vbias": "vbias_probe" if number == 1 else "vbias",
-                    "x": f"out{number}", "vdd": "vdd", "vddq": "vddq", "vss": "0"}
-            lv_devices(load_subckts, self.load_cell, f"x{number}", nets, kit)
-            self.load_lines.append(instance_line(f"x{number}", load, nets))
         self.outputs = [f"out{number}" for number in range(1, self.loads + 1)]
+        # the first load takes VBIAS through a 0 V source, which measures its charge
+        load_nets = [{"a": "a", "vbias": "vbias_probe" if number == 1 else "vbias", "x": output,
+                      "vdd": "vdd", "vddq": "vddq", "vss": "0"}
+                     for number, output in enumerate(self.outputs, 1)]
+        lv_devices(load_subckts, self.load_cell, "x1", load_nets[0], kit)
+        self.load_lines = [instance_line(f"x{number}", load, nets)
+                           for number, nets in enumerate(load_nets, 1)]
         return self
 
     def includes(self):
@@ -298,8 +298,7 @@ class Bench:
                 self.bias_line,
                 "vprobe vbias vbias_probe 0",
                 *self.load_lines,
-                *[f"cout{number} out{number} 0 {self.load_cap:.6g}"
-                  for number in range(1, self.loads + 1)],
+                *[f"c{output} {output} 0 {self.load_cap:.6g}" for output in self.outputs],
                 "",
                 ".save v(vbias) v(x1.int1) v(x1.int2) i(vbiasq) i(vprobe) v(a) v(vdd) v(vddq) "
                 + " ".join(f"v({name})" for name in self.outputs)]
@@ -449,8 +448,10 @@ def run(argv):
     for name in dips:
         record(f"droop_{name}_v", dips[name])
         record(f"charge_{name}_fc", charges[name] * 1e15)
-    record("charge_startup_fc", total_charge(waves, "i(vprobe)", plan.up,
-                                             plan.up + times["together"]) * 1e15)
+    startup_charge = 0.0
+    if times["together"] > 0:
+        startup_charge = total_charge(waves, "i(vprobe)", plan.up, plan.up + times["together"])
+    record("charge_startup_fc", startup_charge * 1e15)
     note(f"simulation time {clock.monotonic() - started:.1f} s")
 
     # the capacitance counts as at rest only where the cell alone rests where it did with loads

@@ -346,6 +346,9 @@ def test_bench_with_a_failed_ngspice_run_fails(tmp_path, monkeypatch, capsys, fa
     monkeypatch.setenv("SIGNOFF_VDDQ", str(VDDQ))
     fake_ngspice(script)
     assert_fails(lsbias.main(["--load", str(LOAD)]), capsys, message)
+    retried = sorted(path.name for path in (tmp_path / "run").glob("lsbias_together_run*.log"))
+    assert retried == (["lsbias_together_run1.log", "lsbias_together_run2.log"]
+                       if "Timestep" in script else [])
 
 
 def test_bench_with_decap_values_missing_fails(bench, capsys):
