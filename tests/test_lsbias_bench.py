@@ -117,3 +117,46 @@ def test_bench_log_without_a_quantity_fails(tmp_path):
         compare.bench_values(log)
     with pytest.raises(BenchError, match="cannot read"):
         compare.bench_values(tmp_path / "none.log")
+
+
+EXTRACTED_CHAIN = """* LSBIAS_X1, extracted by Magic
+.subckt LSBIAS_X1 VBIAS VDD VDDQ VSS
+X0 s2 VDD s1 VDDQ sg13_hv_pmos ad=22.5f pd=0.45u as=22.5f ps=0.45u w=0.15u l=9u pre_layout=0
+X1 VBIAS VDD s2 VDDQ sg13_hv_pmos ad=22.5f pd=0.45u as=22.5f ps=0.45u w=0.15u l=9u pre_layout=0
+X2 s1 VDD VDDQ VDDQ sg13_hv_pmos ad=22.5f pd=0.45u as=22.5f ps=0.45u w=0.15u l=9u pre_layout=0
+X3 d1 VDD VBIAS VBIAS sg13_hv_pmos w=0.15u l=8.5u pre_layout=0
+.ends LSBIAS_X1
+"""
+
+
+def test_chain_of_an_extracted_netlist_is_read_in_order(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED_CHAIN)
+    assert compare.chain_devices(netlist) == [("0.15u", "9u")] * 3
+    schematic = tmp_path / "chain.cir"
+    schematic.write_text("XMS1 S1 VDD VDDQ VDDQ sg13_hv_pmos w=0.15u l=9u ng=1\n"
+                         "XMS2 S2 VDD S1 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1\n"
+                         "XMS3 VBIAS VDD S2 VDDQ sg13_hv_pmos w=0.15u l=9u ng=1\n")
+    assert compare.chain_devices(schematic) == compare.chain_devices(netlist)
+
+
+def test_chain_of_the_study_matches_the_cell():
+    chain = compare.chain_devices(compare.HERE / "chain.cir")
+    assert chain == compare.chain_devices(ROOT / "cells" / "LSBIAS_X1.spice")
+    assert len(chain) == 18
+
+
+@pytest.mark.parametrize("change, message", [
+    (("w=0.15u l=9u pre_layout=0\nX1", "w=0.3u l=9u pre_layout=0\nX1"), None),
+    (("X1 VBIAS VDD s2", "X1 VBIAS VDD s5"), "does not run in series"),
+    (("X1 VBIAS VDD s2", "X1 VX VDD s2"), "ends on vx"),
+    (("VDDQ sg13_hv_pmos", "VDDQ sg13_hv_nmos"), "holds no device"),
+])
+def test_chain_that_differs_or_breaks_fails(tmp_path, change, message):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED_CHAIN.replace(*change))
+    if message is None:
+        assert compare.chain_devices(netlist) != [("0.15u", "9u")] * 3
+    else:
+        with pytest.raises(BenchError, match=message):
+            compare.chain_devices(netlist)

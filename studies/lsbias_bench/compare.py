@@ -38,17 +38,37 @@ def bench_values(log):
     return printed(text, LOG_NAMES)
 
 
-def chain_lines(path):
-    lines = [" ".join(line.split()) for line in Path(path).read_text().splitlines()
-             if line.strip().upper().startswith("XMS")]
-    if not lines:
-        raise BenchError(f"{path} holds no device of the source chain (XMS1 and on)")
-    return lines
+def chain_devices(path):
+    """Sizes of the source chain, the sg13_hv_pmos on a VDDQ NWell, in their order from VDDQ
+    to VBIAS. A schematic and an extracted netlist name the devices and inner nets apart."""
+    devices = []
+    for line in Path(path).read_text().splitlines():
+        tokens = line.lower().split()
+        if len(tokens) < 6 or not tokens[0].startswith("x") or tokens[5] != "sg13_hv_pmos" \
+                or tokens[4] != "vddq":
+            continue
+        sizes = dict(token.split("=", 1) for token in tokens[6:] if "=" in token)
+        devices.append(((tokens[1], tokens[3]), (sizes.get("w"), sizes.get("l"))))
+    if not devices:
+        raise BenchError(f"{path} holds no device of the source chain (sg13_hv_pmos on VDDQ)")
+    order, node, left = [], "vddq", list(devices)
+    while left:
+        found = [device for device in left if node in device[0]]
+        if len(found) != 1:
+            raise BenchError(f"the source chain of {path} does not run in series from VDDQ"
+                             f" ({len(found)} devices on {node})")
+        (ends, size), = found
+        left.remove(found[0])
+        order.append(size)
+        node = ends[1] if ends[0] == node else ends[0]
+    if node != "vbias":
+        raise BenchError(f"the source chain of {path} ends on {node}, not on VBIAS")
+    return order
 
 
 def chain_current(run, folder, spiceinit, vbias):
     """Current of the source chain alone with its drain held at the rest VBIAS."""
-    if chain_lines(HERE / "chain.cir") != chain_lines(run / "cells.spice"):
+    if chain_devices(HERE / "chain.cir") != chain_devices(run / "cells.spice"):
         raise BenchError(f"the chain of chain.cir differs from that of {run / 'cells.spice'}")
     deck = folder / "chain.sp"
     deck.write_text("\n".join([

@@ -28,6 +28,6 @@ The netlists in this folder and in lsbias/ were written for the tests, each desc
 | pvt/bench_rest.txt | bench.txt | int1_rest_v and int2_rest_v lines added by hand with 1.852300, the INT1 value of the settle lines of stress.txt, because the bench of commit c806a68 did not print them yet |
 | pvt/stress.txt | stress.log of the same run | the absolute path in the second line shortened as in bench.txt; the simulation time differs from run to run (41.2 s as captured, 29.9 s on a second run of the same commit) |
 | pvt/stress_no_worst.txt | stress.txt | cut after the first 60 lines, so that the worst line and the figures are missing |
-| lsbias/record_typ_1p20V_3p30V_25C.json | record of the typical corner written by `studies/lsbias_bench/compare.py` at commit f535e1d, with the commands of "Hand comparisons of bench lsbias", section Running | none |
+| lsbias/record_typ_1p20V_3p30V_25C.json | record of the typical corner written by `studies/lsbias_bench/compare.py`, from the run of bench lsbias on the extracted LSBIAS_X1 in `signoff run` at commit 967f680 (see "Hand comparisons of bench lsbias", section Results) | none |
 
 The same commands run again at their commits gave output equal to these files except for the changes listed.
