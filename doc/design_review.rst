@@ -31,12 +31,12 @@ The design review of the architecture looked for failures in ordinary operation,
      - Two stacked diodes at 50 nA set VBIAS near 3.0 V, INT settled at 2.37 V and N3 saw 1.85 V on the first rising edge after a hold.
      - high
      - INT window of the project's own (1.75 to 1.95 V at the typical corner, at most 1.95 V at the typical and slow corners), held by LSBIAS_X1.
-     - The stress row lsup_x1_stress at all three corners with LSBIAS_X1 on the cell's VDD, and the faults cut_n3 and cut_n4, which must fail it. The INT rows lsbias_int and lsbias_int_typ of bench lsbias, met on the schematic of LSBIAS_X1 and pending until its layout is drawn (ucross:spec:lsbias_int, ucross:spec:lsbias_int_typ).
+     - The stress row lsup_x1_stress at all three corners with the extracted LSBIAS_X1 on the cell's VDD, and the faults cut_n3 and cut_n4, which must fail it. The INT rows lsbias_int and lsbias_int_typ of bench lsbias on the extracted LSBIAS_X1 with eight extracted LSUP_X1 loads: INT 1.8033 V at the typical corner and 1.5922 V at the slow corner (``signoff run signoff/ucross.toml`` at commit 967f680). tests/test_lsbias.py holds INT just inside and just outside 1.75 and 1.95 V (test_int_at_rest_just_inside_and_outside_the_window) and a VBIAS or INT that is not still (test_vbias_that_is_not_still_fails).
    * - 5
      - With VDD off and an ideal VBIAS of 2.64 V, INT1 sat at 1.99 V with the cascode's gate at 0 V.
      - high
      - The stress deck holds LSBIAS_X1 on the LSUP's own VDD, and every LSBIAS_X1 shares VDD with the LSUP cells it feeds.
-     - Bench stress_lsup_x1, whose supply steps include VDDQ first, VDD first and each supply turning off.
+     - Bench stress_lsup_x1 with the extracted LSBIAS_X1 (its log names build/extracted/LSBIAS_X1.spice), whose supply steps include VDDQ first, VDD first and each supply turning off, and tests/test_stress.py, test_bench_holds_the_bias_cell_on_the_cell_vdd. Bench lsbias holds its eight loads on the bias cell's VDD.
    * - 6
      - In the copy without N3, N1's gate-drain voltage is -1.9 V, which a signed maximum reports as a pass.
      - high
@@ -46,7 +46,7 @@ The design review of the architecture looked for failures in ordinary operation,
      - One LSUP edge draws 8 to 10 fC from VBIAS on either edge; sixteen loads on 320 fF drooped 0.26 to 0.34 V.
      - medium
      - 10 fC an edge, 8 loads per bias cell, at least 400 fF of decoupling.
-     - droop_v of bench lsbias with eight extracted LSUP_X1 loads, 0.094, 0.081 and 0.107 V at the typical, slow and fast corners on the schematic of LSBIAS_X1, and lsbias_decoupling, at least 400 fF. Both are pending until the layout of LSBIAS_X1 is drawn (ucross:spec:lsbias_droop, ucross:spec:lsbias_decoupling).
+     - droop_v of bench lsbias on the extracted LSBIAS_X1 with eight extracted LSUP_X1 loads, 0.091, 0.078 and 0.104 V at the typical, slow and fast corners, and lsbias_decoupling, 558, 517 and 593 fF (``signoff run signoff/ucross.toml`` at commit 967f680). tests/test_lsbias.py holds the droop and the decap just inside and outside their limits and the larger droop of the two edges in both orders (test_larger_droop_of_both_edges_in_both_orders), and the study "Hand comparisons of bench lsbias" compares the droop with eight times the charge of one load's edge over the decap (tests/test_lsbias_bench.py, test_comparison_with_the_edges_swapped_fails).
    * - 8
      - The kit's .spiceinit loads the OSDI models from $PDK_ROOT/$PDK, and PDK is sky130A, so a deck stops at "Error opening osdi lib".
      - medium
@@ -86,12 +86,12 @@ The design review of the architecture looked for failures in ordinary operation,
      - lsbias_int (at most 1.95 V) bound every corner, but at the fast corner INT rests above 2.0 V while N3 stays near 1.45 V, so the row had no basis there.
      - medium
      - lsbias_int holds at the typical and slow corners only. At the fast corner and over the sweep the stress row bounds INT.
-     - lsbias_int in signoff/ucross.toml names the two corners with its reason. Bench lsbias gives its figure, on the schematic of LSBIAS_X1 until the layout is drawn. stress_lsup_x1 runs at all three corners, and the sweep at 75 points.
+     - lsbias_int in signoff/ucross.toml names the two corners with its reason. Bench lsbias gives its figure on the extracted LSBIAS_X1. stress_lsup_x1 runs at all three corners, and the sweep at 75 points.
    * - 16
      - With VDDQ up and VDD at 0, VBIAS rests about 1.7 V above VSS. When VDD rises, the decap of LSBIAS_X1 on VDD lifts VBIAS about 0.39 V over its final value at the fast corner and INT1 with it, and an edge of A soon after puts N3 over the limit, while the bench waited for settling before the first edge after a supply came up. The bench with the early edges (commit e4abe09, ``make pvt`` at commit c311968) gives 1.6725 V on N3 at fast_1p32V_3p60V_m40C, 1.6031 V at the typical corner and 1.4789 V at the slow corner, and 21 of the 75 sweep points over 1.65 V, the worst 1.7200 V on N3 at ss, 125 C, 1.32 V and 3.6 V. Every point over the limit has VDDQ at 3.6 V. N4 reaches 1.6592 V at fs, -40 C, 1.32 V and 3.6 V.
      - high
      - stress_lsup_x1 puts edges of A, rising and falling, at 0.3, 1 and 3 us after the end of every rise of VDD with VDDQ up, after ramps of 50 ns and 1 us, in a VDDQ-first power-up and each time VDD returns. The hold with VDD off must leave VBIAS settled. The decap of LSBIAS_X1 is split, 15.6/5 um with 4 fingers to VDD and 9.2/5 um with 2 fingers to VSS (commit f03f365), so that VBIAS lands within 40 mV of its final value from 0.3 us after the ramp on.
-     - early_50ns and early_1us of stress_lsup_x1 (tests/test_stress.py, test_early_edges_follow_every_rise_of_vdd) at all three corners in ``signoff run signoff/ucross.toml`` at commit ad3e6c1: 1.3502, 1.2227 and 1.4297 V at the typical, slow and fast corners, and 75 of 75 sweep points at most 1.5379 V (``make pvt`` at commit 8586102). The fault decap_on_vdd puts the whole decap back on VDD and must fail the stress row. In that run it gave 1.6725 V at the fast corner. The VBIAS step on a 50 ns rise of VDD at the fast corner, 0.804 V, against 0.768 V from the capacitive divider of the decaps (the decap and early decks of the LSBIAS_X1 bias studies at commit 18c998e).
+     - early_50ns and early_1us of stress_lsup_x1 (tests/test_stress.py, test_early_edges_follow_every_rise_of_vdd) at all three corners in ``signoff run signoff/ucross.toml`` at commit ad3e6c1: 1.3502, 1.2227 and 1.4297 V at the typical, slow and fast corners, and 75 of 75 sweep points at most 1.5379 V (``make pvt`` at commit 8586102). The fault decap_on_vdd puts the whole decap back on VDD and must fail the stress row. In that run it gave 1.6725 V at the fast corner. With the layout of LSBIAS_X1 the fault patches layout and schematic alike, 26/5 um on VDD, and the stress bench takes the extracted cell, where it gave 1.6549 V (``signoff sim`` on the patched copy at commit 0df6ae5), 4.9 mV over the limit: the cell's own wiring and well capacitance to VSS takes a little of the overshoot. The VBIAS step on a 50 ns rise of VDD at the fast corner, 0.804 V, against 0.768 V from the capacitive divider of the decaps (the decap and early decks of the LSBIAS_X1 bias studies at commit 18c998e).
    * - 17
      - At ss, -40 C, 1.08/3.6 V, a 3.6 V edge through Cc onto VBIAS and an edge of A 2 us later gave 1.541 V on N3 at 0, 1.551 V at 20 fF, 1.575 V at 40 fF and 1.698 V at 80 fF, and the cell stated no limit on such coupling. With eight extracted loads the study below gives 1.537, 1.547, 1.568 and 1.688 V at the same values (run review at commit 50f333d), and an edge of A 10 ns after the coupling edge is worse than one 2 us after.
      - medium

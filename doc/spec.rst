@@ -374,9 +374,9 @@ Bench lsbias (benches/lsbias.py) judges these rows, the INT window and the proje
 
 A value counts as at rest only if it moved by less than 1 mV (1 nA for the current) over the 50 us before it is read. The DC operating point of the cell alone must put VBIAS within 1 mV of the rest with the loads. A value that is not still, a load whose X does not follow A, a missing or garbled netlist, a failed measurement or an ngspice failure stops the bench with a message and no figure. The time step is bounded by counts: the maximum step is a two-thousandth of the 200 us hold, a ramp takes at least 50 steps, and the 200 ps after an edge of A take steps of 1 ps and the next 4.8 ns steps of 10 ps. A run that stops with a time step too small is run again with maximum steps of 0.7 and 0.5 times that. The bench uses ngspice's gear method at the default tolerances.
 
-Until the layout of LSBIAS_X1 is drawn, signoff runs the bench on its schematic and the rows stay on the pending list. The table gives the figures of ``signoff sim signoff/ucross.toml lsbias --corner CORNER --schematic -j 1`` at commit f535e1d, with the extracted LSUP_X1 of that commit. Each corner took 19 to 22 s on one core. The droop, start-up and static current are compared with hand calculations in the study "Hand comparisons of bench lsbias".
+The table gives the figures of bench lsbias on the extracted LSBIAS_X1 with eight extracted LSUP_X1 loads, from ``signoff run signoff/ucross.toml --only spec,drc,lvs,lef,pex,abutment,original -j 3`` at commit 967f680. Every row holds at all three corners. The droop, start-up and static current are compared with hand calculations in the study "Hand comparisons of bench lsbias".
 
-.. list-table:: Bench lsbias on the schematic of LSBIAS_X1
+.. list-table:: Bench lsbias on the extracted LSBIAS_X1
    :header-rows: 1
 
    * - Figure
@@ -396,19 +396,21 @@ Until the layout of LSBIAS_X1 is drawn, signoff runs the bench on its schematic 
      - 18.69
      - 69.09
    * - start-up, supplies together, VDD first and VDDQ first (us)
-     - 24.10, 23.28, 0.58
-     - 38.62, 38.29, 2.71
-     - 15.29, 14.85, 0.95
+     - 25.16, 24.24, 0.76
+     - 40.27, 39.89, 4.01
+     - 15.93, 15.42, 1.15
    * - droop, A rising and A falling (V)
-     - 0.0823, 0.0935
-     - 0.0715, 0.0814
-     - 0.0914, 0.1065
+     - 0.0796, 0.0906
+     - 0.0689, 0.0783
+     - 0.0888, 0.1042
    * - decoupling on VBIAS, cell alone (fF)
-     - 536.8
-     - 496.6
-     - 572.1
+     - 557.5
+     - 517.1
+     - 592.9
 
-The rest and decap decks of the bias studies, with one schematic LSUP_X1 load and 100 ps edges, gave the same VBIAS, current and capacitance within their printed digits, INT within 2 mV, and start-up times of 21.5, 34.5 and 13.7 us, which the eight loads' clamp gates lengthen here. The droop deck, with eight schematic loads, gave 0.117, 0.102 and 0.127 V on the falling edge. The bench run by hand at commit f535e1d with ``--load cells/LSUP_X1.spice``, on the same model headers, gave 0.113, 0.100 and 0.127 V. The extracted loads draw 16 to 20 percent less charge an edge from VBIAS than the schematic ones.
+Against the schematic of LSBIAS_X1 (``signoff sim ... --schematic`` at commit f535e1d), extraction leaves INT, VBIAS and the current unchanged in the digits printed, adds 20 to 36 fF on VBIAS (536.8, 496.6 and 572.1 fF on the schematic), lengthens the start-up by 1.1 to 1.6 us (24.10, 38.62 and 15.29 us) and lowers the droop by 2 to 4 percent (0.0935, 0.0814 and 0.1065 V on the falling edge). The rest and decap decks of the bias studies, with one schematic LSUP_X1 load and 100 ps edges, gave start-up times of 21.5, 34.5 and 13.7 us on the schematic, which the eight loads' clamp gates lengthen here. The droop deck, with eight schematic loads, gave 0.117, 0.102 and 0.127 V on the falling edge, and bench lsbias run by hand at commit f535e1d with ``--load cells/LSUP_X1.spice`` gave 0.113, 0.100 and 0.127 V. The extracted loads draw 16 to 20 percent less charge an edge from VBIAS than the schematic ones, about 6 fC at the typical corner against the 10 fC of the budget.
+
+With the extracted LSBIAS_X1 in place of its schematic, stress_lsup_x1 gives 1.4308 V at the fast corner (``signoff sim signoff/ucross.toml stress_lsup_x1 --corner fast_1p32V_3p60V_m40C`` at commit 0df6ae5), against 1.4297 V with the schematic.
 
 Coupling budget
 ~~~~~~~~~~~~~~~
