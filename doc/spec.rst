@@ -415,4 +415,4 @@ With the extracted LSBIAS_X1 in place of its schematic, stress_lsup_x1 gives 1.4
 Coupling budget
 ~~~~~~~~~~~~~~~
 
-VBIAS settles through tens of nanoamps, so charge coupled onto it stays for microseconds in the cold, and INT, lifted through the clamps, falls back only by leakage. The total coupling capacitance from VDDQ-domain nets onto one VBIAS net, with its eight loads, must therefore be at most 8 fF. This is the largest that kept lv_max at most 1.55 V at the sweep's worst point, ss_1p08V_3p60V_m40C, with a 3.6 V edge of 100 ps through the coupling and an edge of A on all eight loads 10 ns later, at reltol 1e-7: 1.549318 V at 8 fF and 1.550253 V at 9 fF (studies/vbias_coupling, run cell_delay_10n_e7 at commit 8586102). A later edge of A allows more, 19 fF at 2 us and 35 fF at 10 us for the decap before the split, whose budget at 10 ns was 9 fF (same study, commit 50f333d). At some 0.1 fF per um of minimum-spaced Metal2, 8 fF is about 80 um of parallel run, so the block routes VBIAS with spacing or a shield and checks the budget on its extraction (plan:check:vbias_coupling in signoff/pending). More decap buys little: 1.5 and 2 times the first split's decap raised the budget at 10 ns by 4 and 8 fF, for 62 and 124 um2 more gate area, at reltol 1e-6.
+VBIAS settles through tens of nanoamps, so charge coupled onto it stays for microseconds in the cold, and INT, lifted through the clamps, falls back only by leakage. The total coupling capacitance from VDDQ-domain nets onto one VBIAS net, with its eight loads, must therefore be at most 8 fF. This is the largest that kept lv_max at most 1.55 V at the sweep's worst point, ss_1p08V_3p60V_m40C, with a 3.6 V edge of 100 ps through the coupling and an edge of A on all eight loads 10 ns later, at reltol 1e-7: 1.549318 V at 8 fF and 1.550253 V at 9 fF (studies/vbias_coupling, run cell_delay_10n_e7 at commit 8586102). With the extracted LSBIAS_X1 in place of its schematic, the same two values gave 1.549148 and 1.550084 V (run extracted_delay_10n_e7 at commit 3d7101e), so the budget stands. A later edge of A allows more, 19 fF at 2 us and 35 fF at 10 us for the decap before the split, whose budget at 10 ns was 9 fF (same study, commit 50f333d). At some 0.1 fF per um of minimum-spaced Metal2, 8 fF is about 80 um of parallel run, so the block routes VBIAS with spacing or a shield and checks the budget on its extraction (plan:check:vbias_coupling in signoff/pending). More decap buys little: 1.5 and 2 times the first split's decap raised the budget at 10 ns by 4 and 8 fF, for 62 and 124 um2 more gate area, at reltol 1e-6.

@@ -55,7 +55,7 @@ The split-decap variants in bias/ keep the source chain and the diode of cells/L
 
 ## Budget of LSBIAS_X1
 
-LSBIAS_X1 with its decap split as in cells/LSBIAS_X1.spice (15.6/5 um on VDD and 9.2/5 um on VSS, since commit f03f365) keeps the margin up to 8 fF of total coupling from VDDQ-domain nets onto one VBIAS net with eight loads. At ss_1p08V_3p60V_m40C, the sweep's worst point, with A moving 10 ns after the coupling edge and reltol 1e-7, lv_max was 1.549318 V at 8 fF and 1.550253 V at 9 fF (run cell_delay_10n_e7 at commit 8586102, `--bias cells/LSBIAS_X1.spice --delay 10n --spice-options "method=gear reltol=1e-7" --jobs 1 --out build/vbias_coupling/cell_delay_10n_e7`). This is the cell's coupling budget in the specification.
+LSBIAS_X1 with its decap split as in cells/LSBIAS_X1.spice (15.6/5 um on VDD and 9.2/5 um on VSS, since commit f03f365) keeps the margin up to 8 fF of total coupling from VDDQ-domain nets onto one VBIAS net with eight loads. At ss_1p08V_3p60V_m40C, the sweep's worst point, with A moving 10 ns after the coupling edge and reltol 1e-7, lv_max was 1.549318 V at 8 fF and 1.550253 V at 9 fF (run cell_delay_10n_e7 at commit 8586102, `--bias cells/LSBIAS_X1.spice --delay 10n --spice-options "method=gear reltol=1e-7" --jobs 1 --out build/vbias_coupling/cell_delay_10n_e7`). This is the cell's coupling budget in the specification. With the extracted LSBIAS_X1 (`--bias build/extracted/LSBIAS_X1.spice --delay 10n --spice-options "method=gear reltol=1e-7" --cc 8f 9f --jobs 2 --out build/vbias_coupling/extracted_delay_10n_e7` at commit 3d7101e), lv_max was 1.549148 V at 8 fF and 1.550084 V at 9 fF, and the budget stands.
 
 The results below were run at commit 50f333d, before the split. There, cells/LSBIAS_X1.spice held one decap of 26/5 um on VDD, which the rows below call the present cell, and the first split of the review, 17.2/5 um on VDD and 7.6/5 um on VSS, was bias/LSBIAS_X1_split.spice. The 1.5 and 2 times variants scale that first split.
 
