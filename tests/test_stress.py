@@ -704,19 +704,21 @@ def test_stalled_long_step_runs_again_at_the_base_step(tmp_path, monkeypatch, st
 
 
 @pytest.mark.parametrize("step", [2e-6, 150e-9])
-def test_twice_stalled_run_takes_the_stall_step_and_trap(tmp_path, monkeypatch, step):
+@pytest.mark.parametrize("stalls, retry, analysis", [(2, "20 ns", "2e-08"), (3, "5 ns", "5e-09")])
+def test_stalled_run_takes_trap_at_the_stall_and_then_the_ramp_step(tmp_path, monkeypatch, step,
+                                                                     stalls, retry, analysis):
     bench = settle_bench(tmp_path, ["INT1", "M1"])
-    stalling_ngspice(tmp_path, monkeypatch, 2)
+    stalling_ngspice(tmp_path, monkeypatch, stalls)
     line = powered_line("vdd_off", 50e-9, 1e-6)
     notes = []
     result = bench.simulate(line, tmp_path, step, notes.append, 150e-9)
     assert result["time"][-1] == pytest.approx(1.1e-6)
-    assert len(notes) == 2
-    assert notes[1].endswith("running again with a maximum step of 20 ns and the trap method")
+    assert len(notes) == stalls
+    assert notes[-1].endswith(f"running again with a maximum step of {retry} and the trap method")
     deck = (tmp_path / "stress_vdd_off.sp").read_text()
-    assert ".tran 1e-11 1.1e-06 0 2e-08" in deck and ".option method=trap" in deck
-    assert (tmp_path / "stress_vdd_off_run1.log").exists()
-    assert (tmp_path / "stress_vdd_off_run2.log").exists()
+    assert f".tran 1e-11 1.1e-06 0 {analysis}" in deck and ".option method=trap" in deck
+    for count in range(1, stalls + 1):
+        assert (tmp_path / f"stress_vdd_off_run{count}.log").exists()
 
 
 @pytest.mark.parametrize("case", ["missing", "garbled", "no_osdi"])
@@ -1265,18 +1267,3 @@ def test_rest_nets_that_cannot_be_given_fail(tmp_path, monkeypatch, capsys, nets
     assert stress.main(arguments) == 1
     out = capsys.readouterr()
     assert out.out == "" and message in out.err
-
-
-@pytest.mark.parametrize("step", [2e-6, 150e-9])
-def test_thrice_stalled_run_takes_the_ramp_step_and_trap(tmp_path, monkeypatch, step):
-    bench = settle_bench(tmp_path, ["INT1", "M1"])
-    stalling_ngspice(tmp_path, monkeypatch, 3)
-    line = powered_line("vddq_off", 50e-9, 1e-6)
-    notes = []
-    result = bench.simulate(line, tmp_path, step, notes.append, 150e-9)
-    assert result["time"][-1] == pytest.approx(1.1e-6)
-    assert len(notes) == 3
-    assert notes[2].endswith("running again with a maximum step of 5 ns and the trap method")
-    deck = (tmp_path / "stress_vddq_off.sp").read_text()
-    assert ".tran 1e-11 1.1e-06 0 5e-09" in deck and ".option method=trap" in deck
-    assert (tmp_path / "stress_vddq_off_run3.log").exists()
