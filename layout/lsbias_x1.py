@@ -83,15 +83,15 @@ class Builder:
         """Metal1 along a contact row, with the end-cap enclosure."""
         self.rect(METAL1, x0 - 0.05, y - width / 2, x1 + 0.05, y + width / 2)
 
-    def pad(self, x, y, layer=ACTIV):
-        self.rect(layer, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+    def pad(self, x, y):
+        self.rect(ACTIV, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
         self.cell.contact(x, y)
 
-    def via_stack(self, x, y, to_metal3):
+    def via_stack(self, x, y):
+        """Via1 and Via2 up to the VDDQ rail."""
         self.cell.via1(x, y)
         self.rect(METAL2, x - VIA_PAD / 2, y - 0.30, x + VIA_PAD / 2, y + 0.30)
-        if to_metal3:
-            self.cell.via2(x, y)
+        self.cell.via2(x, y)
 
 
 def build():
@@ -181,7 +181,7 @@ def build():
         rect(ACTIV, x, VDDQ_RAIL_Y - tie_height / 2, x + PAD, VDDQ_RAIL_Y + tie_height / 2)
         cell.contact(x + PAD / 2, VDDQ_RAIL_Y + 0.07)
         rect(METAL1, x + PAD / 2 - VIA_PAD / 2, VDDQ_RAIL_Y - 0.25, x + PAD / 2 + VIA_PAD / 2, VDDQ_RAIL_Y + 0.25)
-        builder.via_stack(x + PAD / 2, VDDQ_RAIL_Y - 0.10, to_metal3=True)
+        builder.via_stack(x + PAD / 2, VDDQ_RAIL_Y - 0.10)
     rect(NWELL, nwell_left, chain_bottom - NWELL_ENCLOSURE, ties[1] + PAD + NWELL_ENCLOSURE,
          CHAIN_TOP + NWELL_ENCLOSURE)
 
