@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import sys
 import time as clock
@@ -11,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from stress import environment, nets_of, pwl, title  # noqa: E402
+from stress import environment, log_writer, nets_of, pwl, signoff_corner, title  # noqa: E402
 from stresslib import (BenchError, ConvergenceError, instance_line, kit_subckts,  # noqa: E402
                        lv_devices, netlist_cell, run_batch, run_ngspice, spice_number)
 
@@ -384,11 +383,7 @@ def arguments(argv):
 
 def run(argv):
     options = arguments(argv)
-    folder = Path(environment("SIGNOFF_DIR"))
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = spice_number(environment("SIGNOFF_VDD"))
-    vddq = spice_number(environment("SIGNOFF_VDDQ"))
-    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    folder, vdd, vddq, corner = signoff_corner()
     ramp, delay, settle, hold, after, edge, band, window, tolerance, current_tolerance = (
         spice_number(value) for value in (
             options.ramp, options.delay, options.settle, options.hold, options.after,
@@ -400,11 +395,7 @@ def run(argv):
         raise BenchError("--settle must leave the still window after both supplies are up, and"
                          " --hold and --after must each be as long as the window")
 
-    log = []
-
-    def note(text=""):
-        log.append(text)
-        (folder / "lsbias.log").write_text("\n".join(log) + "\n")
+    note = log_writer(folder / "lsbias.log")
 
     def record(name, value):
         note(figure_line(name, value))

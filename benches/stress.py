@@ -618,6 +618,25 @@ def environment(name):
     return value
 
 
+def signoff_corner():
+    """Run folder, VDD, VDDQ and name of the corner that signoff runs a command bench at."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = spice_number(environment("SIGNOFF_VDD"))
+    vddq = spice_number(environment("SIGNOFF_VDDQ"))
+    return folder, vdd, vddq, os.environ.get("SIGNOFF_CORNER", "unnamed")
+
+
+def log_writer(path):
+    """A note function that adds a line to the log at path and writes it out at once."""
+    log = []
+
+    def note(text=""):
+        log.append(text)
+        Path(path).write_text("\n".join(log) + "\n")
+    return note
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(description="1.2 V device stress of a level-up shifter")
     parser.add_argument("--cell", required=True)
@@ -649,11 +668,7 @@ def arguments(argv):
 
 def run(argv):
     options = arguments(argv)
-    folder = Path(environment("SIGNOFF_DIR"))
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = spice_number(environment("SIGNOFF_VDD"))
-    vddq = spice_number(environment("SIGNOFF_VDDQ"))
-    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    folder, vdd, vddq, corner = signoff_corner()
     tolerance = spice_number(options.settle_tolerance)
     min_hold = spice_number(options.min_hold)
     steps = [spice_number(value) for value in (options.edge_step, options.fine_step,
@@ -675,12 +690,7 @@ def run(argv):
                   spice_number(options.load),
                   [net for net in options.settle_nets.split(",") if net], options.spiceinit,
                   options.spice_options, rest_nets, spice_number(options.stall_step))
-    log = []
-
-    def note(text=""):
-        log.append(text)
-        (folder / "stress.log").write_text("\n".join(log) + "\n")
-
+    note = log_writer(folder / "stress.log")
     note(f"stress bench of {options.cell} at {corner}, VDD {vdd:g} V, VDDQ {vddq:g} V")
     note(f"cell netlist {bench.netlist} {title(bench.netlist)}")
     note(f"cell schematic {bench.schematic} {title(bench.schematic)}")

@@ -66,18 +66,22 @@ def chain_devices(path):
     return order
 
 
+def run_deck(folder, spiceinit, name, lines, names):
+    """Writes a deck of lines under folder, runs it and returns the values it prints."""
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([*lines, ".end"]) + "\n")
+    return printed(run_batch(deck, folder, spiceinit), names)
+
+
 def chain_current(run, folder, spiceinit, vbias):
     """Current of the source chain alone with its drain held at the rest VBIAS."""
     if chain_devices(HERE / "chain.cir") != chain_devices(run / "cells.spice"):
         raise BenchError(f"the chain of chain.cir differs from that of {run / 'cells.spice'}")
-    deck = folder / "chain.sp"
-    deck.write_text("\n".join([
-        f"* source chain alone at {run.name}",
-        f".include {(run / 'header.spice').resolve()}",
-        f".param vbias={vbias:.9g}",
-        f".include {HERE / 'chain.cir'}",
-        ".end"]) + "\n")
-    return printed(run_batch(deck, folder, spiceinit), ["i_chain_na"])["i_chain_na"]
+    lines = [f"* source chain alone at {run.name}",
+             f".include {(run / 'header.spice').resolve()}",
+             f".param vbias={vbias:.9g}",
+             f".include {HERE / 'chain.cir'}"]
+    return run_deck(folder, spiceinit, "chain", lines, ["i_chain_na"])["i_chain_na"]
 
 
 def sweep_points(low, high):
@@ -99,15 +103,13 @@ def sweep(run, folder, spiceinit, points):
                     f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
                     f"let cap_ff_{index} = -imag(i(vhold))/(2*pi*{FREQUENCY:g})*1e15",
                     f"print cap_ff_{index}"]
-    deck = folder / "charge.sp"
-    deck.write_text("\n".join([
-        f"* LSBIAS_X1 with VBIAS held at {run.name}",
-        f".include {(run / 'header.spice').resolve()}",
-        f".include {(run / 'cells.spice').resolve()}",
-        f".include {HERE / 'charge.cir'}",
-        ".control", *control, ".endc", ".end"]) + "\n")
+    lines = [f"* LSBIAS_X1 with VBIAS held at {run.name}",
+             f".include {(run / 'header.spice').resolve()}",
+             f".include {(run / 'cells.spice').resolve()}",
+             f".include {HERE / 'charge.cir'}",
+             ".control", *control, ".endc"]
     names = [f"{kind}_{index}" for index in range(len(points)) for kind in ("current_na", "cap_ff")]
-    values = printed(run_batch(deck, folder, spiceinit), names)
+    values = run_deck(folder, spiceinit, "charge", lines, names)
     return {"vbias_v": list(points),
             "current_na": [values[f"current_na_{index}"] for index in range(len(points))],
             "cap_ff": [values[f"cap_ff_{index}"] for index in range(len(points))]}
