@@ -4,9 +4,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON312 := PYENV_VERSION=3.12.1 python3.12
 
-.PHONY: all venv cells lef extract views test pytest signoff clean
+.PHONY: all venv cells lef extract lib verilog views test pytest signoff clean
 
-all: cells lef extract
+all: cells lef extract lib verilog
 
 $(VENV)/.done: requirements.txt
 	rm -rf $(VENV)
@@ -28,9 +28,22 @@ lef: cells
 extract: cells
 	signoff extract $(CONFIG) $(CELLS)
 
+# liberty of the extracted netlists at the typical and slow corners
+lib: extract
+	$(PYTHON) char/characterise.py $(CELLS) --out build/lib
+
+# the models are made from the committed typical liberty, so that a rebuilt one can differ within
+# its tolerance while the models stay equal
+TYPICAL_LIB := lib/ucross_typ_1p20V_3p30V_25C.lib
+verilog: venv
+	$(PYTHON) char/verilog.py $(TYPICAL_LIB) --source $(TYPICAL_LIB) --out build/verilog
+
 # copy the rebuilt views over the committed ones
-views: lef
+views: lef lib
 	cp build/lef/*.lef lef/
+	mkdir -p lib verilog
+	cp build/lib/*.lib lib/
+	$(PYTHON) char/verilog.py $(TYPICAL_LIB) --source $(TYPICAL_LIB) --out verilog
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
