@@ -332,8 +332,10 @@ def static_deck(cell, corner, netlists, fixture):
         deck.add(Copy(index, state), sources)
         control += [f"let leak_{supply.lower()}_{index} = i(vm{supply.lower()}_{index})"
                     for supply in cell.supplies]
+        control += [f"let leak_{pin.lower()}_{index} = i(v{pin.lower()}_{index})" for pin in inputs]
     names = [f"leak_{supply.lower()}_{index}" for index in range(len(states))
              for supply in cell.supplies]
+    names += [f"leak_{pin.lower()}_{index}" for index in range(len(states)) for pin in inputs]
     probes = []
     for index, state in enumerate(states):
         if not cell.biases:
@@ -436,9 +438,14 @@ def static_figures(cell, corner, states, values):
     bias pin over the states."""
     leakage = {}
     for index, state in enumerate(states):
-        leakage[tuple(sorted(state.items()))] = {
-            supply: corner.supplies[supply.upper()] * values[f"leak_{supply.lower()}_{index}"]
-            for supply in cell.supplies}
+        powers = {supply: corner.supplies[supply.upper()] * values[f"leak_{supply.lower()}_{index}"]
+                  for supply in cell.supplies}
+        # gate leakage through a high input is drawn from the driver's supply, which is the
+        # input's own; a source that drives current into the circuit reads negative
+        for pin, level in state.items():
+            power = cell.pins[pin].power
+            powers[power] -= level * corner.supplies[power] * values[f"leak_{pin.lower()}_{index}"]
+        leakage[tuple(sorted(state.items()))] = powers
     capacitance = {}
     for pin in cell.biases:
         found = {index: values[f"cap_{pin.name.lower()}_{index}"] for index in range(len(states))}

@@ -378,3 +378,23 @@ def test_verilog_of_a_missing_or_garbled_liberty_fails(tmp_path):
     assert verilog.main([str(tmp_path / "none.lib"), "--out", str(tmp_path)]) == 1
     assert verilog.main([str(CASES / "unclosed.lib"), "--out", str(tmp_path)]) == 1
     assert verilog.main([str(CASES / "small_point_missing.lib"), "--out", str(tmp_path)]) == 1
+
+
+def test_leakage_adds_the_current_of_a_high_input_to_its_supply():
+    _, _, cells = characterise.read_cells()
+    cell = cells["LSUP_X1"]
+    cell.ports = ["A", "VBIAS", "X", "VDD", "VDDQ", "VSS"]
+    corner = Corner("typ", "tt", 25, {"VDD": 1.2, "VDDQ": 3.3})
+    states = [{"A": 0}, {"A": 1}]
+    # the input source drives 50 pA into the cell with A high, and reads -50 pA
+    values = {"leak_vdd_0": 100e-12, "leak_vddq_0": 50e-12, "leak_a_0": 7e-12,
+              "leak_vdd_1": 100e-12, "leak_vddq_1": 50e-12, "leak_a_1": -50e-12,
+              "cap_vbias_0": 6e-15, "cap_vbias_1": 7e-15}
+    leakage, capacitance = characterise.static_figures(cell, corner, states, values)
+    assert leakage[(("A", 0),)] == pytest.approx({"VDD": 120e-12, "VDDQ": 165e-12})
+    assert leakage[(("A", 1),)] == pytest.approx({"VDD": 180e-12, "VDDQ": 165e-12})
+    assert capacitance == {"VBIAS": 7e-15}
+    values["cap_vbias_1"] = -1e-15
+    values["cap_vbias_0"] = -2e-15
+    with pytest.raises(CharError, match="capacitance"):
+        characterise.static_figures(cell, corner, states, values)
