@@ -583,7 +583,7 @@ def arguments(argv):
     parser.add_argument("--lef", type=Path, default=ROOT / "lef")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "char")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "lib")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--spiceinit", type=Path, default=ROOT / ".spiceinit")
     return parser.parse_args(argv)
 

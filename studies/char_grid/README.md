@@ -19,4 +19,4 @@ grid.py writes one deck for each entry and edge: one extracted LSUP_X1 with its 
 | slow_1p08V_3p00V_125C | cell_fall | 2, 0.001 | 1142.3 | 1143.7 | -1.42 ps | 57.19 ps |
 | slow_1p08V_3p00V_125C | fall_transition | 0.7, 0.001 | 106.8 | 104.5 | +2.34 ps | 5.22 ps |
 
-The worst entry uses 0.59 of its allowance. The output slews at the smallest load are the tightest, because a 30 to 100 ps edge is sampled by the time steps of the slowest copy in the characteriser's shared run.
+The worst entry uses 0.59 of its allowance. The output slews at the smallest load come closest to their allowance.
