@@ -416,3 +416,70 @@ Coupling budget
 ~~~~~~~~~~~~~~~
 
 VBIAS settles through tens of nanoamps, so charge coupled onto it stays for microseconds in the cold, and INT, lifted through the clamps, falls back only by leakage. The total coupling capacitance from VDDQ-domain nets onto one VBIAS net, with its eight loads, must therefore be at most 8 fF. This is the largest that kept lv_max at most 1.55 V at the sweep's worst point, ss_1p08V_3p60V_m40C, with a 3.6 V edge of 100 ps through the coupling and an edge of A on all eight loads 10 ns later, at reltol 1e-7: 1.549318 V at 8 fF and 1.550253 V at 9 fF (studies/vbias_coupling, run cell_delay_10n_e7 at commit 8586102). With the extracted LSBIAS_X1 in place of its schematic, the same two values gave 1.549148 and 1.550084 V (run extracted_delay_10n_e7 at commit 3d7101e), so the budget stands. A later edge of A allows more, 19 fF at 2 us and 35 fF at 10 us for the decap before the split, whose budget at 10 ns was 9 fF (same study, commit 50f333d). At some 0.1 fF per um of minimum-spaced Metal2, 8 fF is about 80 um of parallel run, so the block routes VBIAS with spacing or a shield and checks the budget on its extraction (plan:check:vbias_coupling in signoff/pending). More decap buys little: 1.5 and 2 times the first split's decap raised the budget at 10 ns by 4 and 8 fF, for 62 and 124 um2 more gate area, at reltol 1e-6.
+
+Timing and power views
+----------------------
+
+The Liberty files lib/ucross_typ_1p20V_3p30V_25C.lib and lib/ucross_slow_1p08V_3p00V_125C.lib are written by char/characterise.py (``make lib``) from the netlists that ``signoff extract`` writes, and ``make views`` copies them into lib/. The cells and the table grid are described in char/cells.toml. For each cell, arc and corner one deck holds every grid point as its own copy of the cell, each metered on its own supply pins, and ngspice runs one such deck a process, one thread each, as many at once as there are cores. Every copy starts from the rest of its input state, because INT of an LSUP_X1 takes microseconds to settle and an edge that follows a long hold is the slower one. The rest comes from a deck of the static states, whose operating point is given to the arc deck as a nodeset. An LSUP_X1 copy takes VBIAS from an LSBIAS_X1 of its own on supplies apart from the cell's, the same fixture that signoff's logic and arcs checks put around it, so that the tables hold the real bias source and the cell's figures do not hold the bias cell's current.
+
+.. list-table:: Characterisation
+   :header-rows: 1
+
+   * - Item
+     - Definition
+   * - grid
+     - input slew 0.02, 0.08, 0.25, 0.7 and 2.0 ns (20 to 80 percent of the input's own supply), load 0.001, 0.005, 0.015, 0.04 and 0.1 pF
+   * - input edge
+     - a straight ramp from the rest, from 0.1 ns on
+   * - delay
+     - 50 percent of the input's supply to 50 percent of the output's, sought from the start of the ramp, the slowest side state at each grid point
+   * - slew
+     - 20 to 80 percent of the output's supply; the output must end within 2 percent of its rail 12 ns after the slowest ramp
+   * - internal energy
+     - each supply's energy over the run, less its leakage before and after the edge, less C times VDDQ squared from the output's supply on a rising output; one internal_power group for each supply pin
+   * - leakage
+     - power from each supply pin at the operating point of each input state, with the current that a high input draws counted on the input's supply
+   * - input capacitance
+     - charge from the input source over the run, over the swing, for every grid point; capacitance is the mean, with rise and fall ranges
+   * - bias pin capacitance
+     - small-signal capacitance at 1 MHz with the pin held by an ideal source at the fixture's operating point, the larger of the two input states
+   * - simulator
+     - ngspice, gear, reltol 1e-3, trtol 0.15, KLU, maximum step of a two-hundredth of the 12 ns window
+
+.. list-table:: LSUP_X1 in the Liberty of commit d4cc486
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_3p30V_25C
+     - slow_1p08V_3p00V_125C
+   * - X rising, at 0.02 ns and 1 fF, 0.08 ns and 15 fF, 2 ns and 100 fF (ps)
+     - 108, 197, 921
+     - 166, 296, 1319
+   * - X falling, same points (ps)
+     - 545, 653, 1124
+     - 872, 1028, 1735
+   * - capacitance of A (fF)
+     - 6.49
+     - 6.25
+   * - capacitance of VBIAS (fF)
+     - 6.90
+     - 6.58
+   * - leakage with A low, VDD and VDDQ (pW)
+     - 181, 176
+     - 105, 1375
+   * - leakage with A high, VDD and VDDQ (pW)
+     - 217, 176
+     - 450, 1294
+   * - internal energy from VDDQ at 0.08 ns and 15 fF, X rising and falling (fJ)
+     - 190, 232
+     - 153, 183
+
+The falling edge of X is the slow one, because it waits for P1 to charge LSDR1 after INT2 has been discharged from its rest near 1.8 V. Most of the internal energy is drawn from VDDQ while the clamp path pulls a node of the cross-coupled pair against P1 or P2. VDD takes a little energy back on a rising X, where the cascode gates return charge to it.
+
+LSBIAS_X1 has no logic and no arc. Its Liberty holds the pin VBIAS as an output with no function and its leakage, 78.5 nW at the typical corner and 35.9 nW at the slow one. The chain's current flows from VDDQ through the diode into VDD, so the VDD figure is negative (-44.9 nW at the typical corner).
+
+Every cell has its own cell_footprint and is dont_use and dont_touch, so that synthesis never maps logic onto a shifter and the repair steps never size, swap or remove one. The level shifters carry is_level_shifter, level_shifter_type, input and output voltage ranges over the three corners, level_shifter_data_pin and input_signal_level on the data input. Every signal pin names its related_power_pin and related_ground_pin, and VBIAS is related to VDDQ. The fast corner has no Liberty in the first release.
+
+The Verilog models in verilog/ are written by char/verilog.py (``make verilog``) from the committed typical Liberty: the function of each output, and a specify delay for each arc that is the table entry at 0.25 ns and 15 fF. VBIAS of LSBIAS_X1 is left undriven, as its Liberty gives it no function. signoff's rebuilt check holds the committed Liberty within 1 percent of the one that ``make`` rebuilds and the committed Verilog equal to the one made from it.
+
+signoff's arcs check compares one grid point of each table with its own simulation in each run. studies/char_grid compares every delay and slew entry of LSUP_X1 with a deck of one copy that measures with .meas. Its worst entry at commit b293a16 was 0.59 of the 5 percent or 2 ps that the check allows. tests/test_char_compare.py compares the delay entries at 0.08 ns and 15 fF with such a deck, the leakage of LSBIAS_X1 with VDDQ - VDD times the current of its source chain simulated alone, and the VBIAS capacitance with the gate capacitance of one clamp, the overlaps of the other and the extracted wiring (within 1.0 to 1.25, the clamp that is off adding its depletion charge).

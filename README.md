@@ -8,8 +8,8 @@ The level-up shifter LSUP_X1 is a port of the protected shifter of Fig. 6 of "Le
 
 | Cell | Function | Supplies | State |
 |---|---|---|---|
-| LSUP_X1 | level-up shifter, X = A, A at VDD, X at VDDQ | VDD, VDDQ, VSS, VBIAS | schematic, layout, LEF, extraction, stress bench |
-| LSBIAS_X1 | clamp gate bias for up to 8 LSUP inputs | VDD, VDDQ, VSS, VBIAS | schematic, layout, LEF, extraction, bench lsbias |
+| LSUP_X1 | level-up shifter, X = A, A at VDD, X at VDDQ | VDD, VDDQ, VSS, VBIAS | schematic, layout, LEF, extraction, Liberty, Verilog, stress bench |
+| LSBIAS_X1 | clamp gate bias for up to 8 LSUP inputs | VDD, VDDQ, VSS, VBIAS | schematic, layout, LEF, extraction, Liberty, Verilog, bench lsbias |
 
 Every cell still to be built, and every view, bench and check still missing, is listed with its reason in signoff/pending, which CI prints.
 
@@ -28,7 +28,7 @@ Two commands do the whole set-up on a fresh machine, from the repository's root:
     make          # every cell's views rebuilt from source: GDS, LEF, extracted netlists
     make test     # the tests, then the whole sign-off
 
-`make` creates a virtual environment in build/venv with `python3.12 -m venv` (pyenv's Python 3.12.1), installs the packages into it with uv, builds each cell's GDS in build/gds, checks it against the cell template, writes its LEF to build/lef and its extracted netlist to build/extracted. `make views` copies the rebuilt LEF over the committed files in lef/. `.ci/run` is the CI job: it installs make, patch, rsync and git where they are missing, stops with a message where PDK_ROOT, the kit, Python 3.12 with its venv module or one of the EDA tools below is missing, runs both commands and prints signoff/pending.
+`make` creates a virtual environment in build/venv with `python3.12 -m venv` (pyenv's Python 3.12.1), installs the packages into it with uv, builds each cell's GDS in build/gds, checks it against the cell template, writes its LEF to build/lef and its extracted netlist to build/extracted, characterises the extracted netlists into the Liberty of the typical and slow corners in build/lib, and writes the Verilog models of the committed typical Liberty to build/verilog. `make views` copies the rebuilt LEF and Liberty over the committed files in lef/ and lib/ and writes the Verilog of the new typical Liberty into verilog/. `.ci/run` is the CI job: it installs make, patch, rsync and git where they are missing, stops with a message where PDK_ROOT, the kit, Python 3.12 with its venv module or one of the EDA tools below is missing, runs both commands and prints signoff/pending.
 
 `make pvt` runs the stress bench of LSUP_X1 at the 75 points of the PVT sweep, one `signoff sim` run a point on every core, and writes studies/pvt/README.md and results.csv. It is too long for CI; the sweep of commit 80d2079, with the early edges of A after VDD rises and the extracted LSBIAS_X1, took 22 minutes with four points at once. `make pvt POINTS="ss_1p32V_3p60V_m40C tt_1p20V_3p30V_25C" JOBS=2` runs chosen points and writes its table to build/pvt. For a tolerance study, `make pvt SPICE_OPTIONS="method=trap reltol=1e-4"` runs the bench with those ngspice options in place of its default, which sets the integration method, so the text must name a method too. Its configuration is written to build/pvt_options.toml and its table to build/pvt.
 
@@ -38,7 +38,7 @@ The sign-off is `signoff run signoff/ucross.toml`, a tool that must be installed
 
 The other tools are KLayout, Magic, Netgen, ngspice and, for the demonstrator block, OpenROAD-flow-scripts, all as installed on the machine, with the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2. ngspice reads the project's own .spiceinit, which loads the kit's OSDI models from $PDK_ROOT/ihp-sg13g2, because the environment's PDK variable names another kit.
 
-`make` installs these Python 3.12 packages from PyPI into build/venv: uv (with pip), then with uv the list in requirements.txt, which is gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema, scikit-rf, pytest, klayout and numpy, and last ihp-gdsfactory 2.0.1 without its dependencies. The layout generators draw the kit's MOS devices through ihp-gdsfactory, which imports the first four; the template check and the LEF writer read GDS with klayout, and the stress bench uses numpy.
+`make` installs these Python 3.12 packages from PyPI into build/venv: uv (with pip), then with uv the list in requirements.txt, which is gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema, scikit-rf, pytest, klayout and numpy, and last ihp-gdsfactory 2.0.1 without its dependencies. The layout generators draw the kit's MOS devices through ihp-gdsfactory, which imports the first four; the template check and the LEF writer read GDS with klayout, and the benches and the characteriser use numpy.
 
 ## Files
 
@@ -47,6 +47,9 @@ The other tools are KLayout, Magic, Netgen, ngspice and, for the demonstrator bl
 | cells/ | schematics, written by hand |
 | layout/ | the template module, one layout generator a cell, the LEF writer, the template check |
 | lef/ | committed LEF of each cell and of the site, made by layout/lef.py |
+| char/ | the characteriser, its cell descriptions and the Verilog generator |
+| lib/ | committed Liberty of the typical and slow corners, made by char/characterise.py |
+| verilog/ | committed Verilog model of each cell, made by char/verilog.py from the typical Liberty |
 | benches/ | the project's own benches run by the sign-off |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs (tests/cases) and the planted faults (tests/faults) |
