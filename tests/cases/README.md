@@ -15,6 +15,13 @@ The netlists in this folder and in lsbias/ were written for the tests, each desc
 | stress_drift.spice | a level-up shifter whose INT starts at VDDQ/2 and is charged by 1 nA from 1 ns on, so that it is not at rest |
 | lsbias/bias_garbled.spice | cells/LSBIAS_X1.spice with the model name of XMS18 moved out and a stray value after its parameters |
 | lsbias/load_unnamed_int2.spice | cells/LSUP_X1.spice with INT2 renamed NET7, as a layout that lost the label would give |
+
+## Liberty
+
+The Liberty files in char/ were written for the tests of the characteriser's reader and of the Verilog generator. Their figures describe no cell.
+
+| File | Written as |
+|---|---|
 | char/small.lib | a one-cell Liberty library, a buffer with 3 by 3 delay tables, for the Liberty reader and the Verilog generator |
 | char/unclosed.lib | small.lib cut before its last two closing braces |
 | char/garbled_values.lib | small.lib with one cell_rise entry that is not a number |
