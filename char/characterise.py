@@ -163,10 +163,6 @@ def side_states(function, related, inputs):
     return states
 
 
-def when(values):
-    return " & ".join(pin if level else f"!{pin}" for pin, level in values.items())
-
-
 # decks
 
 def node(pin, index):
@@ -552,7 +548,7 @@ def characterise(runner, corners, names, jobs):
         if unknown:
             raise CharError(f"{name} has no port {', '.join(unknown)} in its netlist")
     for cell in runner.cells.values():
-        if cell.fixture and not cell.fixture in runner.cells:
+        if cell.fixture and cell.fixture not in runner.cells:
             raise CharError(f"{cell.name} names fixture {cell.fixture}, which is not described")
         if cell.fixture and not runner.cells[cell.fixture].ports:
             _, subckt = netlist_cell(runner.netlists / f"{cell.fixture}.spice", cell.fixture)

@@ -98,8 +98,8 @@ def main():
 
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                               capture_output=True, text=True).stdout.strip() or "unknown"
-    print(f"| Corner | Table | Worst entry (slew ns, load pF) | Liberty ps | .meas ps | Error |"
-          f" Allowed |  \n|---|---|---|---|---|---|---|")
+    print("| Corner | Table | Worst entry (slew ns, load pF) | Liberty ps | .meas ps | Error |"
+          " Allowed |\n|---|---|---|---|---|---|---|")
     worst_overall = 0.0
     for name in characterise.LIBERTY_CORNERS:
         library = liberty.read((ROOT / "lib" / f"ucross_{name}.lib").read_text())
