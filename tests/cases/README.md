@@ -1,6 +1,6 @@
 # Test inputs
 
-The netlists in this folder and in lsbias/ were written for the tests, each described by its title line. The text files in lsbias_pvt/ and pvt/ and the record in lsbias/ are tool output, captured from real runs and then cut or edited as below, so that the readers are tested on what ngspice and the stress bench print.
+The netlists in this folder, in lsbias/ and in kit/ were written for the tests, each described by its title line. The text files in lsbias_pvt/ and pvt/ and the record in lsbias/ are tool output, captured from real runs and then cut or edited as below, so that the readers are tested on what ngspice and the stress bench print.
 
 ## Netlists
 
@@ -15,6 +15,8 @@ The netlists in this folder and in lsbias/ were written for the tests, each desc
 | stress_drift.spice | a level-up shifter whose INT starts at VDDQ/2 and is charged by 1 nA from 1 ns on, so that it is not at rest |
 | lsbias/bias_garbled.spice | cells/LSBIAS_X1.spice with the model name of XMS18 moved out and a stray value after its parameters |
 | lsbias/load_unnamed_int2.spice | cells/LSUP_X1.spice with INT2 renamed NET7, as a layout that lost the label would give |
+| kit/levelup_twice.spi | a cell library that defines sg13g2_LevelUp twice, each an inverter made up for the test |
+| kit/levelup_open.spi | a cell library whose sg13g2_LevelUp, an inverter made up for the test, runs into the next .subckt without .ends |
 
 ## Captured output
 
