@@ -369,6 +369,10 @@ def run(argv):
          f" from the DC operating point with A low")
     note("energy and leakage from each cell's VDD and VDDQ meters; the input source and the bias"
          " cell's own meters are not counted")
+    for name, value in (("vdd_v", vdd), ("vddq_v", vddq),
+                        ("slew_ps", plan.ramp * SLEW_SPAN * 1e12), ("rise_ns", plan.rise * 1e9),
+                        ("half_ns", plan.half * 1e9)):
+        note(figure_line(name, value))
 
     started = clock.monotonic()
     figures = {}

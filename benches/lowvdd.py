@@ -121,8 +121,10 @@ def run(argv):
          f" {window * 1e9:g} ns of A at half VDD, both edges, into {load * 1e15:g} fF, from the"
          f" DC operating point with A low; A in {options.slew} from 20 to 80 percent")
 
+    half = window + 1e-9
     for name, value in (("vddq_v", vddq), ("band", options.band), ("window_ns", window * 1e9),
-                        ("slew_ps", slew * 1e12), ("load_ff", load * 1e15)):
+                        ("slew_ps", slew * 1e12), ("load_ff", load * 1e15),
+                        ("rise_ns", edges(high, slew, half).rise * 1e9), ("half_ns", half * 1e9)):
         note(figure_line(name, value))
 
     started = clock.monotonic()
@@ -131,7 +133,7 @@ def run(argv):
         runs = []
 
         def switches(level, cell=cell, runs=runs):
-            plan = edges(level, slew, window + 1e-9)
+            plan = edges(level, slew, half)
             path = folder / f"lowvdd_{cell.label}_{len(runs) + 1}.sp"
             waves = run_transient(path, transient_deck(
                 cell, f"lowvdd {cell.name} at VDD {level:.6f} V at {corner}", header, vddq, plan,
@@ -150,8 +152,7 @@ def run(argv):
             note(f"{cell.name} still switches at the lower bound, {low:g} V, so its figure is"
                  " the bound and not its lowest VDD")
         else:
-            note(f"{cell.label}_fail_v = {failed:.6f}")
-        note(f"{cell.label}_v = {value:.6f}")
+            note(figure_line(f"{cell.label}_fail_v", failed))
         figures.append((f"{cell.label}_v", value))
     note(f"simulation time {clock.monotonic() - started:.1f} s")
 
