@@ -1,6 +1,6 @@
 # Test inputs
 
-The netlists in this folder, in lsbias/ and in kit/ were written for the tests, each described by its title line. The text files in lsbias_pvt/ and pvt/ and the record in lsbias/ are tool output, captured from real runs and then cut or edited as below, so that the readers are tested on what ngspice and the stress bench print.
+The netlists in this folder, in lsbias/ and in kit/ were written for the tests, each described by its title line. The text files in lsbias_pvt/ and pvt/ and the records in lsbias/ and kit/ are tool output, captured from real runs and then cut or edited as below, so that the readers are tested on what ngspice and the stress bench print.
 
 ## Netlists
 
@@ -31,5 +31,7 @@ The netlists in this folder, in lsbias/ and in kit/ were written for the tests, 
 | pvt/stress.txt | stress.log of the same run | the absolute path in the second line shortened as in bench.txt; the simulation time differs from run to run (41.2 s as captured, 29.9 s on a second run of the same commit) |
 | pvt/stress_no_worst.txt | stress.txt | cut after the first 60 lines, so that the worst line and the figures are missing |
 | lsbias/record_typ_1p20V_3p30V_25C.json | record of the typical corner written by `studies/lsbias_bench/compare.py`, from the run of bench lsbias on the extracted LSBIAS_X1 in `signoff run` at commit 967f680 (see "Hand comparisons of bench lsbias", section Results) | none |
+| kit/record_kit_typ_1p20V_3p30V_25C.json | record of the typical corner written by `studies/kit/meas_kit.py` at commit c90212d, from the run of bench kit in `signoff sim signoff/ucross.toml kit --corner typ_1p20V_3p30V_25C` at commit 35e6cb4 (see studies/kit/README.md) | none |
+| kit/record_lowvdd_slow_1p08V_3p00V_125C.json | record of the slow corner written by `studies/kit/meas_lowvdd.py` at commit c90212d, from the run of bench lowvdd in `signoff sim signoff/ucross.toml lowvdd` at commit 35e6cb4 | none |
 
 The same commands run again at their commits gave output equal to these files except for the changes listed.
