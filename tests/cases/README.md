@@ -1,6 +1,6 @@
 # Test inputs
 
-The netlists in this folder and in lsbias/ were written for the tests, each described by its title line. The text files in lsbias_pvt/ and pvt/ and the record in lsbias/ are tool output, captured from real runs and then cut or edited as below, so that the readers are tested on what ngspice and the stress bench print.
+The netlists in this folder, in lsbias/ and in kit/ were written for the tests, each described by its title line. The text files in lsbias_pvt/ and pvt/ and the records in lsbias/ and kit/ are tool output, captured from real runs and then cut or edited as below, so that the readers are tested on what ngspice and the stress bench print.
 
 ## Netlists
 
@@ -15,6 +15,8 @@ The netlists in this folder and in lsbias/ were written for the tests, each desc
 | stress_drift.spice | a level-up shifter whose INT starts at VDDQ/2 and is charged by 1 nA from 1 ns on, so that it is not at rest |
 | lsbias/bias_garbled.spice | cells/LSBIAS_X1.spice with the model name of XMS18 moved out and a stray value after its parameters |
 | lsbias/load_unnamed_int2.spice | cells/LSUP_X1.spice with INT2 renamed NET7, as a layout that lost the label would give |
+| kit/levelup_twice.spi | a cell library that defines sg13g2_LevelUp twice, each an inverter made up for the test |
+| kit/levelup_open.spi | a cell library whose sg13g2_LevelUp, an inverter made up for the test, runs into the next .subckt without .ends |
 
 ## Liberty
 
@@ -40,5 +42,7 @@ The Liberty files in char/ were written for the tests of the characteriser's rea
 | pvt/stress.txt | stress.log of the same run | the absolute path in the second line shortened as in bench.txt; the simulation time differs from run to run (41.2 s as captured, 29.9 s on a second run of the same commit) |
 | pvt/stress_no_worst.txt | stress.txt | cut after the first 60 lines, so that the worst line and the figures are missing |
 | lsbias/record_typ_1p20V_3p30V_25C.json | record of the typical corner written by `studies/lsbias_bench/compare.py`, from the run of bench lsbias on the extracted LSBIAS_X1 in `signoff run` at commit 967f680 (see "Hand comparisons of bench lsbias", section Results) | none |
+| kit/record_kit_typ_1p20V_3p30V_25C.json | record of the typical corner written by `studies/kit/meas_kit.py` at commit c90212d, from the run of bench kit in `signoff sim signoff/ucross.toml kit --corner typ_1p20V_3p30V_25C` at commit 35e6cb4 (see studies/kit/README.md) | none |
+| kit/record_lowvdd_slow_1p08V_3p00V_125C.json | record of the slow corner written by `studies/kit/meas_lowvdd.py` at commit c90212d, from the run of bench lowvdd in `signoff sim signoff/ucross.toml lowvdd` at commit 35e6cb4 | none |
 
 The same commands run again at their commits gave output equal to these files except for the changes listed.
