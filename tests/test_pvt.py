@@ -717,3 +717,9 @@ def test_sweep_records_the_options_and_the_readme_names_them(tmp_path):
     assert f'`make pvt JOBS=1 POINTS="{TYPICAL}" SPICE_OPTIONS="method=trap reltol=1e-4"`' in text
     assert "with the simulator options `method=trap reltol=1e-4` in place of the bench's default" in text
     assert "Only a full `make pvt` with the bench's default options writes them to studies/pvt." in text
+
+
+def test_configuration_leaves_out_the_fixture_of_the_arcs_check():
+    text = corners.head()
+    assert "fixture" not in text and "bias =" not in text
+    assert 'ports = "A VBIAS X VDD VDDQ VSS"' in text
