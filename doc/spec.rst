@@ -483,3 +483,52 @@ Every cell has its own cell_footprint and is dont_use and dont_touch, so that sy
 The Verilog models in verilog/ are written by char/verilog.py (``make verilog``) from the committed typical Liberty: the function of each output, and a specify delay for each arc that is the table entry at 0.25 ns and 15 fF. VBIAS of LSBIAS_X1 is left undriven, as its Liberty gives it no function. signoff's rebuilt check holds the committed Liberty within 1 percent of the one that ``make`` rebuilds and the committed Verilog equal to the one made from it.
 
 signoff's arcs check compares one grid point of each table with its own simulation in each run. studies/char_grid compares every delay and slew entry of LSUP_X1 with a deck of one copy that measures with .meas. Its worst entry at commit b293a16 was 0.59 of the 5 percent or 2 ps that the check allows. tests/test_char_compare.py compares the delay entries at 0.08 ns and 15 fF with such a deck, the leakage of LSBIAS_X1 with VDDQ - VDD times the current of its source chain simulated alone, and the VBIAS capacitance with the gate capacitance of one clamp, the overlaps of the other and the extracted wiring (within 1.0 to 1.25, the clamp that is off adding its depletion charge).
+
+Comparison with the kit's level-up shifter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench kit sets the extracted LSUP_X1, with its own extracted LSBIAS_X1, beside sg13g2_LevelUp taken from the kit's SPICE, with the same input edge (50 ps from 20 to 80 percent) and load. Bench lowvdd finds the lowest VDD at which each still switches at the slow corner, by a bisection of eight steps from 0.30 V. Both are stretch rows of the sign-off. studies/kit gives their definitions and a second deck for each. The figures below are from ``signoff sim signoff/ucross.toml kit --corner CORNER`` and ``signoff sim signoff/ucross.toml lowvdd`` at commit 35e6cb4. Energy is a transition's, from VDD and VDDQ with the load included. Leakage is the mean of A low and A high from the cells' supply pins, without the gate current of the input that the Liberty counts.
+
+.. list-table:: LSUP_X1 against sg13g2_LevelUp
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_3p30V_25C
+     - slow_1p08V_3p00V_125C
+     - fast_1p32V_3p60V_m40C
+   * - X rising, 10 fF, LSUP_X1 and sg13g2_LevelUp (ps)
+     - 164, 548
+     - 249, 1331
+     - 119, 287
+   * - X falling, 10 fF (ps)
+     - 615, 634
+     - 973, 1255
+     - 437, 416
+   * - X rising, 20 fF (ps)
+     - 208, 580
+     - 318, 1388
+     - 150, 308
+   * - X falling, 20 fF (ps)
+     - 664, 671
+     - 1049, 1311
+     - 472, 442
+   * - energy, 20 fF (fJ)
+     - 323, 435
+     - 260, 396
+     - 401, 513
+   * - leakage (pW)
+     - 329, 197
+     - 1604, 1536
+     - 689, 228
+   * - leakage of LSUP_X1 with an eighth of LSBIAS_X1 (pW)
+     - 10142
+     - 6090
+     - 20380
+   * - lowest VDD that switches, LSUP_X1 and sg13g2_LevelUp (V)
+     -
+     - 0.635, 0.937
+     -
+
+LSUP_X1 is 2.4 to 5.3 times faster than sg13g2_LevelUp on a rising X. Its falling X, which waits for P1, is the slower edge. At 20 fF it is 1 percent faster than the kit cell's slower edge at the typical corner, 24 percent faster at the slow corner and 7 percent slower at the fast corner, where the delay row misses. It takes 22 to 34 percent less energy a transition. Its own leakage is of the kit cell's order, but with an eighth of the bias cell's static power it is 4 to 89 times the kit cell's, so the leakage row misses at every corner. At ss and 125 C LSUP_X1 still switches at 0.635 V, 0.30 V below the kit cell, which stops at 0.937 V. LSUP_X1 is 76.2 um2, 132.9 um2 with an eighth of LSBIAS_X1, against 95.2 um2 for the bounding box of sg13g2_LevelUp in the kit's GDS, which is a part of the IO cells and has no LEF of its own.
+
+The leakage of LSUP_X1 in bench kit, 329.3 pW at the typical corner and 1604.0 pW at the slow one, equals the mean of the characteriser's supply-pin leakage before the input's gate current is added (356.9 and 301.6 pW with A low and high at the typical corner), which its own deck of the static states gave apart.
