@@ -217,7 +217,6 @@ class Deck:
             # the fixture's supplies are its own, so that its current is not the cell's
             self.lines += [f"vfix{supply.lower()} fix{supply.lower()} 0 {self.level(supply)}"
                            for supply in fixture.supplies]
-        self.saved = []
 
     def level(self, supply):
         if supply.upper() not in self.corner.supplies:
