@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -8,9 +7,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 sys.dont_write_bytecode = True
 
 import kit  # noqa: E402
+from benchfiles import write_header, write_raw  # noqa: E402
 from stresslib import BenchError  # noqa: E402
 
 VDD = 1.2
@@ -236,28 +237,6 @@ def test_kit_cell_that_is_missing_or_garbled_fails(tmp_path, name, source, messa
 
 # the whole bench
 
-def write_header(folder):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the kit models cannot be found")
-    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    header = folder / "header.spice"
-    header.write_text(f"* typical\n.lib {models}/cornerMOSlv.lib mos_tt\n"
-                      f".lib {models}/cornerMOShv.lib mos_tt\n.temp 25\n")
-    return header
-
-
-def write_raw(path, waves):
-    names = ["time"] + [name if name.startswith("i(") else f"v({name})"
-                        for name in waves if name != "time"]
-    lines = ["Title: * kit", "Date: Thu Jan  1 00:00:00  1970", "Plotname: Transient Analysis",
-             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(waves['time'])}",
-             "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    table = np.column_stack([waves[name] for name in waves])
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
-
-
 def printed_values(values):
     return "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
 
@@ -287,7 +266,7 @@ def bench(tmp_path, monkeypatch, fake_ngspice):
     fake_ngspice('if [ "$2" = "-r" ]; then cp "${4%.sp}.results" "$3"; else cat "${2%.sp}.txt"; fi')
     for (cell, load), (rise, fall, charge, charges) in RUNS.items():
         write_raw(folder / f"kit_{cell}_{load}.results",
-                  synthetic(rise, fall, load=charge, leaks=LEAKS[cell], charges=charges))
+                  synthetic(rise, fall, load=charge, leaks=LEAKS[cell], charges=charges), "kit")
     for cell, values in STATIC.items():
         (folder / f"kit_{cell}_static.txt").write_text(printed_values(values))
 
@@ -347,7 +326,8 @@ def test_bench_prints_every_figure_from_synthetic_results(bench, capsys):
                                              ((150e-12, 600e-12), (630e-12, 540e-12))])
 def test_bench_delay_ratio_takes_each_cell_s_slower_edge(bench, capsys, lsup, reference):
     for cell, pair in (("lsup", lsup), ("kit", reference)):
-        write_raw(bench.folder / f"kit_{cell}_20f.results", synthetic(*pair, leaks=LEAKS[cell]))
+        write_raw(bench.folder / f"kit_{cell}_20f.results", synthetic(*pair, leaks=LEAKS[cell]),
+                  "kit")
     assert bench() == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["delay_ratio_20f"]) == pytest.approx(600 / 630, abs=1e-6)
@@ -364,7 +344,7 @@ def assert_fails(code, capsys, message):
 def test_bench_with_an_output_that_never_switches_fails(bench, capsys):
     waves = synthetic()
     waves["x"] = np.zeros_like(waves["time"])
-    write_raw(bench.folder / "kit_kit_10f.results", waves)
+    write_raw(bench.folder / "kit_kit_10f.results", waves, "kit")
     assert_fails(bench(), capsys, "X never rises")
 
 

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -7,10 +6,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 sys.dont_write_bytecode = True
 
 import kit  # noqa: E402
 import lowvdd  # noqa: E402
+from benchfiles import write_header  # noqa: E402
 from stresslib import BenchError  # noqa: E402
 
 VDD = 1.2
@@ -172,17 +173,6 @@ if os.environ.get("FAKE_TRUNCATE"):
     data = data[:-100]
 raw.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + data)
 '''
-
-
-def write_header(folder):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the kit models cannot be found")
-    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    header = folder / "header.spice"
-    header.write_text(f"* typical\n.lib {models}/cornerMOSlv.lib mos_tt\n"
-                      f".lib {models}/cornerMOShv.lib mos_tt\n.temp 25\n")
-    return header
 
 
 @pytest.fixture

@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -9,9 +8,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 sys.dont_write_bytecode = True
 
 import lsbias  # noqa: E402
+from benchfiles import write_header, write_raw  # noqa: E402
 from stresslib import BenchError, read_raw  # noqa: E402
 
 VDD = 1.2
@@ -234,28 +235,6 @@ def test_plans_put_both_supplies_up_and_the_edges_where_they_say():
 
 # the whole bench
 
-def write_header(folder):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set, so the kit models cannot be found")
-    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    header = folder / "header.spice"
-    header.write_text(f"* typical\n.lib {models}/cornerMOSlv.lib mos_tt\n"
-                      f".lib {models}/cornerMOShv.lib mos_tt\n.temp 25\n")
-    return header
-
-
-def write_raw(path, waves):
-    names = ["time"] + [name if name.startswith("i(") else f"v({name})"
-                        for name in waves if name != "time"]
-    lines = ["Title: * lsbias", "Date: Thu Jan  1 00:00:00  1970", "Plotname: Transient Analysis",
-             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(waves['time'])}",
-             "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    table = np.column_stack([waves[name] for name in waves])
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
-
-
 DECAP_PRINTED = "vbias_op_v = 2.4000002\nimpedance_real = 5.0e+00\nimpedance_imag = -3.0e+04\n"
 
 
@@ -277,7 +256,7 @@ def bench(tmp_path, monkeypatch, fake_ngspice):
         for name, plan in PLANS.items():
             waves = waves_of(plan, **changes.get(name, {}))
             waves.pop(drop, None)
-            write_raw(folder / f"lsbias_{name}.results", waves)
+            write_raw(folder / f"lsbias_{name}.results", waves, "lsbias")
         return lsbias.main(list(args))
     run.folder = folder
     return run
