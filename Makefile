@@ -35,15 +35,16 @@ lib: extract
 # the models are made from the committed typical liberty, so that a rebuilt one can differ within
 # its tolerance while the models stay equal
 TYPICAL_LIB := lib/ucross_typ_1p20V_3p30V_25C.lib
+MODELS := $(PYTHON) char/verilog.py $(TYPICAL_LIB) --source $(TYPICAL_LIB) --out
 verilog: venv
-	$(PYTHON) char/verilog.py $(TYPICAL_LIB) --source $(TYPICAL_LIB) --out build/verilog
+	$(MODELS) build/verilog
 
 # copy the rebuilt views over the committed ones
 views: lef lib
 	cp build/lef/*.lef lef/
 	mkdir -p lib verilog
 	cp build/lib/*.lib lib/
-	$(PYTHON) char/verilog.py $(TYPICAL_LIB) --source $(TYPICAL_LIB) --out verilog
+	$(MODELS) verilog
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
