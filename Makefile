@@ -54,24 +54,27 @@ signoff:
 
 test: pytest signoff
 
-# pvt sweep of stress_lsup_x1
-# A run of chosen POINTS or with other SPICE_OPTIONS writes its table to build/pvt, so that the one in
-# studies/pvt is always of a full sweep with the bench's own options.
+# pvt sweep of one cell's stress bench
+# A run of chosen POINTS or with other SPICE_OPTIONS writes its table to build/pvt/CELL, so that the one in
+# studies/pvt/CELL is always of a full sweep with the bench's own options.
+CELL ?= LSUP_X1
 POINTS ?=
 JOBS ?= $(shell nproc)
 SPICE_OPTIONS ?=
-PVT_CONFIG = $(if $(strip $(SPICE_OPTIONS)),build/pvt_options.toml,studies/pvt/pvt.toml)
-PVT_TABLE = $(if $(strip $(POINTS)$(SPICE_OPTIONS)),build/pvt,studies/pvt)
+PVT_FOLDER = $(shell echo '$(CELL)' | tr '[:upper:]' '[:lower:]')
+PVT_CONFIG = $(if $(strip $(SPICE_OPTIONS)),build/pvt/$(PVT_FOLDER)_options.toml,studies/pvt/$(PVT_FOLDER)/pvt.toml)
+PVT_RESULTS = build/pvt/$(PVT_FOLDER)
+PVT_TABLE = $(if $(strip $(POINTS)$(SPICE_OPTIONS)),$(PVT_RESULTS),studies/pvt/$(PVT_FOLDER))
 
 .PHONY: pvt
 pvt: cells
 ifeq ($(strip $(SPICE_OPTIONS)),)
-	$(PYTHON) studies/pvt/corners.py --check
+	$(PYTHON) studies/pvt/corners.py --cell $(CELL) --check
 else
-	$(PYTHON) studies/pvt/corners.py --spice-options '$(strip $(SPICE_OPTIONS))' --out $(PVT_CONFIG)
+	$(PYTHON) studies/pvt/corners.py --cell $(CELL) --spice-options '$(strip $(SPICE_OPTIONS))' --out $(PVT_CONFIG)
 endif
-	$(PYTHON) studies/pvt/sweep.py --config $(PVT_CONFIG) --jobs $(JOBS) --out build/pvt $(POINTS)
-	$(PYTHON) studies/pvt/summary.py --config $(PVT_CONFIG) --results build/pvt --out $(PVT_TABLE)
+	$(PYTHON) studies/pvt/sweep.py --cell $(CELL) --config $(PVT_CONFIG) --jobs $(JOBS) --out $(PVT_RESULTS) $(POINTS)
+	$(PYTHON) studies/pvt/summary.py --cell $(CELL) --config $(PVT_CONFIG) --results $(PVT_RESULTS) --out $(PVT_TABLE)
 
 clean:
 	rm -rf build

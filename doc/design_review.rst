@@ -66,12 +66,12 @@ The design review of the architecture looked for failures in ordinary operation,
      - At ss, -40 C, VDD 1.32 V and VDDQ 3.6 V, INT rested at 2.22 V and N3 saw 1.735 V drain-source on a 20 ps rising edge of A, while the two CI corners of the time gave 1.39 and 1.21 V. The bench of commit 883f306, the last with the two-diode bias, gives 1.7357 V on N3 with INT at 2.225 V there (``signoff sim studies/pvt/pvt.toml stress_lsup_x1 --corner ss_1p32V_3p60V_m40C``).
      - high
      - The fast corner fast_1p32V_3p60V_m40C in the locked limits and a 75-point PVT sweep of the stress bench. LSBIAS_X1 now sets VBIAS with one long sg13_hv_pmos diode near its zero temperature coefficient point, fed by a chain of 18 sg13_hv_pmos with their gates on VDD, in place of the two diodes in weak inversion. INT at that point fell to 2.005 V (``make pvt`` at commit fa14ff4).
-     - stress_lsup_x1 at all three corners in ``signoff run signoff/ucross.toml``, and the sweep table of studies/pvt (``make pvt`` at commit fa14ff4): at most 1.5378 V, N3 drain-source at ss, -40 C, 1.08 V and 3.6 V, and none of the 75 points over 1.65 V. The sweep with the early edges (``make pvt`` at commit 8586102) gives 1.5379 V there. The candidates tried are in studies/lsbias_pvt.
+     - stress_lsup_x1 at all three corners in ``signoff run signoff/ucross.toml``, and the sweep table of studies/pvt/lsup_x1 (``make pvt`` at commit fa14ff4): at most 1.5378 V, N3 drain-source at ss, -40 C, 1.08 V and 3.6 V, and none of the 75 points over 1.65 V. The sweep with the early edges (``make pvt`` at commit 8586102) gives 1.5379 V there. The candidates tried are in studies/lsbias_pvt.
    * - 12
      - From the DC rest at the same cold point, N4 saw 1.671 V on the falling edge of A, and changing only one half of the cell left it over the limit. The run of commit 883f306 named under finding 11 gives 1.6494 V on N4 there, in rest_high.
      - medium
      - The bias change lowers INT1 and INT2 alike, and the sweep takes its figure from both edges after a DC rest (rest_low for N3, rest_high for N4).
-     - The sweep table of studies/pvt names the worst device of each half at every point. In the sweep of commit fa14ff4 N3 peaks at 1.5378 V and N4 at 1.4694 V, both at ss, -40 C, 1.08 V and 3.6 V, and N4 there on the falling edge of A from the DC rest (rest_high in that point's stress.log). The sweep with the early edges at commit 8586102 gives 1.5379 and 1.4695 V at the same point.
+     - The sweep table of studies/pvt/lsup_x1 names the worst device of each half at every point. In the sweep of commit fa14ff4 N3 peaks at 1.5378 V and N4 at 1.4694 V, both at ss, -40 C, 1.08 V and 3.6 V, and N4 there on the falling edge of A from the DC rest (rest_high in that point's stress.log). The sweep with the early edges at commit 8586102 gives 1.5379 and 1.4695 V at the same point.
    * - 13
      - At -40 C INT settles over 1 to 2 ms. The bench either stopped with "lengthen the holds", which drops the whole row from signoff's tables, or accepted INT a few mV short of rest and under-read the spike by 9 to 18 mV.
      - high

@@ -147,7 +147,7 @@ Stress
 
 No terminal pair of a 1.2 V device may see more than 1.65 V in magnitude (the SG13G2 Process Specification, section 2.1, states VGS at most 1.65 V for the 1.2 V devices). The figure is ``stress_lsup_x1.lv_max_v``, the largest of \|Vgs\|, \|Vgd\|, \|Vgb\| and \|Vds\| of every sg13_lv device of the cell and of its bias cell, over toggling at several rates, long static holds, the supply steps of both power-up orders and edges of A soon after VDD rises. It is a locked row.
 
-The limit holds wherever the cell may be used, not only at the three corners. LSUP_X1 with LSBIAS_X1 is designed for lv_max_v at most 1.55 V, 100 mV under the limit, at every point of the PVT sweep: tt, ff, ss, fs and sf, -40, 25 and 125 C, and the supply pairs (VDD, VDDQ) of (1.08, 3.0), (1.20, 3.3), (1.32, 3.6), (1.08, 3.6) and (1.32, 3.0) V. ``make pvt`` runs stress_lsup_x1 at each of the 75 points as its own signoff sim run and writes studies/pvt/README.md. The sweep with the early edges of A, at commit 8586102, gave at most 1.5379 V, on N3 at ss, -40 C, 1.08 V and 3.6 V on the first edge after a DC rest, and at most 1.4695 V on N4 at the same point, with every point measured. The largest figure of an early edge was 1.4818 V, at ss, 25 C, 1.08 V and 3.6 V after a 1 us ramp of VDD, and an early edge gave a point's figure at 14 of the 75 points. That sweep took the schematic of LSBIAS_X1. With the extracted LSBIAS_X1 (``make pvt`` at commit 80d2079), every point was measured and the largest figure was 1.5379 V at the same point, and 1.5121 V at fs, -40 C, 1.08 V and 3.6 V, where ngspice stalled on the latch as VDDQ returned until the bench's fourth run, trap at 5 ns, ran through.
+The limit holds wherever the cell may be used, not only at the three corners. LSUP_X1 with LSBIAS_X1 is designed for lv_max_v at most 1.55 V, 100 mV under the limit, at every point of the PVT sweep: tt, ff, ss, fs and sf, -40, 25 and 125 C, and the supply pairs (VDD, VDDQ) of (1.08, 3.0), (1.20, 3.3), (1.32, 3.6), (1.08, 3.6) and (1.32, 3.0) V. ``make pvt`` runs stress_lsup_x1 at each of the 75 points as its own signoff sim run and writes studies/pvt/lsup_x1/README.md. The sweep with the early edges of A, at commit 8586102, gave at most 1.5379 V, on N3 at ss, -40 C, 1.08 V and 3.6 V on the first edge after a DC rest, and at most 1.4695 V on N4 at the same point, with every point measured. The largest figure of an early edge was 1.4818 V, at ss, 25 C, 1.08 V and 3.6 V after a 1 us ramp of VDD, and an early edge gave a point's figure at 14 of the 75 points. That sweep took the schematic of LSBIAS_X1. With the extracted LSBIAS_X1 (``make pvt`` at commit 80d2079), every point was measured and the largest figure was 1.5379 V at the same point, and 1.5121 V at fs, -40 C, 1.08 V and 3.6 V, where ngspice stalled on the latch as VDDQ returned until the bench's fourth run, trap at 5 ns, ran through.
 
 The cases of the bench that follow a long hold start from the DC operating point, with the supplies at their final values and A static, and the bench fails when INT1, INT2, M1, M2 or VBIAS moves by 1 mV or more in the first 5 us. Settling is judged against those rest values. Each settle run and each power sequence runs at most three times, with holds of 1, 4 and 16 times the base, and the bench gives no figure from a run in which a watched net has not settled. The bench runs ngspice at its default reltol of 1e-3. At the sweep's worst point, ss_1p08V_3p60V_m40C, the whole bench was run again with tighter tolerances (``make pvt POINTS=ss_1p08V_3p60V_m40C JOBS=1 SPICE_OPTIONS="method=gear reltol=1e-6"`` and the same with 1e-7, at commit 2c15c17). The N3 figure rose by 3.4 and 4.0 mV and the N4 figure moved by at most 1.0 mV, as the table shows. No other point was run at a tighter tolerance, so the figures of the sweep may read a few mV low.
 
@@ -262,7 +262,7 @@ At the fast corner the divider of the decaps' own capacitance, taken from AC run
    * - lv_max_v over the PVT sweep with the early edges (V)
      - 1.7200 (21 of 75 points over 1.65 V)
      - 1.5379 (none over 1.55 V)
-     - ``make pvt`` at commits c311968 and 8586102 (studies/pvt)
+     - ``make pvt`` at commits c311968 and 8586102 (studies/pvt/lsup_x1)
    * - largest figure of an early edge over the sweep (V)
      - 1.7200
      - 1.4818

@@ -16,6 +16,7 @@ sys.path.insert(0, str(STUDY))
 sys.dont_write_bytecode = True
 
 import corners  # noqa: E402
+import stress_cells  # noqa: E402
 import summary  # noqa: E402
 import sweep  # noqa: E402
 
@@ -23,14 +24,29 @@ LIMIT = 1.65
 TYPICAL = "tt_1p20V_3p30V_25C"
 SLOW = "ss_1p08V_3p00V_125C"
 FAST = "ff_1p32V_3p60V_m40C"
+LSUP = stress_cells.CELLS["LSUP_X1"]
+LSDN = stress_cells.CELLS["LSDN_X1"]
 
+BENCH_COMMAND = {"LSUP_X1": "build/venv/bin/python benches/stress.py --cell LSUP_X1 --bias cells/LSBIAS_X1.spice",
+                 "LSDN_X1": "build/venv/bin/python benches/stress.py --cell LSDN_X1 --schematic cells/LSDN_X1.spice"}
+# bench log, stress log and worst device of each cell's captured or written point
+CASE_FILES = {"LSUP_X1": ("bench.txt", "stress.txt", "LSUP_X1:X6"),
+              "LSDN_X1": ("bench_lsdn.txt", "stress_lsdn.txt", "LSDN_X1:X5")}
+ROW_VOLTS = re.compile(r"^(?P<head>(?P<device>LS(?:UP|DN)_X1:X\d+)\s+.+?\s+v[dgsb]{2}\s+)(?P<value>\d+\.\d{4})",
+                       re.M)
 
-BENCH_COMMAND = "build/venv/bin/python benches/stress.py --cell LSUP_X1 --bias cells/LSBIAS_X1.spice"
-ROW_VOLTS = re.compile(r"^(?P<head>(?P<device>LSUP_X1:X\d+)\s+.+?\s+v[dgsb]{2}\s+)(?P<value>\d+\.\d{4})", re.M)
+# the supply-off and junction figures, each inside its row, and the rows' limits
+CHECKED = {"junction_max_v": 1.2043, "off_current_ratio": 0.314, "x_off_rail_v": 0.0008}
+ROWS = {"junction_max_v": ("junction", 1.6, "V"), "off_current_ratio": ("off_current", 1.0, "ratio"),
+        "x_off_rail_v": ("x_off_rail", 0.1, "V")}
 
 
 def case(name):
     return (CASES / name).read_text()
+
+
+def checked_lines(values=CHECKED):
+    return "".join(f"{name} = {value:.6f}\n" for name, value in values.items())
 
 
 def with_rows(text, values=None, cap=None):
@@ -45,38 +61,44 @@ def with_rows(text, values=None, cap=None):
     return ROW_VOLTS.sub(one, text)
 
 
-def write_point(results, name, value=1.387319, bench="bench.txt", stress="stress.txt", exit=0):
+def write_point(results, name, value=1.387319, bench=None, stress=None, exit=0, checked=CHECKED, cell=LSUP):
+    """A point's folder from the cell's cases, with lv_max_v set to value and the checked figures given."""
+    bench_case, stress_case, top = CASE_FILES[cell.name]
     folder = results / name
     folder.mkdir(parents=True)
     (folder / "run.json").write_text(json.dumps({"point": name, "exit": exit, "error": "", "seconds": 40.0}))
     figure = f"lv_max_v = {value:.6f}"
     worst = f"| = {value:.4f} V"
-    for text, target in ((case(bench), "bench.log"), (case(stress), "stress.log")):
+    for text, target in ((case(bench or bench_case), "bench.log"), (case(stress or stress_case), "stress.log")):
         text = text.replace(TYPICAL, name)
         text = re.sub(r"^lv_max_v = \d+\.\d+$", figure, text, flags=re.M)
         text = re.sub(r"\| = \d+\.\d+ V", worst, text)
-        text = with_rows(text, {"LSUP_X1:X6": round(value, 4)}, cap=value)
+        text = with_rows(text, {top: round(value, 4)}, cap=value)
+        if target == "bench.log":
+            text = re.sub(rf"^(?:{'|'.join(CHECKED)}) = .*\n", "", text, flags=re.M) + checked_lines(checked)
         (folder / target).write_text(text)
     return folder
 
 
-def write_sweep(results, names, **fields):
+def write_sweep(results, names, cell=LSUP, **fields):
     results.mkdir(parents=True, exist_ok=True)
-    sweep = {"config": "studies/pvt/pvt.toml", "bench_command": BENCH_COMMAND, "spice_options": None,
-             "points": names, "all_points": False, "jobs": 3, "commit": "0" * 40, "changed": [],
-             "date": "Thu Jan  1 00:00:00 UTC 2026", "seconds": 90.0}
+    sweep = {"cell": cell.name, "config": f"studies/pvt/{cell.folder}/pvt.toml",
+             "bench_command": BENCH_COMMAND[cell.name], "spice_options": None, "points": names, "all_points": False,
+             "jobs": 3, "commit": "0" * 40, "changed": [], "date": "Thu Jan  1 00:00:00 UTC 2026", "seconds": 90.0}
     (results / "sweep.json").write_text(json.dumps(sweep | fields))
 
 
-def run_summary(tmp_path):
-    code = summary.main(["--results", str(tmp_path / "results"), "--out", str(tmp_path / "table")])
+def run_summary(tmp_path, cell=LSUP):
+    code = summary.main(["--cell", cell.name, "--results", str(tmp_path / "results"), "--out", str(tmp_path / "table")])
     with open(tmp_path / "table" / "results.csv") as stream:
-        rows = {row["point"]: row for row in csv.DictReader(stream)}
+        table = list(csv.reader(stream))
+    rows = {row[0]: dict(zip(table[0], row)) for row in table[1:]}
     return code, rows, (tmp_path / "table" / "README.md").read_text()
 
 
-def test_limit_is_the_locked_one():
-    assert summary.read_limit() == LIMIT
+@pytest.mark.parametrize("cell", [LSUP, LSDN])
+def test_limit_is_the_locked_one(cell):
+    assert summary.read_limit(cell) == LIMIT
 
 
 # limit
@@ -190,7 +212,8 @@ def test_worst_line_rounding_just_inside_and_past(tmp_path, figure, measured):
     results = tmp_path / "results"
     write_sweep(results, [TYPICAL])
     folder = write_point(results, TYPICAL, 1.3873)
-    (folder / "bench.log").write_text(case("bench.txt").replace("lv_max_v = 1.387319", f"lv_max_v = {figure:.6f}"))
+    (folder / "bench.log").write_text(case("bench.txt").replace("lv_max_v = 1.387319", f"lv_max_v = {figure:.6f}")
+                                      + checked_lines())
     code, rows, _ = run_summary(tmp_path)
     if measured:
         assert code == 0
@@ -207,7 +230,7 @@ def test_missing_sweep_record_cannot_run(tmp_path):
     assert not (tmp_path / "table" / "README.md").exists()
 
 
-@pytest.mark.parametrize("key", ["bench_command", "spice_options", "points"])
+@pytest.mark.parametrize("key", ["cell", "bench_command", "spice_options", "points"])
 def test_sweep_record_without_a_field_cannot_run(tmp_path, key):
     results = tmp_path / "results"
     write_sweep(results, [TYPICAL])
@@ -230,7 +253,7 @@ def test_limits_without_the_row_cannot_run(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('kind = "cells"\nkit = "nokit"\n')
     with pytest.raises(summary.CannotRead):
-        summary.read_limit(limits)
+        summary.read_limit(LSUP, limits)
 
 
 # worst-device line
@@ -296,7 +319,7 @@ def test_garbled_rest_figure_is_not_measured(tmp_path):
 
 def write_rest(folder, int1=None, int2=None):
     """Adds the rest figures given to the point's bench.log."""
-    lines = [f"{name} = {value:.6f}\n" for name, value in zip(summary.REST, (int1, int2)) if value is not None]
+    lines = [f"{name} = {value:.6f}\n" for name, value in zip(LSUP.rest_figures, (int1, int2)) if value is not None]
     with open(folder / "bench.log", "a") as stream:
         stream.write("".join(lines))
 
@@ -372,7 +395,8 @@ def test_worst_of_each_half_in_either_order(tmp_path, rows, n3, n4):
     assert (row["n4_half_device"], row["n4_half_v"]) == n4
     pairs = {"LSUP_X1:X1": "vds", "LSUP_X1:X3": "vds", "LSUP_X1:X6": "vds", "LSUP_X1:X8": "vgd"}
     assert (row["n3_half_pair"], row["n4_half_pair"]) == (pairs[n3[0]], pairs[n4[0]])
-    assert f"| {n3[0]} | {pairs[n3[0]]} | {n3[1]} | {n4[0]} | {pairs[n4[0]]} | {n4[1]} | pass, worst point |" in text
+    assert (f"| {n3[0]} | {pairs[n3[0]]} | {n3[1]} | {n4[0]} | {pairs[n4[0]]} | {n4[1]}"
+            " | 1.204300 | 0.314000 | 0.000800 | pass, worst point |") in text
 
 
 def test_input_inverter_is_in_neither_half(tmp_path):
@@ -438,7 +462,8 @@ def test_device_row_over_lv_max_just_inside_and_past(tmp_path, figure, measured)
     results = tmp_path / "results"
     write_sweep(results, [TYPICAL])
     folder = write_table(results, TYPICAL, 1.3873, {"LSUP_X1:X3": 1.3874})
-    (folder / "bench.log").write_text(case("bench.txt").replace("lv_max_v = 1.387319", f"lv_max_v = {figure:.6f}"))
+    (folder / "bench.log").write_text(case("bench.txt").replace("lv_max_v = 1.387319", f"lv_max_v = {figure:.6f}")
+                                      + checked_lines())
     code, rows, _ = run_summary(tmp_path)
     if measured:
         assert code == 0
@@ -456,14 +481,351 @@ def test_device_table_parsed():
                                   "45 ps into 'A falls in 20 ps'")
 
 
+# supply-off and junction figures
+
+def points_row(text, point):
+    """The cells of one row of the README's points table, by heading."""
+    lines = text.splitlines()
+    heads = [cell.strip() for cell in lines[lines.index("## Points") + 2].strip("|").split("|")]
+    row = next(line for line in lines if line.startswith(f"| {point} |"))
+    return dict(zip(heads, (cell.strip() for cell in row.strip("|").split("|"))))
+
+
+def amount(value, unit, digits=None):
+    text = f"{value:g}" if digits is None else f"{value:.{digits}f}"
+    return f"{text} V" if unit == "V" else text
+
+
+@pytest.mark.parametrize("cell", [LSUP, LSDN])
+def test_rows_of_the_checked_figures(cell):
+    found = summary.read_checked(cell)
+    assert {name: (row.name, row.figure, row.max, row.unit) for name, row in found.items()} == {
+        name: (f"{cell.folder}_{suffix}", f"{cell.bench}.{name}", limit, unit)
+        for name, (suffix, limit, unit) in ROWS.items()}
+
+
+@pytest.mark.parametrize("cell", [LSUP, LSDN])
+@pytest.mark.parametrize("name", list(CHECKED))
+@pytest.mark.parametrize("step, over", [(0.0, False), (1e-6, True)])
+def test_checked_figure_just_inside_and_past_its_row(tmp_path, capsys, cell, name, step, over):
+    suffix, limit, unit = ROWS[name]
+    value = limit + step
+    results = tmp_path / "results"
+    write_sweep(results, [TYPICAL, SLOW], cell)
+    write_point(results, TYPICAL, checked=CHECKED | {name: value}, cell=cell)
+    write_point(results, SLOW, 1.2, cell=cell)
+    code, rows, text = run_summary(tmp_path, cell)
+    assert code == (1 if over else 0)
+    assert rows[TYPICAL][name] == f"{value:.6f}"
+    assert rows[TYPICAL]["status"] == rows[SLOW]["status"].replace("pass", "pass, worst point")
+    assert f"| points over {amount(limit, unit)} in {name} ({cell.folder}_{suffix}) | {int(over)} | all 2 points |" in text
+    assert f"| largest {name} | {amount(value, unit, 6)} at {TYPICAL} | all 2 points |" in text
+    assert re.search(rf"\| {value:.6f}{' over' if over else ''} \|", text)
+    listed = f"{TYPICAL}: {name} = {value:.6f}, over {amount(limit, unit)} ({cell.folder}_{suffix})"
+    assert (listed in capsys.readouterr().out) == over
+
+
+SPREAD = {"junction_max_v": (1.5001, 1.5003), "off_current_ratio": (0.9001, 0.9003), "x_off_rail_v": (0.0901, 0.0903)}
+
+
+@pytest.mark.parametrize("name", list(CHECKED))
+@pytest.mark.parametrize("order", [(SLOW, FAST), (FAST, SLOW)])
+def test_largest_checked_figure_in_either_order(tmp_path, name, order):
+    smaller, larger = SPREAD[name]
+    results = tmp_path / "results"
+    write_sweep(results, list(order))
+    # the worst lv_max_v is at the other point, so that the two worsts are picked apart
+    write_point(results, SLOW, 1.5003, checked=CHECKED | {name: smaller})
+    write_point(results, FAST, 1.5001, checked=CHECKED | {name: larger})
+    code, rows, text = run_summary(tmp_path)
+    assert code == 0
+    assert rows[SLOW]["status"] == "pass, worst point"
+    assert f"| largest {name} | {amount(larger, ROWS[name][2], 6)} at {FAST} | all 2 points |" in text
+
+
+@pytest.mark.parametrize("cell", [LSUP, LSDN])
+@pytest.mark.parametrize("name", list(CHECKED))
+def test_missing_checked_figure_is_not_measured_for_it_alone(tmp_path, capsys, cell, name):
+    results = tmp_path / "results"
+    write_sweep(results, [TYPICAL, SLOW], cell)
+    write_point(results, TYPICAL, checked={key: value for key, value in CHECKED.items() if key != name}, cell=cell)
+    write_point(results, SLOW, 1.2, cell=cell)
+    code, rows, text = run_summary(tmp_path, cell)
+    assert code == 1
+    assert rows[TYPICAL][name] == ""
+    assert rows[TYPICAL]["status"] == "pass, worst point"
+    assert "| points not measured | 0 | |" in text
+    largest = amount(CHECKED[name], ROWS[name][2], 6)
+    assert f"| largest {name} | {largest} at {SLOW} | 1 of 2 points, not at {TYPICAL} |" in text
+    assert (f"| points over {amount(ROWS[name][1], ROWS[name][2])} in {name} ({cell.folder}_{ROWS[name][0]}) | 0"
+            f" | 1 of 2 points, not at {TYPICAL} |") in text
+    row = points_row(text, TYPICAL)
+    assert [row[head] for head in row if head.startswith(name)] == ["not measured"]
+    assert row["Status"] == "pass, worst point"
+    assert f"{TYPICAL}: {name} not measured (no {name} line)" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", list(CHECKED))
+@pytest.mark.parametrize("lines, reason", [
+    (["{name} = high"], "{name} = high is not a number"),
+    (["{name} = 1e999"], "{name} = 1e999 is not a number"),
+    (["{name} = 0.010000", "{name} = 0.020000"], "2 lines {name}"),
+])
+def test_garbled_checked_figure_is_not_measured(tmp_path, capsys, name, lines, reason):
+    results = tmp_path / "results"
+    write_sweep(results, [TYPICAL])
+    folder = write_point(results, TYPICAL, checked={key: value for key, value in CHECKED.items() if key != name})
+    with open(folder / "bench.log", "a") as stream:
+        stream.write("".join(line.format(name=name) + "\n" for line in lines))
+    code, rows, text = run_summary(tmp_path)
+    assert code == 1
+    assert rows[TYPICAL][name] == ""
+    assert rows[TYPICAL]["status"] == "pass, worst point"
+    assert f"| largest {name} | not measured | 0 of 1 point, not at {TYPICAL} |" in text
+    assert f"{TYPICAL}: {name} not measured ({reason.format(name=name)})" in capsys.readouterr().out
+
+
+def test_bench_without_the_checked_figures_fails_the_sweep(tmp_path):
+    results = tmp_path / "results"
+    write_sweep(results, [TYPICAL, SLOW])
+    write_point(results, TYPICAL, checked={})
+    write_point(results, SLOW, 1.2, checked={})
+    code, rows, text = run_summary(tmp_path)
+    assert code == 1
+    assert all(rows[point][name] == "" for point in (TYPICAL, SLOW) for name in CHECKED)
+    for name, (suffix, limit, unit) in ROWS.items():
+        assert f"| largest {name} | not measured | 0 of 2 points, not at {TYPICAL} and {SLOW} |" in text
+        assert (f"| points over {amount(limit, unit)} in {name} (lsup_x1_{suffix}) | not measured"
+                f" | 0 of 2 points, not at {TYPICAL} and {SLOW} |") in text
+
+
+def test_point_not_measured_leaves_the_checked_figures_blank(tmp_path):
+    results = tmp_path / "results"
+    write_sweep(results, [TYPICAL, SLOW])
+    write_point(results, TYPICAL, bench="bench_no_figure.txt")
+    write_point(results, SLOW, 1.2)
+    code, rows, text = run_summary(tmp_path)
+    assert code == 1
+    assert all(rows[TYPICAL][name] == "" for name in CHECKED)
+    row = points_row(text, TYPICAL)
+    assert [row[head] for head in row if head.startswith(tuple(CHECKED))] == ["", "", ""]
+    assert row["Status"] == "not measured (no lv_max_v line)"
+
+
+def write_project(path, leave_out=(), **changed):
+    """A configuration holding the checked rows of both cells, without those named in leave_out."""
+    blocks = ['kind = "cells"\nkit = "nokit"\n']
+    for cell in (LSUP, LSDN):
+        for name, (suffix, limit, unit) in ROWS.items():
+            row = f"{cell.folder}_{suffix}"
+            if row in leave_out:
+                continue
+            fields = {"name": f'"{row}"', "figure": f'"{cell.bench}.{name}"', "max": repr(limit), "unit": f'"{unit}"'}
+            fields |= changed.get(row, {})
+            blocks.append("[[spec]]\n" + "".join(f"{key} = {value}\n" for key, value in fields.items() if value))
+    path.write_text("\n".join(blocks))
+    return path
+
+
+def test_written_project_rows_are_read(tmp_path):
+    project = write_project(tmp_path / "project.toml")
+    assert summary.read_checked(LSDN, project) == summary.read_checked(LSDN)
+
+
+@pytest.mark.parametrize("cell", [LSUP, LSDN])
+@pytest.mark.parametrize("suffix", ["junction", "off_current", "x_off_rail"])
+def test_missing_row_cannot_run(tmp_path, cell, suffix):
+    row = f"{cell.folder}_{suffix}"
+    project = write_project(tmp_path / "project.toml", leave_out=[row])
+    with pytest.raises(summary.CannotRead, match=f"no \\[\\[spec\\]\\] {row} with a max"):
+        summary.read_checked(cell, project)
+    results = tmp_path / "results"
+    write_sweep(results, [TYPICAL], cell)
+    write_point(results, TYPICAL, cell=cell)
+    assert summary.main(["--cell", cell.name, "--results", str(results), "--out", str(tmp_path / "table"),
+                         "--project", str(project)]) == 2
+    assert not (tmp_path / "table").exists()
+
+
+@pytest.mark.parametrize("changed, reason", [
+    ({"max": ""}, "no \\[\\[spec\\]\\] lsdn_x1_junction with a max"),
+    ({"max": '"1.6"'}, "no \\[\\[spec\\]\\] lsdn_x1_junction with a max"),
+    ({"max": "true"}, "no \\[\\[spec\\]\\] lsdn_x1_junction with a max"),
+    ({"figure": '"stress_lsup_x1.junction_max_v"'}, "is of stress_lsup_x1.junction_max_v, not stress_lsdn_x1"),
+])
+def test_garbled_row_cannot_run(tmp_path, changed, reason):
+    project = write_project(tmp_path / "project.toml", lsdn_x1_junction=changed)
+    with pytest.raises(summary.CannotRead, match=reason):
+        summary.read_checked(LSDN, project)
+    assert summary.read_checked(LSUP, project)["junction_max_v"].max == 1.6
+
+
+@pytest.mark.parametrize("text", [None, "[[spec]\nname = 1\n"])
+def test_unreadable_project_cannot_run(tmp_path, text):
+    project = tmp_path / "project.toml"
+    if text is not None:
+        project.write_text(text)
+    with pytest.raises(summary.CannotRead, match="cannot read the rows"):
+        summary.read_checked(LSUP, project)
+
+
+# LSDN_X1 and the cell argument
+
+LSUP_COLUMNS = ["point", "process", "temp_c", "vdd_v", "vddq_v", "res", "cap", "int1_rest_v", "int2_rest_v", "lv_max_v",
+                "worst_device", "worst_pair", "worst_scenario", "worst_time_us", "n3_half_device", "n3_half_pair",
+                "n3_half_v", "n4_half_device", "n4_half_pair", "n4_half_v"]
+CHECKED_COLUMNS = ["junction_max_v", "off_current_ratio", "x_off_rail_v", "status", "seconds"]
+
+
+def table_heads(text):
+    lines = text.splitlines()
+    start = lines.index("## Points") + 2
+    return [cell.strip() for cell in lines[start].strip("|").split("|")], lines[start + 1]
+
+
+def test_lsup_table_keeps_its_columns(tmp_path):
+    results = tmp_path / "results"
+    write_sweep(results, [TYPICAL])
+    write_rest(write_point(results, TYPICAL), 1.85, 1.86)
+    code, _, text = run_summary(tmp_path)
+    assert code == 0
+    with open(tmp_path / "table" / "results.csv") as stream:
+        assert next(csv.reader(stream)) == LSUP_COLUMNS + CHECKED_COLUMNS
+    heads, rule = table_heads(text)
+    assert heads == ["Point", "Process", "Temp (C)", "VDD (V)", "VDDQ (V)", "INT1 at rest (V)", "INT2 at rest (V)",
+                     "lv_max_v (V)", "Worst device", "Pair", "N3 half", "Pair", "N3 (V)", "N4 half", "Pair", "N4 (V)",
+                     "junction_max_v (V)", "off_current_ratio", "x_off_rail_v (V)", "Status"]
+    assert rule == "|" + "---|" * len(heads)
+
+
+def test_lsdn_table_has_no_int_or_half_columns(tmp_path):
+    results = tmp_path / "results"
+    write_sweep(results, [TYPICAL, SLOW], LSDN)
+    write_point(results, TYPICAL, 1.260412, cell=LSDN)
+    write_point(results, SLOW, 1.2, cell=LSDN)
+    code, rows, text = run_summary(tmp_path, LSDN)
+    assert code == 0
+    with open(tmp_path / "table" / "results.csv") as stream:
+        assert next(csv.reader(stream)) == [name for name in LSUP_COLUMNS if "rest" not in name and "half" not in name] \
+            + CHECKED_COLUMNS
+    assert rows[TYPICAL]["lv_max_v"] == "1.260412"
+    assert rows[TYPICAL]["worst_device"] == "LSDN_X1:X5"
+    assert rows[TYPICAL]["status"] == "pass, worst point"
+    heads, rule = table_heads(text)
+    assert heads == ["Point", "Process", "Temp (C)", "VDD (V)", "VDDQ (V)", "lv_max_v (V)", "Worst device", "Pair",
+                     "junction_max_v (V)", "off_current_ratio", "x_off_rail_v (V)", "Status"]
+    assert rule == "|" + "---|" * len(heads)
+    assert f"| {TYPICAL} | tt | 25 | 1.20 | 3.30 | 1.260412 | LSDN_X1:X5 | vgs | 1.204300 | 0.314000 | 0.000800" \
+           " | pass, worst point |" in text
+    assert not re.search(r"\bINT\d|\bhalf\b", text)
+    assert text.startswith("# PVT sweep of LSDN_X1 stress\n")
+    assert ("The stress bench stress_lsdn_x1 is run on the netlist that signoff extracts from the layout of LSDN_X1,"
+            " with no bias cell in the deck, at 75 points") in text
+    assert "held to the rows lsdn_x1_junction (at most 1.6 V), lsdn_x1_off_current (at most 1) and" \
+           " lsdn_x1_x_off_rail (at most 0.1 V) of signoff/ucross.toml." in text
+    assert "`make pvt CELL=LSDN_X1 JOBS=3 POINTS=" in text
+    assert "so they are written to build/pvt/lsdn_x1." in text
+
+
+@pytest.mark.parametrize("figure, measured", [(1.26045, True), (1.260449, False)])
+def test_lsdn_device_row_over_lv_max_just_inside_and_past(tmp_path, figure, measured):
+    results = tmp_path / "results"
+    write_sweep(results, [TYPICAL], LSDN)
+    folder = write_point(results, TYPICAL, 1.2604, cell=LSDN)
+    (folder / "stress.log").write_text(with_rows((folder / "stress.log").read_text(), {"LSDN_X1:X9": 1.2605}))
+    (folder / "bench.log").write_text(case("bench_lsdn.txt").replace("lv_max_v = 1.260412", f"lv_max_v = {figure:.6f}"))
+    code, rows, _ = run_summary(tmp_path, LSDN)
+    assert code == (0 if measured else 1)
+    if not measured:
+        assert rows[TYPICAL]["status"] == (
+            f"not measured (LSDN_X1:X9 1.2605 V in the device table is over lv_max_v = {figure:.6f})")
+
+
+def test_sweep_of_another_cell_cannot_run(tmp_path):
+    results = tmp_path / "results"
+    write_sweep(results, [TYPICAL], LSDN)
+    write_point(results, TYPICAL, cell=LSDN)
+    record = json.loads((results / "sweep.json").read_text())
+    (results / "sweep.json").write_text(json.dumps(record | {"cell": "LSUP_X1"}))
+    assert summary.main(["--cell", "LSDN_X1", "--results", str(results), "--out", str(tmp_path / "table")]) == 2
+    assert not (tmp_path / "table").exists()
+
+
+def test_configuration_of_another_cell_cannot_run(tmp_path):
+    results = tmp_path / "results"
+    write_sweep(results, [TYPICAL], LSDN, config="studies/pvt/lsup_x1/pvt.toml")
+    write_point(results, TYPICAL, cell=LSDN)
+    with pytest.raises(summary.CannotRead, match=r"is a configuration of \['LSUP_X1'\], not of LSDN_X1"):
+        summary.read_corners(LSDN, corners.config_path(LSUP))
+    assert summary.main(["--cell", "LSDN_X1", "--results", str(results), "--out", str(tmp_path / "table"),
+                         "--config", str(corners.config_path(LSUP))]) == 2
+
+
+def test_unknown_cell_cannot_run(tmp_path):
+    with pytest.raises(ValueError, match="no PVT sweep of LSXX_X9"):
+        stress_cells.cell("LSXX_X9")
+    out = tmp_path / "pvt.toml"
+    assert corners.main(["--cell", "LSXX_X9", "--out", str(out)]) == 2
+    assert not out.exists()
+    assert summary.main(["--cell", "LSXX_X9", "--results", str(tmp_path), "--out", str(tmp_path / "table")]) == 2
+    done = subprocess.run([sys.executable, str(STUDY / "sweep.py"), "--cell", "LSXX_X9", "--out",
+                           str(tmp_path / "results")], capture_output=True, text=True)
+    assert done.returncode == 2
+    assert not (tmp_path / "results").exists()
+
+
+def test_lsdn_configuration_has_its_bench_and_no_cell_entry():
+    written = tomllib.loads(corners.text(LSDN))
+    project = tomllib.loads((ROOT / "signoff" / "ucross.toml").read_text())
+    assert written["library"]["cells"] == ["LSDN_X1"]
+    assert "cell" not in written
+    assert written["bench"] == [next(bench for bench in project["bench"] if bench["name"] == "stress_lsdn_x1")]
+    assert written["corner"] == tomllib.loads(corners.text(LSUP))["corner"]
+
+
+def test_bench_of_another_cell_is_refused(tmp_path, monkeypatch):
+    project = tmp_path / "ucross.toml"
+    text = (ROOT / "signoff" / "ucross.toml").read_text()
+    project.write_text(text.replace('name = "stress_lsdn_x1"\ncell = "LSDN_X1"', 'name = "stress_lsdn_x1"\ncell = "LSUP_X1"'))
+    monkeypatch.setattr(corners, "PROJECT", project)
+    with pytest.raises(ValueError, match="stress_lsdn_x1 of ucross.toml is of LSUP_X1, not LSDN_X1"):
+        corners.head(LSDN)
+    project.write_text(text.replace('name = "stress_lsdn_x1"', 'name = "stress_lsdn_x2"'))
+    with pytest.raises(ValueError, match=r"no \[\[bench\]\] named stress_lsdn_x1"):
+        corners.head(LSDN)
+
+
+def test_sweep_refuses_a_configuration_of_another_cell(tmp_path):
+    done = subprocess.run([sys.executable, str(STUDY / "sweep.py"), "--cell", "LSDN_X1", "--config",
+                           str(corners.config_path(LSUP)), "--out", str(tmp_path / "results")],
+                          capture_output=True, text=True)
+    assert done.returncode == 2
+    assert "is a configuration of ['LSUP_X1'], not of LSDN_X1" in done.stderr
+    assert not (tmp_path / "results").exists()
+
+
+def test_lsdn_point_without_signoff_is_not_measured(tmp_path):
+    results = tmp_path / "results"
+    done = subprocess.run([sys.executable, str(STUDY / "sweep.py"), "--cell", "LSDN_X1", "--out", str(results),
+                           "--signoff", str(tmp_path / "missing" / "signoff"), TYPICAL], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    record = json.loads((results / TYPICAL / "run.json").read_text())
+    assert " sim studies/pvt/lsdn_x1/pvt.toml stress_lsdn_x1 --corner " in record["command"]
+    assert json.loads((results / "sweep.json").read_text())["cell"] == "LSDN_X1"
+    code, rows, _ = run_summary(tmp_path, LSDN)
+    assert code == 1
+    assert rows[TYPICAL]["status"].startswith("not measured (")
+
+
 # configuration and runner
 
-def test_configuration_is_as_generated():
-    assert corners.main(["--check"]) == 0
+@pytest.mark.parametrize("cell", [LSUP, LSDN])
+def test_configuration_is_as_generated(cell):
+    assert corners.main(["--cell", cell.name, "--check"]) == 0
 
 
 def test_points_and_passive_corners():
-    found = summary.read_corners()
+    found = summary.read_corners(LSUP)
     assert len(found) == 75
     assert found["ss_1p32V_3p60V_m40C"] == {"name": "ss_1p32V_3p60V_m40C", "process": "ss", "vdd": 1.32, "temp": -40,
                                             "res": "wcs", "cap": "wcs", "params": {"vddq": 3.6}}
@@ -603,7 +965,8 @@ def test_changed_point_set_changes_the_text(tmp_path, monkeypatch, name, value, 
     monkeypatch.setattr(corners, name, value)
     assert words in summary.point_set()
     assert words not in before
-    text = summary.readme(json.loads((results / "sweep.json").read_text()), [], 1.65, "studies/pvt/pvt.toml", "build/pvt")
+    text = summary.readme(json.loads((results / "sweep.json").read_text()), LSUP, [], 1.65, summary.read_checked(LSUP),
+                          "studies/pvt/lsup_x1/pvt.toml", "build/pvt/lsup_x1", "signoff/ucross.toml")
     assert words in text
 
 
@@ -624,9 +987,10 @@ def test_configuration_unlike_corners_cannot_run(tmp_path, monkeypatch):
 OPTIONS = "method=trap reltol=1e-4"
 
 
-def test_options_appended_to_the_bench_command():
-    written = tomllib.loads(corners.text(OPTIONS))
-    committed = tomllib.loads(corners.text())
+@pytest.mark.parametrize("cell", [LSUP, LSDN])
+def test_options_appended_to_the_bench_command(cell):
+    written = tomllib.loads(corners.text(cell, OPTIONS))
+    committed = tomllib.loads(corners.text(cell))
     command = written["bench"][0]["command"]
     assert command == committed["bench"][0]["command"] + ' --spice-options "method=trap reltol=1e-4"'
     assert written["corner"] == committed["corner"]
@@ -643,24 +1007,27 @@ def test_options_refused(tmp_path, text):
 
 
 def test_options_written_to_out_leave_the_committed_file(tmp_path):
-    committed = corners.CONFIG.read_text()
-    out = tmp_path / "build" / "pvt_options.toml"
+    committed = corners.config_path(LSUP).read_text()
+    out = tmp_path / "build" / "pvt" / "lsup_x1_options.toml"
     assert corners.main(["--spice-options", OPTIONS, "--out", str(out)]) == 0
-    assert corners.CONFIG.read_text() == committed
-    assert out.read_text().startswith('# generated by studies/pvt/corners.py --spice-options "method=trap reltol=1e-4"')
+    assert corners.config_path(LSUP).read_text() == committed
+    assert out.read_text().startswith(
+        '# generated by studies/pvt/corners.py --cell LSUP_X1 --spice-options "method=trap reltol=1e-4"')
     assert corners.main(["--check", "--spice-options", OPTIONS, "--out", str(out)]) == 0
     assert corners.main(["--check", "--out", str(out)]) == 1
+    assert corners.main(["--cell", "LSDN_X1", "--check", "--spice-options", OPTIONS, "--out", str(out)]) == 1
 
 
-def test_check_compares_the_committed_file(tmp_path, monkeypatch):
+@pytest.mark.parametrize("cell", [LSUP, LSDN])
+def test_check_compares_the_committed_file(tmp_path, monkeypatch, cell):
     copy = tmp_path / "pvt.toml"
-    copy.write_text(corners.CONFIG.read_text())
-    monkeypatch.setattr(corners, "CONFIG", copy)
-    assert corners.main(["--check"]) == 0
+    copy.write_text(corners.config_path(cell).read_text())
+    monkeypatch.setattr(corners, "config_path", lambda cell: copy)
+    assert corners.main(["--cell", cell.name, "--check"]) == 0
     copy.write_text(copy.read_text().replace("temp = 125", "temp = 85", 1))
-    assert corners.main(["--check"]) == 1
+    assert corners.main(["--cell", cell.name, "--check"]) == 1
     copy.unlink()
-    assert corners.main(["--check"]) == 1
+    assert corners.main(["--cell", cell.name, "--check"]) == 1
 
 
 @pytest.mark.parametrize("command, reason", [
@@ -681,23 +1048,40 @@ def make_pvt(*arguments):
     return done.stdout.splitlines()
 
 
-def test_make_pvt_with_options_writes_to_build():
-    lines = make_pvt(f"SPICE_OPTIONS={OPTIONS}", "JOBS=2")
+@pytest.mark.parametrize("cell, arguments", [
+    (LSUP, ()), (LSUP, ("CELL=LSUP_X1",)), (LSDN, ("CELL=LSDN_X1",))])
+def test_make_pvt_with_options_writes_to_build(cell, arguments):
+    lines = make_pvt(f"SPICE_OPTIONS={OPTIONS}", "JOBS=2", *arguments)
+    config = f"build/pvt/{cell.folder}_options.toml"
     assert lines == [
-        "build/venv/bin/python studies/pvt/corners.py --spice-options 'method=trap reltol=1e-4'"
-        " --out build/pvt_options.toml",
-        "build/venv/bin/python studies/pvt/sweep.py --config build/pvt_options.toml --jobs 2 --out build/pvt ",
-        "build/venv/bin/python studies/pvt/summary.py --config build/pvt_options.toml --results build/pvt"
-        " --out build/pvt"]
+        f"build/venv/bin/python studies/pvt/corners.py --cell {cell.name} --spice-options 'method=trap reltol=1e-4'"
+        f" --out {config}",
+        f"build/venv/bin/python studies/pvt/sweep.py --cell {cell.name} --config {config} --jobs 2"
+        f" --out build/pvt/{cell.folder} ",
+        f"build/venv/bin/python studies/pvt/summary.py --cell {cell.name} --config {config}"
+        f" --results build/pvt/{cell.folder} --out build/pvt/{cell.folder}"]
 
 
-def test_make_pvt_without_options_checks_the_committed_file():
-    lines = make_pvt("JOBS=2")
+@pytest.mark.parametrize("cell, arguments", [
+    (LSUP, ()), (LSUP, ("CELL=LSUP_X1",)), (LSDN, ("CELL=LSDN_X1",))])
+def test_make_pvt_without_options_checks_the_committed_file(cell, arguments):
+    lines = make_pvt("JOBS=2", *arguments)
+    config = f"studies/pvt/{cell.folder}/pvt.toml"
     assert lines == [
-        "build/venv/bin/python studies/pvt/corners.py --check",
-        "build/venv/bin/python studies/pvt/sweep.py --config studies/pvt/pvt.toml --jobs 2 --out build/pvt ",
-        "build/venv/bin/python studies/pvt/summary.py --config studies/pvt/pvt.toml --results build/pvt"
-        " --out studies/pvt"]
+        f"build/venv/bin/python studies/pvt/corners.py --cell {cell.name} --check",
+        f"build/venv/bin/python studies/pvt/sweep.py --cell {cell.name} --config {config} --jobs 2"
+        f" --out build/pvt/{cell.folder} ",
+        f"build/venv/bin/python studies/pvt/summary.py --cell {cell.name} --config {config}"
+        f" --results build/pvt/{cell.folder} --out studies/pvt/{cell.folder}"]
+
+
+def test_make_pvt_of_chosen_points_of_lsdn_writes_to_build():
+    lines = make_pvt("CELL=LSDN_X1", "JOBS=1", f"POINTS={TYPICAL} {SLOW}")
+    assert lines[1:] == [
+        "build/venv/bin/python studies/pvt/sweep.py --cell LSDN_X1 --config studies/pvt/lsdn_x1/pvt.toml --jobs 1"
+        f" --out build/pvt/lsdn_x1 {TYPICAL} {SLOW}",
+        "build/venv/bin/python studies/pvt/summary.py --cell LSDN_X1 --config studies/pvt/lsdn_x1/pvt.toml"
+        " --results build/pvt/lsdn_x1 --out build/pvt/lsdn_x1"]
 
 
 def test_sweep_records_the_options_and_the_readme_names_them(tmp_path):
@@ -714,12 +1098,12 @@ def test_sweep_records_the_options_and_the_readme_names_them(tmp_path):
     code = summary.main(["--results", str(results), "--out", str(tmp_path / "table"), "--config", str(config)])
     assert code == 1
     text = (tmp_path / "table" / "README.md").read_text()
-    assert f'`make pvt JOBS=1 POINTS="{TYPICAL}" SPICE_OPTIONS="method=trap reltol=1e-4"`' in text
+    assert f'`make pvt CELL=LSUP_X1 JOBS=1 POINTS="{TYPICAL}" SPICE_OPTIONS="method=trap reltol=1e-4"`' in text
     assert "with the simulator options `method=trap reltol=1e-4` in place of the bench's default" in text
-    assert "Only a full `make pvt` with the bench's default options writes them to studies/pvt." in text
+    assert "Only a full `make pvt` with the bench's default options writes them to studies/pvt/lsup_x1." in text
 
 
 def test_configuration_leaves_out_the_fixture_of_the_arcs_check():
-    text = corners.head()
+    text = corners.head(LSUP)
     assert "fixture" not in text and "bias =" not in text
     assert 'ports = "A VBIAS X VDD VDDQ VSS"' in text

@@ -1,4 +1,4 @@
-"""Reads a PVT sweep of stress_lsup_x1, holds every point to the stress limit, and writes README.md and results.csv."""
+"""Reads the PVT sweep of one cell, holds every point to the stress rows, and writes README.md and results.csv."""
 
 import argparse
 import csv
@@ -11,17 +11,16 @@ import tomllib
 from pathlib import Path
 
 import corners
+import stress_cells
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-CONFIG = HERE / "pvt.toml"
 LIMITS = ROOT / "signoff" / "ucross.limits.toml"
-RESULTS = ROOT / "build" / "pvt"
-LIMIT_ROW = "lsup_x1_stress"
-CELL = corners.CELL
+PROJECT = ROOT / "signoff" / "ucross.toml"
 
 FIGURE = "lv_max_v"
-REST = ("int1_rest_v", "int2_rest_v")
+# figures held to the project's own rows, named CELL_SUFFIX in lower case
+CHECKED = (("junction_max_v", "junction"), ("off_current_ratio", "off_current"), ("x_off_rail_v", "x_off_rail"))
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 WORST = re.compile(rf"^worst: (?P<device>\S+) \|v(?P<pair>[dgsb]{{2}})\| = (?P<value>{NUMBER}) V"
                    rf" in (?P<scenario>\S+) at (?P<time>{NUMBER}) us(?: \((?P<phase>.*)\))?$")
@@ -31,9 +30,6 @@ DEVICES = re.compile(r"1\.2 V devices: (\d+) in \S+, (\d+) in .+")
 HEADER = re.compile(r"device\s+d g s b\s+pair\s+volts\s+scenario\s+time \(us\)\s+phase")
 ROW = re.compile(rf"(?P<device>\S+)\s+(?P<nets>\S+ \S+ \S+ \S+)\s+v(?P<pair>[dgsb]{{2}})\s+(?P<value>{NUMBER})"
                  rf"\s+(?P<scenario>\S+)\s+(?P<time>{NUMBER})\s+(?P<phase>\S.*)")
-# each half of LSUP_X1 is every 1.2 V device with a terminal on one of its nets
-HALVES = {"N3": ("int1", "m1"), "N4": ("int2", "m2")}
-MEMBERS = {"N3": "N1 and N3", "N4": "N2 and N4"}
 # a list of points or paths longer than this is given by its count
 NAMED = 5
 
@@ -64,6 +60,14 @@ class Row:
 
 
 @dataclasses.dataclass
+class Limit:
+    name: str
+    figure: str
+    max: float
+    unit: str
+
+
+@dataclasses.dataclass
 class Point:
     name: str
     process: str = ""
@@ -75,6 +79,7 @@ class Point:
     figures: dict = dataclasses.field(default_factory=dict)
     worst: Worst | None = None
     halves: dict = dataclasses.field(default_factory=dict)
+    unread: dict = dataclasses.field(default_factory=dict)
     reason: str = ""
     seconds: float | None = None
 
@@ -90,22 +95,47 @@ class Point:
         return self.measured and name in self.figures
 
 
-def read_limit(path=LIMITS):
+def spec_rows(path):
     try:
         rows = tomllib.loads(Path(path).read_text()).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CannotRead(f"cannot read the limit from {path}: {error}") from None
-    row = next((row for row in rows if row.get("name") == LIMIT_ROW), None)
-    if row is None or not isinstance(row.get("max"), (int, float)):
-        raise CannotRead(f"{Path(path).name} has no [[spec]] {LIMIT_ROW} with a max")
-    return float(row["max"])
+        raise CannotRead(f"cannot read the rows of {path}: {error}") from None
+    return {row.get("name"): row for row in rows if isinstance(row, dict)}
 
 
-def read_corners(path=CONFIG):
+def spec_row(rows, name, figure, path):
+    row = rows.get(name)
+    if row is None or isinstance(row.get("max"), bool) or not isinstance(row.get("max"), (int, float)):
+        raise CannotRead(f"{Path(path).name} has no [[spec]] {name} with a max")
+    if row.get("figure") != figure:
+        raise CannotRead(f"[[spec]] {name} of {Path(path).name} is of {row.get('figure')}, not {figure}")
+    return Limit(name, figure, float(row["max"]), row.get("unit", ""))
+
+
+def read_limit(cell, path=LIMITS):
+    """The locked stress limit of cell."""
+    return spec_row(spec_rows(path), cell.limit_row, f"{cell.bench}.{FIGURE}", path).max
+
+
+def read_checked(cell, path=PROJECT):
+    """The project's own row of each figure of CHECKED, by figure."""
+    rows = spec_rows(path)
+    return {figure: spec_row(rows, f"{cell.folder}_{suffix}", f"{cell.bench}.{figure}", path)
+            for figure, suffix in CHECKED}
+
+
+def read_corners(cell, path=None):
+    path = path or corners.config_path(cell)
     try:
-        found = tomllib.loads(Path(path).read_text())["corner"]
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        data = tomllib.loads(Path(path).read_text())
+        found = data["corner"]
+        library = data["library"]["cells"]
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
         raise CannotRead(f"cannot read the points of {path}: {error}") from None
+    if library != [cell.name]:
+        raise CannotRead(f"{shown(path)} is a configuration of {library}, not of {cell.name}")
+    if not any(bench.get("name") == cell.bench for bench in data.get("bench", [])):
+        raise CannotRead(f"{shown(path)} has no [[bench]] {cell.bench}")
     return {corner["name"]: corner for corner in found}
 
 
@@ -164,17 +194,18 @@ def device_table(text):
     return rows
 
 
-def half_worsts(rows, figure):
+def half_worsts(cell, rows, figure):
     """The worst device of each half of the cell, held to the bench's own lv_max_v."""
     for row in rows:
         if row.value > figure + ROUNDING:
             raise CannotRead(f"{row.device} {row.value:.4f} V in the device table is over {FIGURE} = {figure:.6f}")
     found = {}
-    for half, nets in HALVES.items():
-        members = [row for row in rows if row.device.startswith(f"{CELL}:") and set(row.nets) & set(nets)]
+    for half in cell.halves:
+        members = [row for row in rows if row.device.startswith(f"{cell.name}:") and set(row.nets) & set(half.nets)]
         if not members:
-            raise CannotRead(f"no device of the {half} half (a terminal on {' or '.join(nets)}) in the device table")
-        found[half] = max(members, key=lambda row: row.value)
+            raise CannotRead(f"no device of the {half.name} half (a terminal on {' or '.join(half.nets)})"
+                             " in the device table")
+        found[half.name] = max(members, key=lambda row: row.value)
     return found
 
 
@@ -185,7 +216,20 @@ def read_file(folder, name):
     return path.read_text(errors="replace")
 
 
-def measure(point, folder):
+def checked_figures(found):
+    """The figures of CHECKED that bench.log gives, and the reason for each that it does not."""
+    values, unread = {}, {}
+    for name, _ in CHECKED:
+        try:
+            if name not in found:
+                raise CannotRead(f"no {name} line")
+            values[name] = number(name, found[name])
+        except CannotRead as error:
+            unread[name] = str(error)
+    return values, unread
+
+
+def measure(point, folder, cell):
     """Fill in the figures of one point from its folder, or the reason why it was not measured."""
     try:
         record = json.loads(read_file(folder, "run.json"))
@@ -201,7 +245,8 @@ def measure(point, folder):
     if FIGURE not in found:
         raise CannotRead(f"no {FIGURE} line")
     value = number(FIGURE, found[FIGURE])
-    rest = {name: number(name, found[name]) for name in REST if name in found}
+    rest = {name: number(name, found[name]) for name in cell.rest_figures if name in found}
+    checked, unread = checked_figures(found)
 
     stress = read_file(folder, "stress.log")
     if not re.match(rf"stress bench of \S+ at {re.escape(point.name)},", stress):
@@ -209,10 +254,11 @@ def measure(point, folder):
     worst = worst_line(stress)
     if abs(worst.value - value) > ROUNDING:
         raise CannotRead(f"stress.log worst {worst.value:.4f} V differs from {FIGURE} = {value:.6f}")
-    halves = half_worsts(device_table(stress), value)
-    point.figures = {FIGURE: value, **rest}
+    halves = half_worsts(cell, device_table(stress), value)
+    point.figures = {FIGURE: value, **rest, **checked}
     point.worst = worst
     point.halves = halves
+    point.unread = unread
 
 
 def check_points(config_corners):
@@ -229,14 +275,17 @@ def check_points(config_corners):
         raise CannotRead(f"the points of the configuration are not those of corners.py, first at {differ[0]}")
 
 
-def read_sweep(results, config_corners):
+def read_sweep(results, config_corners, cell):
     path = Path(results) / "sweep.json"
     try:
         sweep = json.loads(path.read_text())
         names = list(sweep["points"])
         command, options = sweep["bench_command"], sweep["spice_options"]
+        swept = sweep["cell"]
     except (OSError, KeyError, TypeError, json.JSONDecodeError) as error:
         raise CannotRead(f"cannot read {path}: {error}") from None
+    if swept != cell.name:
+        raise CannotRead(f"{path} is a sweep of {swept}, not of {cell.name}")
     changed = sweep.get("changed")
     if not isinstance(command, str) or not isinstance(options, (str, type(None))) or not (
             changed is None or isinstance(changed, list) and all(isinstance(item, str) for item in changed)):
@@ -250,20 +299,25 @@ def read_sweep(results, config_corners):
         point = Point(name, corner["process"], corner["temp"], corner["vdd"], corner.get("params", {}).get("vddq"),
                       corner.get("res", "typ"), corner.get("cap", "typ"))
         try:
-            measure(point, Path(results) / name)
+            measure(point, Path(results) / name, cell)
         except CannotRead as error:
-            point.figures, point.worst, point.halves, point.reason = {}, None, {}, str(error)
+            point.figures, point.worst, point.halves, point.unread, point.reason = {}, None, {}, {}, str(error)
         points.append(point)
     return sweep, points
 
 
-def worst_point(points):
-    measured = [point for point in points if point.measured]
-    return max(measured, key=lambda point: point.value) if measured else None
+def worst_point(points, name=FIGURE):
+    measured = [point for point in points if point.has(name)]
+    return max(measured, key=lambda point: point.figures[name]) if measured else None
 
 
-def over(points, limit):
-    return [point for point in points if point.measured and point.value > limit]
+def over(points, limit, name=FIGURE):
+    return [point for point in points if point.has(name) and point.figures[name] > limit]
+
+
+def missing(points, name):
+    """The measured points that lack the figure name."""
+    return [point for point in points if point.measured and not point.has(name)]
 
 
 def not_measured(points):
@@ -281,12 +335,12 @@ def listed(words):
 
 
 def measured_at(points, name):
-    missing = [point.name for point in points if not point.has(name)]
+    absent = [point.name for point in points if not point.has(name)]
     noun = "point" if len(points) == 1 else "points"
-    if not missing:
+    if not absent:
         return f"all {len(points)} points" if len(points) > 1 else f"{len(points)} of {len(points)} {noun}"
-    where = listed(missing) if len(missing) <= NAMED else f"{len(missing)} points"
-    return f"{len(points) - len(missing)} of {len(points)} {noun}, not at {where}"
+    where = listed(absent) if len(absent) <= NAMED else f"{len(absent)} points"
+    return f"{len(points) - len(absent)} of {len(points)} {noun}, not at {where}"
 
 
 def terminals(nets):
@@ -337,34 +391,79 @@ def celsius(value):
     return "" if value is None else f"{value:g}"
 
 
-def half_cells(point):
+def half_cells(cell, point):
     """Device, pair and volts of the worst device of each half, blank where the point was not measured."""
     cells = []
-    for half in HALVES:
-        row = point.halves.get(half)
+    for half in cell.halves:
+        row = point.halves.get(half.name)
         cells += [row.device, f"v{row.pair}", f"{row.value:.4f}"] if row else ["", "", ""]
     return cells
 
 
-def write_csv(path, points, limit):
+def amount(value, unit, digits=None):
+    text = f"{value:g}" if digits is None else f"{value:.{digits}f}"
+    return f"{text} V" if unit == "V" else text
+
+
+def checked_cell(point, name, row):
+    """The points table's entry of one figure of CHECKED, marked where it is over its row."""
+    if not point.measured:
+        return ""
+    if not point.has(name):
+        return "not measured"
+    value = point.figures[name]
+    return f"{value:.6f} over" if value > row.max else f"{value:.6f}"
+
+
+def write_csv(path, cell, points, limit):
     worst = worst_point(points)
     with open(path, "w", newline="") as stream:
         table = csv.writer(stream, lineterminator="\n")
-        halves = [f"{half.lower()}_half_{column}" for half in HALVES for column in ("device", "pair", "v")]
-        table.writerow(["point", "process", "temp_c", "vdd_v", "vddq_v", "res", "cap", *REST, FIGURE,
-                        "worst_device", "worst_pair", "worst_scenario", "worst_time_us", *halves, "status", "seconds"])
+        halves = [f"{half.name.lower()}_half_{column}" for half in cell.halves for column in ("device", "pair", "v")]
+        checked = [name for name, _ in CHECKED]
+        table.writerow(["point", "process", "temp_c", "vdd_v", "vddq_v", "res", "cap", *cell.rest_figures, FIGURE,
+                        "worst_device", "worst_pair", "worst_scenario", "worst_time_us", *halves, *checked, "status",
+                        "seconds"])
         for point in points:
             worst_of = point.worst
             table.writerow([point.name, point.process, celsius(point.temp), point.vdd, point.vddq, point.res, point.cap,
-                            *(f"{point.figures[name]:.6f}" if name in point.figures else "" for name in REST),
+                            *(f"{point.figures[name]:.6f}" if name in point.figures else ""
+                              for name in cell.rest_figures),
                             f"{point.value:.6f}" if point.measured else "",
                             worst_of.device if worst_of else "", f"v{worst_of.pair}" if worst_of else "",
                             worst_of.scenario if worst_of else "", f"{worst_of.time_us:.6f}" if worst_of else "",
-                            *half_cells(point), status(point, limit, worst),
-                            "" if point.seconds is None else point.seconds])
+                            *half_cells(cell, point),
+                            *(f"{point.figures[name]:.6f}" if point.has(name) else "" for name in checked),
+                            status(point, limit, worst), "" if point.seconds is None else point.seconds])
 
 
-def readme(sweep, points, limit, config, results):
+def description(cell, limit, checked, config, project):
+    """The README's first paragraph, on what was run and what is held to which row."""
+    bias = (f"with the bias cell {cell.bias} from the netlist that the bench command's --bias names" if cell.bias
+            else "with no bias cell in the deck")
+    text = (f"The stress bench {cell.bench} is run on the netlist that signoff extracts from the layout of {cell.name},"
+            f" {bias}, at {point_set()} Every point is its own `signoff sim` run of {config}, and lv_max_v, the"
+            f" largest stress of any 1.2 V device, must stay at or below {limit:g} V at every point.")
+    if cell.rest:
+        text += f" {listed(label for _, label in cell.rest)} at rest are the bench's {listed(cell.rest_figures)}."
+    if cell.halves:
+        first, *others = cell.halves
+        parts = [f"The {first.name} half is every 1.2 V device with a terminal on {terminals(first.nets)}"
+                 f" ({first.members})"]
+        parts += [f"the {half.name} half every one with a terminal on {terminals(half.nets)} ({half.members})"
+                  for half in others]
+        text += (f" The points table also gives the worst 1.2 V device of each half of {cell.name}, read from the"
+                 f" device table of stress.log. {listed(parts)}.")
+        if cell.outside:
+            text += f" {cell.outside[0].upper()}{cell.outside[1:]} is in neither half."
+    rows = listed(f"{row.name} (at most {amount(row.max, row.unit)})" for row in checked.values())
+    text += (f" The points table also gives the bench's {listed(checked)}, held to the rows {rows} of {project}."
+             " A point whose bench.log has no such line, or one that is not a number, is not measured for that"
+             " figure. The status column judges lv_max_v alone.")
+    return text
+
+
+def readme(sweep, cell, points, limit, checked, config, results, project):
     worst = worst_point(points)
     total = len(list(corners.points()))
     options = sweep["spice_options"]
@@ -373,24 +472,13 @@ def readme(sweep, points, limit, config, results):
         chosen += f' SPICE_OPTIONS="{options}"'
     simulator = ("the bench's default simulator options" if options is None
                  else f"the simulator options `{options}` in place of the bench's default")
-    (first, first_nets), (second, second_nets) = HALVES.items()
-    halves = (f"The {first} half is every 1.2 V device with a terminal on {terminals(first_nets)}"
-              f" ({MEMBERS[first]}) and the {second} half every one with a terminal on {terminals(second_nets)}"
-              f" ({MEMBERS[second]})")
     lines = [
-        "# PVT sweep of LSUP_X1 stress",
+        f"# PVT sweep of {cell.name} stress",
         "",
-        f"The stress bench stress_lsup_x1 is run on the netlist that signoff extracts from the layout of {CELL},"
-        " with the bias cell LSBIAS_X1 from the netlist that the bench command's --bias names, at"
-        f" {point_set()}"
-        f" Every point is its own `signoff sim` run of {config}, and lv_max_v, the largest stress of any 1.2 V"
-        f" device, must stay at or below {limit:g} V at every point. INT1 and INT2 at rest are the bench's"
-        " int1_rest_v and int2_rest_v. The points table also gives the worst 1.2 V device of each half of"
-        f" {CELL}, read from the device table of stress.log. {halves}. The input"
-        " inverter is in neither half.",
+        description(cell, limit, checked, config, project),
         "",
-        f"These results are from `make pvt JOBS={sweep.get('jobs')}{chosen}` on {tree(sweep)}, started"
-        f" {sweep.get('date') or 'at an unknown date'}. {len(points)} of the {total} points were run,"
+        f"These results are from `make pvt CELL={cell.name} JOBS={sweep.get('jobs')}{chosen}` on {tree(sweep)},"
+        f" started {sweep.get('date') or 'at an unknown date'}. {len(points)} of the {total} points were run,"
         f" {sweep.get('jobs')} at once, in {sweep.get('seconds', 0):.0f} s, with {simulator}. The bench command"
         f" is `{sweep['bench_command']}`. The output of each point is in {results}/POINT.",
         "",
@@ -407,32 +495,41 @@ def readme(sweep, points, limit, config, results):
         lines.append(f"| largest lv_max_v | not measured | {measured_at(points, FIGURE)} |")
     lines += [f"| points over {limit:g} V | {len(over(points, limit))} | |",
               f"| points not measured | {len(not_measured(points))} | |"]
-    for name, label in zip(REST, ("INT1", "INT2")):
+    for name, label in cell.rest:
         width, count = spread(points, name)
         value = f"{width:.4f} V over {count} {'point' if count == 1 else 'points'}" if count else "not measured"
         lines.append(f"| {label} at rest, max minus min | {value} | {measured_at(points, name)} |")
-    lines += [
-        "",
-        "## Points",
-        "",
-        "| Point | Process | Temp (C) | VDD (V) | VDDQ (V) | INT1 at rest (V) | INT2 at rest (V) | lv_max_v (V)"
-        " | Worst device | Pair | " + " | ".join(f"{half} half | Pair | {half} (V)" for half in HALVES) + " | Status |",
-        "|---|---|---|---|---|---|---|---|---|---|" + "---|---|---|" * len(HALVES) + "---|",
-    ]
+    for name, row in checked.items():
+        largest = worst_point(points, name)
+        value = (f"{amount(largest.figures[name], row.unit, 6)} at {largest.name}" if largest else "not measured")
+        count = len(over(points, row.max, name)) if largest else "not measured"
+        where = measured_at(points, name)
+        lines += [f"| largest {name} | {value} | {where} |",
+                  f"| points over {amount(row.max, row.unit)} in {name} ({row.name}) | {count} | {where} |"]
+
+    rest_heads = [f"{label} at rest (V)" for _, label in cell.rest]
+    half_heads = [f"{half.name} half | Pair | {half.name} (V)" for half in cell.halves]
+    checked_heads = [f"{name} ({row.unit})" if row.unit == "V" else name for name, row in checked.items()]
+    heads = ["Point", "Process", "Temp (C)", "VDD (V)", "VDDQ (V)", *rest_heads, "lv_max_v (V)", "Worst device",
+             "Pair", *half_heads, *checked_heads, "Status"]
+    width = len(heads) + 2 * len(half_heads)
+    lines += ["", "## Points", "", "| " + " | ".join(heads) + " |", "|" + "---|" * width]
     for point in points:
         worst_of = point.worst
         lines.append("| " + " | ".join([
             point.name, point.process, celsius(point.temp),
             "" if point.vdd is None else f"{point.vdd:.2f}", "" if point.vddq is None else f"{point.vddq:.2f}",
-            *(volts(point.figures.get(name), 4) if point.measured else "" for name in REST),
+            *(volts(point.figures.get(name), 4) if point.measured else "" for name in cell.rest_figures),
             volts(point.value, 6), worst_of.device if worst_of else "", f"v{worst_of.pair}" if worst_of else "",
-            *half_cells(point), status(point, limit, worst).replace("|", "/")]) + " |")
+            *half_cells(cell, point), *(checked_cell(point, name, row) for name, row in checked.items()),
+            status(point, limit, worst).replace("|", "/")]) + " |")
+    table = f"build/pvt/{cell.folder}"
     if sweep.get("all_points") and options is None:
         where = ("Each full `make pvt` replaces them, and a run of chosen points (POINTS) or with other simulator"
-                 " options (SPICE_OPTIONS) writes its own to build/pvt.")
+                 f" options (SPICE_OPTIONS) writes its own to {table}.")
     else:
-        where = ("This run had chosen points or other simulator options, so they are written to build/pvt. Only a"
-                 " full `make pvt` with the bench's default options writes them to studies/pvt.")
+        where = (f"This run had chosen points or other simulator options, so they are written to {table}. Only a"
+                 f" full `make pvt` with the bench's default options writes them to studies/pvt/{cell.folder}.")
     lines += ["", "This file and results.csv are generated by studies/pvt/summary.py from the sweep's results. " + where, ""]
     return "\n".join(lines)
 
@@ -442,39 +539,68 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else path.name
 
 
+def failures(cell, points, limit, checked):
+    """A line for every point over a row or not measured in it, and for every rest figure missing."""
+    worst = worst_point(points)
+    lines = [f"{point.name}: {status(point, limit, worst)}" + (f", lv_max_v = {point.value:.6f}" if point.measured else "")
+             for point in over(points, limit) + not_measured(points)]
+    for point in points:
+        if point.measured and (absent := [name for name in cell.rest_figures if name not in point.figures]):
+            lines.append(f"{point.name}: {' and '.join(absent)} not measured")
+    for name, row in checked.items():
+        lines += [f"{point.name}: {name} = {point.figures[name]:.6f}, over {amount(row.max, row.unit)} ({row.name})"
+                  for point in over(points, row.max, name)]
+        lines += [f"{point.name}: {name} not measured ({point.unread.get(name, 'no value')})"
+                  for point in missing(points, name)]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--results", type=Path, default=RESULTS, help="the sweep's folder")
-    parser.add_argument("--out", type=Path, default=HERE, help="folder for README.md and results.csv")
-    parser.add_argument("--config", type=Path, default=CONFIG)
+    parser.add_argument("--cell", default=stress_cells.DEFAULT, help=f"one of {', '.join(stress_cells.CELLS)}")
+    parser.add_argument("--results", type=Path, help="the sweep's folder, by default build/pvt/CELL")
+    parser.add_argument("--out", type=Path, help="folder for README.md and results.csv, by default CELL")
+    parser.add_argument("--config", type=Path, help="by default CELL/pvt.toml")
     parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--project", type=Path, default=PROJECT, help="the configuration with the project's own rows")
     options = parser.parse_args(argv)
 
     try:
-        limit = read_limit(options.limits)
-        config_corners = read_corners(options.config)
+        cell = stress_cells.cell(options.cell)
+    except ValueError as error:
+        print(f"summary: {error}", file=sys.stderr)
+        return 2
+    options.results = options.results or ROOT / "build" / "pvt" / cell.folder
+    options.out = options.out or cell.study
+    options.config = options.config or corners.config_path(cell)
+    try:
+        limit = read_limit(cell, options.limits)
+        checked = read_checked(cell, options.project)
+        config_corners = read_corners(cell, options.config)
         check_points(config_corners)
-        sweep, points = read_sweep(options.results, config_corners)
+        sweep, points = read_sweep(options.results, config_corners, cell)
         if not isinstance(sweep.get("config"), str) or (ROOT / sweep["config"]).resolve() != options.config.resolve():
             raise CannotRead(f"the sweep ran {sweep.get('config')}, not {shown(options.config)}")
     except CannotRead as error:
         print(f"summary: {error}", file=sys.stderr)
         return 2
     options.out.mkdir(parents=True, exist_ok=True)
-    (options.out / "README.md").write_text(readme(sweep, points, limit, shown(options.config),
-                                                  shown(options.results)))
-    write_csv(options.out / "results.csv", points, limit)
+    (options.out / "README.md").write_text(readme(sweep, cell, points, limit, checked, shown(options.config),
+                                                  shown(options.results), shown(options.project)))
+    write_csv(options.out / "results.csv", cell, points, limit)
 
+    for line in failures(cell, points, limit, checked):
+        print(line)
     worst = worst_point(points)
-    failed = over(points, limit) + not_measured(points)
-    for point in failed:
-        print(f"{point.name}: {status(point, limit, worst)}" + (f", lv_max_v = {point.value:.6f}" if point.measured else ""))
-    for point in points:
-        if point.measured and (missing := [name for name in REST if name not in point.figures]):
-            print(f"{point.name}: {' and '.join(missing)} not measured")
-    print(f"pvt: {len(points)} points, " + (f"worst {worst.name} lv_max_v = {worst.value:.6f} V, " if worst else "")
-          + f"{len(over(points, limit))} over {limit:g} V, {len(not_measured(points))} not measured;"
+    counts = "; ".join(f"{name} {len(over(points, row.max, name))} over {amount(row.max, row.unit)} and"
+                       f" {len(missing(points, name))} not measured" for name, row in checked.items())
+    print(f"pvt: {cell.name}, {len(points)} points, "
+          + (f"worst {worst.name} lv_max_v = {worst.value:.6f} V, " if worst else "")
+          + f"{len(over(points, limit))} over {limit:g} V, {len(not_measured(points))} not measured; {counts};"
           f" README.md and results.csv in {options.out}")
+    failed = over(points, limit) + not_measured(points)
+    for name, row in checked.items():
+        failed += over(points, row.max, name) + missing(points, name)
     return 1 if failed or not points else 0
 
 

@@ -1,4 +1,4 @@
-"""Runs stress_lsup_x1 at the points of studies/pvt/pvt.toml, each as its own signoff sim run."""
+"""Runs the stress bench of one cell at the points of its PVT configuration, each as its own signoff sim run."""
 
 import argparse
 import json
@@ -11,10 +11,10 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import stress_cells
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-CONFIG = HERE / "pvt.toml"
-BENCH = "stress_lsup_x1"
 OPTIONS = "--spice-options"
 
 
@@ -22,16 +22,19 @@ class BadConfig(Exception):
     pass
 
 
-def read_config(config):
-    """The point names and the bench's command of a sweep configuration."""
+def read_config(config, cell):
+    """The point names and the bench's command of a sweep configuration of cell."""
     try:
         data = tomllib.loads(Path(config).read_text())
         names = [corner["name"] for corner in data["corner"]]
+        library = data["library"]["cells"]
     except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
         raise BadConfig(f"cannot read the points of {relative(config)}: {error}") from None
-    benches = [bench for bench in data.get("bench", []) if bench.get("name") == BENCH]
+    if library != [cell.name]:
+        raise BadConfig(f"{relative(config)} is a configuration of {library}, not of {cell.name}")
+    benches = [bench for bench in data.get("bench", []) if bench.get("name") == cell.bench]
     if len(benches) != 1 or not isinstance(benches[0].get("command"), str):
-        raise BadConfig(f"{relative(config)} has no single [[bench]] {BENCH} with a command")
+        raise BadConfig(f"{relative(config)} has no single [[bench]] {cell.bench} with a command")
     return names, benches[0]["command"]
 
 
@@ -90,9 +93,9 @@ def relative(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def run_point(name, folder, config, signoff="signoff"):
+def run_point(name, folder, config, bench, signoff="signoff"):
     folder.mkdir(parents=True)
-    command = [signoff, "sim", relative(config), BENCH, "--corner", name, "-j", "1",
+    command = [signoff, "sim", relative(config), bench, "--corner", name, "-j", "1",
                "--out", relative(folder / "sim")]
     record = {"point": name, "command": " ".join(command), "exit": None, "error": ""}
     started = time.monotonic()
@@ -105,7 +108,7 @@ def run_point(name, folder, config, signoff="signoff"):
     record["seconds"] = round(time.monotonic() - started, 1)
 
     # the bench's own output, kept beside signoff's
-    run_folder = folder / "sim" / "spec" / BENCH / name
+    run_folder = folder / "sim" / "spec" / bench / name
     for source, target in (("command.log", "bench.log"), ("stress.log", "stress.log")):
         if (run_folder / source).is_file():
             shutil.copyfile(run_folder / source, folder / target)
@@ -113,23 +116,31 @@ def run_point(name, folder, config, signoff="signoff"):
     return record
 
 
-def summary_line(folder, name):
+def summary_line(folder, name, bench):
     path = folder / "stdout.txt"
     lines = path.read_text(errors="replace").splitlines() if path.is_file() else []
-    return next((line.split(": ", 1)[1] for line in lines if line.startswith(f"{BENCH} {name}")), "no result line")
+    return next((line.split(": ", 1)[1] for line in lines if line.startswith(f"{bench} {name}")), "no result line")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("points", nargs="*", help="point names; every point of the configuration when none")
-    parser.add_argument("--config", type=Path, default=CONFIG)
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "pvt")
+    parser.add_argument("--cell", default=stress_cells.DEFAULT, help=f"one of {', '.join(stress_cells.CELLS)}")
+    parser.add_argument("--config", type=Path, help="by default CELL/pvt.toml")
+    parser.add_argument("--out", type=Path, help="by default build/pvt/CELL")
     parser.add_argument("--jobs", type=int, default=1, help="runs at once, each one ngspice thread")
     parser.add_argument("--signoff", default="signoff", help="the signoff command")
     options = parser.parse_args(argv)
 
     try:
-        known, command = read_config(options.config)
+        cell = stress_cells.cell(options.cell)
+    except ValueError as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 2
+    options.config = options.config or cell.study / "pvt.toml"
+    options.out = options.out or ROOT / "build" / "pvt" / cell.folder
+    try:
+        known, command = read_config(options.config, cell)
         spice = spice_options(command)
     except BadConfig as error:
         print(f"sweep: {error}", file=sys.stderr)
@@ -147,6 +158,7 @@ def main(argv=None):
         shutil.rmtree(options.out)
     options.out.mkdir(parents=True)
     sweep = {
+        "cell": cell.name,
         "config": relative(options.config),
         "bench_command": command,
         "spice_options": spice,
@@ -163,12 +175,13 @@ def main(argv=None):
     def one(name):
         # a point that can't be run is left without run.json, so that it reads as not measured
         try:
-            record = run_point(name, options.out / name, options.config, options.signoff)
+            record = run_point(name, options.out / name, options.config, cell.bench, options.signoff)
         except Exception as error:
             print(f"{name}: not run, {error}", flush=True)
             return None
         outcome = f"exit {record['exit']}" if record["exit"] is not None else record["error"]
-        print(f"{name}: {summary_line(options.out / name, name)} ({outcome}, {record['seconds']:.0f} s)", flush=True)
+        line = summary_line(options.out / name, name, cell.bench)
+        print(f"{name}: {line} ({outcome}, {record['seconds']:.0f} s)", flush=True)
         return record
 
     started = time.monotonic()

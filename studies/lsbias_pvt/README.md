@@ -93,11 +93,11 @@ The old cell, the first choice, the chain of 16 and the chosen cell were run at 
 | points where X does not follow A | 0 | 0 | 0 | 0 |
 | decks run again with another solver | 3 | 1 | 8 | 10 |
 
-The worst lv_max is N3 drain-source on the rise of A for every cell. The old cell's points over 1.65 V are ss -40 C at 1.32/3.60 (1.7817 V), 1.20/3.30 (1.7064 V), 1.08/3.60 (1.7042 V) and 1.32/3.00 (1.6780 V), sf -40 C 1.32/3.60 (1.6775 V), tt -40 C 1.32/3.60 (1.6608 V) and ss 25 C 1.32/3.60 (1.6523 V). Note that the bias current of every cell peaks at VDD 1.08 V with VDDQ 3.60 V, which is not a key point, and that the old cell exceeds 100 nA there. The stress bench on the extracted LSUP_X1 with the chosen cell gives its own sweep in studies/pvt.
+The worst lv_max is N3 drain-source on the rise of A for every cell. The old cell's points over 1.65 V are ss -40 C at 1.32/3.60 (1.7817 V), 1.20/3.30 (1.7064 V), 1.08/3.60 (1.7042 V) and 1.32/3.00 (1.6780 V), sf -40 C 1.32/3.60 (1.6775 V), tt -40 C 1.32/3.60 (1.6608 V) and ss 25 C 1.32/3.60 (1.6523 V). Note that the bias current of every cell peaks at VDD 1.08 V with VDDQ 3.60 V, which is not a key point, and that the old cell exceeds 100 nA there. The stress bench on the extracted LSUP_X1 with the chosen cell gives its own sweep in studies/pvt/lsup_x1.
 
 ## Method
 
-Each point is two decks written by trial.py. Both start from an operating point, which is taken as the DC rest, and then run a 14 ns transient in which A switches with a 20 ps edge at 10 ns: up in the rise deck, down in the fall deck. VBIAS and the bias current come from the operating point, INT1 from that of the rise deck (A low) and INT2 from that of the fall deck (A high). ngspice's .meas records the largest magnitude of every terminal pair of N1 to N4 over the transient, and the level of X 0.1 ns before the end. The bias cell has its own VDDQ source, so its current is read alone. Every figure here is a schematic figure from a 20 ps edge after a DC rest. The PVT sweep of studies/pvt runs the stress bench on the extracted LSUP_X1 with the chosen cell, and its worst point (1.5378 V at ss -40 C 1.08/3.60 V) is 30 mV under this study's 1.5681 V there.
+Each point is two decks written by trial.py. Both start from an operating point, which is taken as the DC rest, and then run a 14 ns transient in which A switches with a 20 ps edge at 10 ns: up in the rise deck, down in the fall deck. VBIAS and the bias current come from the operating point, INT1 from that of the rise deck (A low) and INT2 from that of the fall deck (A high). ngspice's .meas records the largest magnitude of every terminal pair of N1 to N4 over the transient, and the level of X 0.1 ns before the end. The bias cell has its own VDDQ source, so its current is read alone. Every figure here is a schematic figure from a 20 ps edge after a DC rest. The PVT sweep in studies/pvt/lsup_x1 runs the stress bench on the extracted LSUP_X1 with the chosen cell, and its worst point (1.5378 V at ss -40 C 1.08/3.60 V) is 30 mV under this study's 1.5681 V there.
 
 The decks use reltol=1e-6 with a 2 ps maximum step. The chosen cell was also run at the key points with ngspice's default reltol of 1e-3, and with reltol=1e-7 and a 0.25 ps maximum step, at commit 6b41158 with the commands in the first lines of results/chain18_vdd_diode3x8p5_key_reltol1e-3.txt and results/chain18_vdd_diode3x8p5_key_reltol1e-7_step0p25p.txt. The same commit reproduces the default run, results/chain18_vdd_diode3x8p5_key.txt, row for row. The worst pair is that of the default run, and a pair in parentheses is the worst pair of another run where it differs.
 

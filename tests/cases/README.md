@@ -1,6 +1,6 @@
 # Test inputs
 
-The netlists in this folder, in lsbias/ and in kit/ were written for the tests, each described by its title line. The text files in lsbias_pvt/ and pvt/ and the records in lsbias/ and kit/ are tool output, captured from real runs and then cut or edited as below, so that the readers are tested on what ngspice and the stress bench print.
+The netlists in this folder, in lsbias/ and in kit/ were written for the tests, each described by its title line. The text files in lsbias_pvt/ and pvt/ and the records in lsbias/ and kit/ are tool output, captured from real runs and then cut or edited as below, so that the readers are tested on what ngspice and the stress bench print. The two LSDN_X1 logs in pvt/ are the exception, because no run of that cell exists yet.
 
 ## Netlists
 
@@ -17,6 +17,15 @@ The netlists in this folder, in lsbias/ and in kit/ were written for the tests, 
 | lsbias/load_unnamed_int2.spice | cells/LSUP_X1.spice with INT2 renamed NET7, as a layout that lost the label would give |
 | kit/levelup_twice.spi | a cell library that defines sg13g2_LevelUp twice, each an inverter made up for the test |
 | kit/levelup_open.spi | a cell library whose sg13g2_LevelUp, an inverter made up for the test, runs into the next .subckt without .ends |
+
+## Stress logs of LSDN_X1
+
+These were written by hand in the format of the stress bench's output for LSUP_X1 (bench.txt and stress.txt below), with the six 1.2 V devices of cells/LSDN_X1.spice numbered as in an extracted netlist and the three figures that the stress program is to print for every cell. Their figures describe no run.
+
+| File | Written as |
+|---|---|
+| pvt/bench_lsdn.txt | command.log of stress_lsdn_x1 at tt_1p20V_3p30V_25C, with lv_max_v, junction_max_v, off_current_ratio and x_off_rail_v and no rest figures |
+| pvt/stress_lsdn.txt | stress.log of the same point, with no bias cell, the worst of each supply scenario, the device table and the figures |
 
 ## Liberty
 
