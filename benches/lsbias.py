@@ -20,6 +20,7 @@ RAMP_STEPS = 50
 EDGE_GUARDS = ((10, 0.05), (250, 0.5))
 STEP_FACTORS = (1.0, 0.7, 0.5)
 DECAP_NAMES = ("vbias_op_v", "impedance_real", "impedance_imag")
+OFF_WATCHED = ("vbias", "x1.int1", "x1.int2", "i(vbiasq)")
 
 
 @dataclass
@@ -206,6 +207,36 @@ def rest(waves, plan, window, tolerance, current_tolerance):
                 value_at(waves, "vbias", plan.rest_high), moves)
 
 
+@dataclass
+class Off:
+    vbias: float
+    int1: float
+    int2: float
+    current: float
+    moves: dict
+
+
+def vdd_off_rest(waves, hold, tolerance, current_tolerance):
+    """VBIAS, INT1, INT2 and the bias cell's VDDQ current at the operating point with VDD off,
+    the first point of a transient without uic, each still over the hold that follows."""
+    if "time" not in waves or waves["time"][0] != 0.0:
+        raise BenchError("the VDD-off results do not start at the operating point")
+    values = {}
+    moves = {}
+    for name in OFF_WATCHED:
+        limit, unit = (current_tolerance, "A") if name.startswith("i(") else (tolerance, "V")
+        time, wave = covered(waves, name, 0.0, hold)
+        wave = wave[time <= hold * (1 + 1e-9)]
+        values[name] = float(wave[0])
+        moves[name] = float(np.abs(wave - wave[0]).max())
+        if not moves[name] < limit:
+            raise BenchError(f"{name} moves by {moves[name]:.4g} {unit} in the first"
+                             f" {hold * 1e6:g} us from the operating point with VDD off, not"
+                             f" under {limit:.4g} {unit}, so it is not at rest")
+    return Off(values["vbias"], values["x1.int1"], values["x1.int2"], -values["i(vbiasq)"],
+               moves)
+
+
 def startups(runs, band, window, tolerance):
     """Final VBIAS and start-up time of each power-up order; runs maps order to (plan, waves)."""
     finals = {}
@@ -280,6 +311,17 @@ class Bench:
     def includes(self):
         return [f".include {self.header.resolve()}", f".include {self.netlist.resolve()}"]
 
+    def cells(self):
+        return ["* bias cell and loads",
+                self.bias_line,
+                "vprobe vbias vbias_probe 0",
+                *self.load_lines,
+                *[f"c{output} {output} 0 {self.load_cap:.6g}" for output in self.outputs],
+                ""]
+
+    def option_lines(self):
+        return [f".option {self.options.strip()}"] if self.options.strip() else []
+
     def deck(self, plan, corner, max_step):
         text = [f"* lsbias {plan.name} at {corner}", *self.includes(),
                 f".include {self.load.resolve()}",
@@ -293,18 +335,30 @@ class Bench:
                 "* breakpoints that bound the time step on ramps and edges",
                 f"vguard guard 0 pwl {pwl(plan.guard_points())}",
                 "",
-                "* bias cell and loads",
-                self.bias_line,
-                "vprobe vbias vbias_probe 0",
-                *self.load_lines,
-                *[f"c{output} {output} 0 {self.load_cap:.6g}" for output in self.outputs],
-                "",
+                *self.cells(),
                 ".save v(vbias) v(x1.int1) v(x1.int2) i(vbiasq) i(vprobe) v(a) v(vdd) v(vddq) "
-                + " ".join(f"v({name})" for name in self.outputs)]
-        if self.options.strip():
-            text.append(f".option {self.options.strip()}")
-        text += [f".tran {self.edge:.6g} {plan.stop:.15g} 0 {max_step:.6g}", ".end"]
+                + " ".join(f"v({name})" for name in self.outputs),
+                *self.option_lines(),
+                f".tran {self.edge:.6g} {plan.stop:.15g} 0 {max_step:.6g}", ".end"]
         return "\n".join(text) + "\n"
+
+    def off_deck(self, corner, vddq, hold):
+        # at -40 C the chain settles through picoamperes and a transient from a powered state
+        # would take milliseconds, so the hold starts from the DC operating point (no uic)
+        return "\n".join([
+            f"* lsbias vdd_off at {corner}", *self.includes(),
+            f".include {self.load.resolve()}",
+            "",
+            "* VDD and A at 0 V, VDDQ up, the bias cell on its own VDDQ source",
+            "vvdd vdd 0 0",
+            f"vvddq vddq 0 {vddq:.6g}",
+            f"vbiasq biasq 0 {vddq:.6g}",
+            "va a 0 0",
+            "",
+            *self.cells(),
+            ".save v(vbias) v(x1.int1) v(x1.int2) i(vbiasq)",
+            *self.option_lines(),
+            f".tran {hold / 100:.6g} {hold:.6g} 0 {hold / 100:.6g}", ".end"]) + "\n"
 
     def decap_deck(self, corner, vdd, vddq):
         return "\n".join([
@@ -343,6 +397,18 @@ class Bench:
                 note(f"{plan.name}: {error}; running again with a maximum step of"
                      f" {max_step * STEP_FACTORS[count + 1] * 1e9:.4g} ns")
 
+    def vdd_off(self, folder, corner, vddq, hold):
+        deck = folder / "lsbias_vdd_off.sp"
+        deck.write_text(self.off_deck(corner, vddq, hold))
+        waves = run_ngspice(deck, folder, self.spiceinit, stop_time=hold)
+        # where the DC solution fails, ngspice starts from a transient of its own, whose end
+        # need not be the rest
+        log = (folder / "lsbias_vdd_off.log").read_text(errors="replace")
+        if "transient op started" in log.lower():
+            raise BenchError(f"ngspice found no DC operating point with VDD off and fell back"
+                             f" to a transient, see {folder / 'lsbias_vdd_off.log'}")
+        return waves
+
     def decap(self, folder, corner, vdd, vddq):
         deck = folder / "lsbias_decap.sp"
         deck.write_text(self.decap_deck(corner, vdd, vddq))
@@ -374,6 +440,7 @@ def arguments(argv):
     parser.add_argument("--still-window", default="50u")
     parser.add_argument("--still-tolerance", default="1m")
     parser.add_argument("--still-current", default="1n")
+    parser.add_argument("--off-hold", default="5u")
     parser.add_argument("--frequency", default="10meg")
     parser.add_argument("--hold-steps", type=int, default=2000)
     parser.add_argument("--spiceinit", type=Path, default=ROOT / ".spiceinit")
@@ -384,13 +451,15 @@ def arguments(argv):
 def run(argv):
     options = arguments(argv)
     folder, vdd, vddq, corner = signoff_corner()
-    ramp, delay, settle, hold, after, edge, band, window, tolerance, current_tolerance = (
-        spice_number(value) for value in (
-            options.ramp, options.delay, options.settle, options.hold, options.after,
-            options.edge, options.band, options.still_window, options.still_tolerance,
-            options.still_current))
+    (ramp, delay, settle, hold, after, edge, band, window, tolerance, current_tolerance,
+     off_hold) = (spice_number(value) for value in (
+        options.ramp, options.delay, options.settle, options.hold, options.after, options.edge,
+        options.band, options.still_window, options.still_tolerance, options.still_current,
+        options.off_hold))
     if options.loads < 1 or options.hold_steps < 1:
         raise BenchError("--loads and --hold-steps must be at least 1")
+    if not off_hold > 0:
+        raise BenchError("--off-hold must be longer than 0")
     if settle < delay + ramp + window or min(hold, after) < window:
         raise BenchError("--settle must leave the still window after both supplies are up, and"
                          " --hold and --after must each be as long as the window")
@@ -456,9 +525,18 @@ def run(argv):
                          f" rest with the loads, not within {tolerance * 1e3:g} mV")
     note(f"latest start-up {latest}, worse droop A {'rising' if worse == 'rise' else 'falling'}")
 
+    # VDD off, VDDQ up
+    off = vdd_off_rest(bench.vdd_off(folder, corner, vddq, off_hold), off_hold, tolerance,
+                       current_tolerance)
+    note(f"VDD off: operating point VBIAS {off.vbias:.6f} V, INT1 {off.int1:.6f} V,"
+         f" INT2 {off.int2:.6f} V; largest moves in the first {off_hold * 1e6:g} us: "
+         + ", ".join(f"{name} {move:.3g}" for name, move in off.moves.items()))
+    note(f"current from VDDQ into {options.cell}: {off.current * 1e9:.4f} nA with VDD off,"
+         f" {at_rest.current * 1e9:.4f} nA with both supplies up")
+
     figures = [("int_v", at_rest.int1), ("int_v", at_rest.int2), ("vbias_v", at_rest.vbias),
-               ("i_static_na", at_rest.current * 1e9), ("startup_us", startup * 1e6),
-               ("droop_v", droop), ("decap_ff", decap * 1e15)]
+               ("i_static_na", at_rest.current * 1e9), ("i_vdd_off_na", off.current * 1e9),
+               ("startup_us", startup * 1e6), ("droop_v", droop), ("decap_ff", decap * 1e15)]
     note()
     for name, value in figures:
         record(name, value)

@@ -17,13 +17,20 @@ def write_header(folder):
     return header
 
 
-def write_raw(path, waves, title):
-    """A binary ngspice raw file of waves, keyed by net or current name, time first."""
+def write_raw(path, waves, title, ascii=False):
+    """An ngspice raw file of waves, keyed by net or current name, time first."""
     names = ["time"] + [name if name.startswith("i(") else f"v({name})"
                         for name in waves if name != "time"]
     lines = [f"Title: * {title}", "Date: Thu Jan  1 00:00:00  1970", "Plotname: Transient Analysis",
              "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(waves['time'])}",
              "Variables:"]
     lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    table = np.column_stack([waves[name] for name in waves])
+    table = np.column_stack([waves["time"]] + [waves[name] for name in waves if name != "time"])
+    if ascii:
+        lines.append("Values:")
+        for index, row in enumerate(table):
+            lines.append(f"{index}\t\t{row[0]:.15e}")
+            lines += [f"\t{value:.15e}" for value in row[1:]]
+        path.write_text("\n".join(lines) + "\n")
+        return
     path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())

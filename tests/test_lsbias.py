@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -8,12 +9,14 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "char"))
 sys.path.insert(0, str(ROOT / "tests"))
 sys.dont_write_bytecode = True
 
+import characterise  # noqa: E402
 import lsbias  # noqa: E402
 from benchfiles import write_header, write_raw  # noqa: E402
-from stresslib import BenchError, read_raw  # noqa: E402
+from stresslib import BenchError, read_raw, run_batch  # noqa: E402
 
 VDD = 1.2
 VDDQ = 3.3
@@ -27,7 +30,9 @@ BAND = 0.05
 PLANS = lsbias.plans(VDD, VDDQ, 1e-6, 20e-6, 200e-6, 100e-6, 50e-6, 20e-12)
 BIAS = ROOT / "cells" / "LSBIAS_X1.spice"
 LOAD = ROOT / "cells" / "LSUP_X1.spice"
+EXTRACTED = ROOT / "build" / "extracted"
 OUTPUTS = [f"out{number}" for number in range(1, 9)]
+OFF_HOLD = 5e-6
 
 
 def knots(points, time):
@@ -67,6 +72,17 @@ def waves_of(plan, startup=20e-6, droop=(0.1, 0.1), int1=INT, int2=INT, current=
              "i(vprobe)": pulse}
     waves.update({name: knots(high, time) for name in OUTPUTS})
     return waves
+
+
+def hand_off():
+    """The hand-written results of the VDD-off hold, by vector name."""
+    names, *rows = [line.split() for line in
+                    (CASES / "lsbias" / "vdd_off.txt").read_text().splitlines() if line.strip()]
+    return dict(zip(names, np.array(rows, dtype=float).T))
+
+
+def off_rest(waves):
+    return lsbias.vdd_off_rest(waves, OFF_HOLD, TOLERANCE, CURRENT_TOLERANCE)
 
 
 # measurement
@@ -113,6 +129,61 @@ def test_larger_droop_of_both_edges_in_both_orders(rise, fall, worse):
     dips, _ = lsbias.droops(waves, plan, lsbias.rest(waves, plan, WINDOW, TOLERANCE,
                                                      CURRENT_TOLERANCE))
     assert lsbias.largest(dips) == (worse, pytest.approx(0.2, abs=1e-9))
+
+
+@pytest.mark.parametrize("limit, inside", [(198.2, True), (198.0, False)])
+def test_vdd_off_current_of_a_hand_written_result_just_inside_and_past_a_limit(tmp_path, limit,
+                                                                               inside):
+    path = tmp_path / "lsbias_vdd_off.raw"
+    write_raw(path, hand_off(), "lsbias vdd_off", ascii=True)
+    off = off_rest(read_raw(path))
+    assert off.current * 1e9 == pytest.approx(198.1, abs=1e-9)
+    assert [off.vbias, off.int1, off.int2] == pytest.approx([1.700865, 0.00376, 1.26328],
+                                                            abs=1e-12)
+    assert off.moves["x1.int2"] == pytest.approx(0.18e-3, rel=1e-6)
+    line = lsbias.figure_line("i_vdd_off_na", off.current * 1e9)
+    assert line == "i_vdd_off_na = 198.1000"
+    assert (float(line.split("=")[1]) <= limit) == inside
+
+
+@pytest.mark.parametrize("shape", ["ramp", "bump"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("share", [0.9, 1.1])
+@pytest.mark.parametrize("name", lsbias.OFF_WATCHED)
+def test_vdd_off_hold_that_still_moves_fails(name, share, sign, shape):
+    # a ramp moves most at the end of the hold, a bump in its middle and back
+    waves = hand_off()
+    time = waves["time"]
+    tolerance = CURRENT_TOLERANCE if name.startswith("i(") else TOLERANCE
+    if shape == "ramp":
+        profile = time / OFF_HOLD
+    else:
+        profile = knots([(0.0, 0.0), (1e-6, 0.0), (2e-6, 1.0), (3e-6, 0.0)], time)
+    waves[name] = waves[name][0] + sign * share * tolerance * profile
+    if share > 1:
+        with pytest.raises(BenchError, match=rf"{re.escape(name)} moves by .* with VDD off, not"
+                                             r" under .* so it is not at rest"):
+            off_rest(waves)
+    else:
+        assert off_rest(waves).moves[name] == pytest.approx(share * tolerance, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    *[(name, f"{re.escape(name)} is missing") for name in lsbias.OFF_WATCHED],
+    ("time", "do not start at the operating point")])
+def test_vdd_off_results_without_a_vector_fail(name, message):
+    waves = hand_off()
+    del waves[name]
+    with pytest.raises(BenchError, match=message):
+        off_rest(waves)
+
+
+def test_vdd_off_results_that_start_late_or_stop_early_fail():
+    waves = hand_off()
+    with pytest.raises(BenchError, match="do not start at the operating point"):
+        off_rest({name: values[1:] for name, values in waves.items()})
+    with pytest.raises(BenchError, match="do not cover 0 to 5 us"):
+        off_rest({name: values[:-2] for name, values in waves.items()})
 
 
 @pytest.mark.parametrize("value", [99.9e-6, 100.1e-6])
@@ -249,7 +320,9 @@ def bench(tmp_path, monkeypatch, fake_ngspice):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_VDDQ", str(VDDQ))
     monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p20V_3p30V_25C")
-    fake_ngspice('if [ "$2" = "-r" ]; then cp "${4%.sp}.results" "$3"; else cat decap.txt; fi')
+    fake_ngspice('if [ "$2" = "-r" ]; then cp "${4%.sp}.results" "$3";'
+                 ' if [ -f "${4%.sp}.notes" ]; then cat "${4%.sp}.notes"; fi;'
+                 ' else cat decap.txt; fi')
     (folder / "decap.txt").write_text(DECAP_PRINTED)
 
     def run(args=("--load", str(LOAD)), drop=None, **changes):
@@ -257,6 +330,10 @@ def bench(tmp_path, monkeypatch, fake_ngspice):
             waves = waves_of(plan, **changes.get(name, {}))
             waves.pop(drop, None)
             write_raw(folder / f"lsbias_{name}.results", waves, "lsbias")
+        # a test that needs other VDD-off results writes them first
+        off = folder / "lsbias_vdd_off.results"
+        if not off.exists():
+            write_raw(off, hand_off(), "lsbias vdd_off")
         return lsbias.main(list(args))
     run.folder = folder
     return run
@@ -267,9 +344,19 @@ def test_bench_prints_every_figure_from_synthetic_results(bench, capsys):
                  vdd_first={"startup": 40e-6}) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["int_v = 1.800000", "int_v = 1.800000", "vbias_v = 2.400000",
-                     "i_static_na = 37.0000", "startup_us = 40.0000", "droop_v = 0.200000",
+                     "i_static_na = 37.0000", "i_vdd_off_na = 198.1000", "startup_us = 40.0000",
+                     "droop_v = 0.200000",
                      f"decap_ff = {lsbias.capacitance(5 - 3e4j, 10e6) * 1e15:.3f}"]
     log = (bench.folder / "lsbias.log").read_text()
+    assert ("current from VDDQ into LSBIAS_X1: 198.1000 nA with VDD off, 37.0000 nA with both"
+            " supplies up") in log
+    assert "VDD off: operating point VBIAS 1.700865 V, INT1 0.003760 V, INT2 1.263280 V" in log
+    assert log.count("i_vdd_off_na = ") == log.count("i_static_na = ") == 1
+    off_deck = (bench.folder / "lsbias_vdd_off.sp").read_text()
+    assert "vvdd vdd 0 0\n" in off_deck and "va a 0 0\n" in off_deck
+    assert "vbiasq biasq 0 3.3\n" in off_deck and "xbias vbias vdd biasq 0 LSBIAS_X1" in off_deck
+    assert off_deck.count(" LSUP_X1\n") == 8
+    assert ".tran 5e-08 5e-06 0 5e-08\n" in off_deck and "uic" not in off_deck.lower()
     assert f"bias netlist {BIAS} (* LSBIAS_X1 clamp gate bias" in log
     assert f"load netlist {LOAD} (* LSUP_X1 protected level-up shifter" in log
     assert "latest start-up vdd_first, worse droop A falling" in log
@@ -339,3 +426,57 @@ def test_bench_with_the_cell_alone_away_from_rest_fails(bench, capsys):
     (bench.folder / "decap.txt").write_text(DECAP_PRINTED.replace("2.4000002", "2.4012"))
     assert_fails(bench(), capsys, "from its rest with the loads")
 
+
+def test_bench_with_vdd_off_not_still_fails(bench, capsys):
+    waves = hand_off()
+    waves["vbias"] = waves["vbias"] + 2e-3 * waves["time"] / OFF_HOLD
+    write_raw(bench.folder / "lsbias_vdd_off.results", waves, "lsbias vdd_off")
+    assert_fails(bench(), capsys, "vbias moves by 0.002 V in the first 5 us")
+
+
+def test_bench_with_a_vdd_off_vector_missing_fails(bench, capsys):
+    waves = hand_off()
+    del waves["i(vbiasq)"]
+    write_raw(bench.folder / "lsbias_vdd_off.results", waves, "lsbias vdd_off")
+    assert_fails(bench(), capsys, "i(vbiasq) is missing")
+
+
+def test_bench_with_a_garbled_vdd_off_line_fails(bench, capsys):
+    path = bench.folder / "lsbias_vdd_off.results"
+    write_raw(path, hand_off(), "lsbias vdd_off", ascii=True)
+    text = path.read_text()
+    assert text.count("\t1.700865000000000e+00\n") == 1
+    path.write_text(text.replace("\t1.700865000000000e+00\n", "\t1.7008650e+00 V\n"))
+    assert_fails(bench(), capsys, "point 0 has 2 words for vector 1")
+
+
+def test_bench_whose_vdd_off_operating_point_is_a_transient_fails(bench, capsys):
+    (bench.folder / "lsbias_vdd_off.notes").write_text("Note: Transient op started\n")
+    assert_fails(bench(), capsys, "found no DC operating point with VDD off")
+
+
+# a second calculation
+
+def test_vdd_off_current_against_an_operating_point_of_the_schematic_alone(tmp_path):
+    # the bench's deck on the extracted cells with eight loads, against a plain .op of the
+    # schematic LSBIAS_X1 alone, at the corner of the largest current
+    name = "fast_1p32V_3p60V_m40C"
+    corner = characterise.read_corners()[name]
+    vddq = corner.supplies["VDDQ"]
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join([f"* {name}", *corner.header()]) + "\n")
+    bench = lsbias.Bench(header, EXTRACTED / "LSBIAS_X1.spice", "LSBIAS_X1",
+                         EXTRACTED / "LSUP_X1.spice", "LSUP_X1", 8, 10e-15, ROOT / ".spiceinit",
+                         "method=gear", 10e6, 20e-12).prepare()
+    off = off_rest(bench.vdd_off(tmp_path, name, vddq, OFF_HOLD))
+
+    deck = tmp_path / "alone.sp"
+    deck.write_text("\n".join([
+        "* LSBIAS_X1 alone, VDD at 0 V", *corner.header(), f".include {BIAS}",
+        "vvdd vdd 0 0", f"vvddq vddq 0 {vddq}", "xbias vbias vdd vddq 0 LSBIAS_X1",
+        ".control", "op", "let i_vddq_na = -i(vvddq)*1e9", "let vbias_v = v(vbias)",
+        "print i_vddq_na vbias_v", ".endc", ".end"]) + "\n")
+    alone = lsbias.printed(run_batch(deck, tmp_path, ROOT / ".spiceinit"),
+                           ["i_vddq_na", "vbias_v"])
+    assert 0.98 <= off.current * 1e9 / alone["i_vddq_na"] <= 1.02, (off.current, alone)
+    assert off.vbias == pytest.approx(alone["vbias_v"], abs=0.01)

@@ -1,6 +1,6 @@
 # Test inputs
 
-The netlists in this folder, in lsbias/ and in kit/ were written for the tests, each described by its title line. The text files in lsbias_pvt/ and pvt/ and the records in lsbias/ and kit/ are tool output, captured from real runs and then cut or edited as below, so that the readers are tested on what ngspice and the stress bench print.
+The netlists in this folder, in lsbias/ and in kit/ were written for the tests, each described by its title line, and so was the table of results in lsbias/. The text files in lsbias_pvt/ and pvt/ and the records in lsbias/ and kit/ are tool output, captured from real runs and then cut or edited as below, so that the readers are tested on what ngspice and the stress bench print.
 
 ## Netlists
 
@@ -17,6 +17,12 @@ The netlists in this folder, in lsbias/ and in kit/ were written for the tests, 
 | lsbias/load_unnamed_int2.spice | cells/LSUP_X1.spice with INT2 renamed NET7, as a layout that lost the label would give |
 | kit/levelup_twice.spi | a cell library that defines sg13g2_LevelUp twice, each an inverter made up for the test |
 | kit/levelup_open.spi | a cell library whose sg13g2_LevelUp, an inverter made up for the test, runs into the next .subckt without .ends |
+
+## Results
+
+| File | Written as |
+|---|---|
+| lsbias/vdd_off.txt | the vectors of the VDD-off hold of bench lsbias over 5 us from the operating point, one column each under its name, with values near those of the fast corner: 198.1 nA from VDDQ, and INT2 moving by 0.18 mV |
 
 ## Liberty
 
