@@ -1,6 +1,6 @@
 # Test inputs
 
-The netlists in this folder, in lsbias/ and in kit/ were written for the tests, each described by its title line. The text files in lsbias_pvt/ and pvt/ and the records in lsbias/ and kit/ are tool output, captured from real runs and then cut or edited as below, so that the readers are tested on what ngspice and the stress bench print. The two LSDN_X1 logs in pvt/ are the exception, because no run of that cell exists yet.
+The netlists in this folder, in lsbias/ and in kit/ were written for the tests, each described by its title line, and so was the table of results in lsbias/. The text files in lsbias_pvt/ and pvt/ and the records in lsbias/ and kit/ are tool output, captured from real runs and then cut or edited as below, so that the readers are tested on what ngspice and the stress bench print. The two LSDN_X1 logs in pvt/ are the exception, because no run of that cell exists yet.
 
 ## Netlists
 
@@ -26,6 +26,12 @@ These were written by hand in the format of the stress bench's output for LSUP_X
 |---|---|
 | pvt/bench_lsdn.txt | command.log of stress_lsdn_x1 at tt_1p20V_3p30V_25C, with lv_max_v, junction_max_v, off_current_ratio and x_off_rail_v and no rest figures |
 | pvt/stress_lsdn.txt | stress.log of the same point, with no bias cell, the worst of each supply scenario, the device table and the figures |
+
+## Results
+
+| File | Written as |
+|---|---|
+| lsbias/vdd_off.txt | the vectors of the VDD-off hold of bench lsbias over 5 us from the operating point, one column each under its name, with values near those of the fast corner: 198.1 nA from VDDQ, and INT2 moving by 0.18 mV |
 
 ## Liberty
 
