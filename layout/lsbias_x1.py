@@ -3,15 +3,20 @@
 from template import (
     ACTIV,
     CELL_HEIGHT,
+    CONT_ENCLOSURE,
+    CONT_PAD,
+    CONT_SIZE,
     GATPOLY,
     METAL1,
     METAL2,
+    METAL_STRAP,
     NWELL,
     PSD,
     THICKGATEOX,
     THICKGATEOX_EDGE,
     VDD_RAIL_Y,
     VDDQ_RAIL_Y,
+    VIA_PAD,
     Cell,
 )
 
@@ -35,14 +40,9 @@ GATE_GAP = 0.30
 # Activ beyond the outer gates, where a row turns into the next
 TURN = 0.40
 
-# contacts, vias and their enclosures
-CONT = 0.16
-CONT_ENCLOSURE = 0.07
+# contact spacing to poly and Activ
 CONT_TO_GATE = 0.11
 POLY_CONT_TO_ACTIV = 0.14
-PAD = CONT + 2 * CONT_ENCLOSURE
-VIA_PAD = 0.29
-METAL_STRAP = 0.26
 
 # well and implant enclosures inside ThickGateOx
 NWELL_ENCLOSURE = 0.62
@@ -63,63 +63,31 @@ DIODE_ROW_Y = 1.10
 VDD_BUS = (VDD_RAIL_Y - 0.15, VDD_RAIL_Y + 0.15)
 
 
-class Builder:
-    def __init__(self):
-        self.cell = Cell("LSBIAS_X1", SITES)
-        self.rect = self.cell.rect
-
-    def contact_row(self, x0, x1, y, pitch=0.48):
-        """Contacts centred on y from x0 to x1, the first and last inside both ends."""
-        half = CONT / 2
-        count = int((x1 - x0 - CONT) / pitch + 1e-9) + 1
-        span = (count - 1) * pitch
-        start = (x0 + x1) / 2 - span / 2
-        centres = [start + k * pitch for k in range(count)]
-        for x in centres:
-            self.cell.contact(x, y)
-        return centres[0] - half, centres[-1] + half
-
-    def metal_over(self, x0, x1, y, width=METAL_STRAP):
-        """Metal1 along a contact row, with the end-cap enclosure."""
-        self.rect(METAL1, x0 - 0.05, y - width / 2, x1 + 0.05, y + width / 2)
-
-    def pad(self, x, y):
-        self.rect(ACTIV, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
-        self.cell.contact(x, y)
-
-    def via_stack(self, x, y):
-        """Via1 and Via2 up to the VDDQ rail."""
-        self.cell.via1(x, y)
-        self.rect(METAL2, x - VIA_PAD / 2, y - 0.30, x + VIA_PAD / 2, y + 0.30)
-        self.cell.via2(x, y)
-
-
 def build():
-    builder = Builder()
-    cell = builder.cell
-    rect = builder.rect
+    cell = Cell("LSBIAS_X1", SITES)
+    rect = cell.rect
     cell.frame()
     width = cell.width
     rect(THICKGATEOX, THICKGATEOX_EDGE, THICKGATEOX_EDGE, width - THICKGATEOX_EDGE, CELL_HEIGHT - THICKGATEOX_EDGE)
 
     # decaps XMCS (VSS) and XMCD (VDD) under one VBIAS gate
     activ_y0, activ_y1 = DECAP_ACTIV_Y
-    gate_y0 = activ_y0 + CONT_ENCLOSURE + CONT + CONT_TO_GATE
+    gate_y0 = activ_y0 + CONT_ENCLOSURE + CONT_SIZE + CONT_TO_GATE
     gate_y1 = gate_y0 + DECAP_L
     xmcs = (DECAP_X, DECAP_X + XMCS_W)
     xmcd = (xmcs[1] + DECAP_GAP, xmcs[1] + DECAP_GAP + XMCD_W)
     for x0, x1 in (xmcs, xmcd):
         rect(ACTIV, x0, activ_y0, x1, activ_y1)
-    tab_x = xmcd[1] + POLY_CONT_TO_ACTIV + CONT / 2
-    rect(GATPOLY, xmcs[0] - DECAP_END, gate_y0, tab_x + CONT / 2 + CONT_ENCLOSURE, gate_y1)
+    tab_x = xmcd[1] + POLY_CONT_TO_ACTIV + CONT_SIZE / 2
+    rect(GATPOLY, xmcs[0] - DECAP_END, gate_y0, tab_x + CONT_SIZE / 2 + CONT_ENCLOSURE, gate_y1)
 
-    bottom_y = activ_y0 + CONT_ENCLOSURE + CONT / 2
-    top_y = activ_y1 - CONT_ENCLOSURE - CONT / 2
+    bottom_y = activ_y0 + CONT_ENCLOSURE + CONT_SIZE / 2
+    top_y = activ_y1 - CONT_ENCLOSURE - CONT_SIZE / 2
     rows = {}
     for name, (x0, x1) in (("xmcs", xmcs), ("xmcd", (xmcd[0], xmcd[1] - 0.25))):
         for y in (bottom_y, top_y):
-            first, last = builder.contact_row(x0 + 0.08, x1 - 0.08, y)
-            builder.metal_over(first, last, y)
+            first, last = cell.contact_row(x0 + 0.08, x1 - 0.08, y)
+            cell.metal_over(first, last, y)
             rows[name, y] = (first - 0.05, last + 0.05)
 
     # XMCS source and drain rows to the VSS rails
@@ -144,8 +112,8 @@ def build():
     # NWell block: the chain in VDDQ NWell on top, the diode in VBIAS NWell below
     nwell_left = xmcd[1] + NWELL_ENCLOSURE
     chain_tie_left = nwell_left + NWELL_ENCLOSURE
-    chain_pad_x = chain_tie_left + PAD + PSD_TO_TIE + PSD_ENCLOSURE + PAD / 2
-    turn_left = chain_pad_x + PAD / 2 + ACTIV_SPACE
+    chain_pad_x = chain_tie_left + CONT_PAD + PSD_TO_TIE + PSD_ENCLOSURE + CONT_PAD / 2
+    turn_left = chain_pad_x + CONT_PAD / 2 + ACTIV_SPACE
     gate_left = turn_left + TURN
     chain_gates = columns(gate_left, CHAIN_L, CHAIN_COLUMNS)
     diode_gates = columns(gate_left, DIODE_L, DIODE_COLUMNS)
@@ -154,63 +122,63 @@ def build():
 
     # gate bus of every chain and diode device, contacted under the VDD rail
     rect(GATPOLY, gate_left, VDD_BUS[0], chain_right, VDD_BUS[1])
-    builder.contact_row(gate_left + 0.1, chain_right - 0.1, VDD_RAIL_Y)
+    cell.contact_row(gate_left + 0.1, chain_right - 0.1, VDD_RAIL_Y)
 
     # chain rows, top row first, from the VDDQ pad to the VBIAS pad
     row_y = [CHAIN_TOP - STRIP - k * ROW_PITCH for k in range(CHAIN_ROWS)]
     for k, y in enumerate(row_y):
-        left = chain_pad_x - PAD / 2 if k in (0, CHAIN_ROWS - 1) else turn_left
+        left = chain_pad_x - CONT_PAD / 2 if k in (0, CHAIN_ROWS - 1) else turn_left
         rect(ACTIV, left, y, turn_right, y + STRIP)
     for k in range(CHAIN_ROWS - 1):
         x = turn_right - STRIP if k % 2 == 0 else turn_left
         rect(ACTIV, x, row_y[k + 1], x + STRIP, row_y[k] + STRIP)
-    vddq_pad_y = CHAIN_TOP - PAD / 2
+    vddq_pad_y = CHAIN_TOP - CONT_PAD / 2
     chain_bottom = row_y[-1]
-    vbias_pad_y = chain_bottom + PAD / 2
-    builder.pad(chain_pad_x, vddq_pad_y)
-    builder.pad(chain_pad_x, vbias_pad_y)
+    vbias_pad_y = chain_bottom + CONT_PAD / 2
+    cell.pad(chain_pad_x, vddq_pad_y)
+    cell.pad(chain_pad_x, vbias_pad_y)
     for x0, x1 in chain_gates:
         rect(GATPOLY, x0, VDD_BUS[0], x1, CHAIN_TOP + 0.18)
-    rect(PSD, chain_pad_x - PAD / 2 - PSD_ENCLOSURE, chain_bottom - PSD_GATE_ENCLOSURE,
+    rect(PSD, chain_pad_x - CONT_PAD / 2 - PSD_ENCLOSURE, chain_bottom - PSD_GATE_ENCLOSURE,
          turn_right + PSD_ENCLOSURE, CHAIN_TOP + PSD_GATE_ENCLOSURE)
 
     # VDDQ NWell ties at both ends of the chain, no P+ Activ more than 20 um from one
     tie_height = 0.45
     ties = (chain_tie_left, turn_right + PSD_ENCLOSURE + PSD_TO_TIE + 0.05)
     for x in ties:
-        rect(ACTIV, x, VDDQ_RAIL_Y - tie_height / 2, x + PAD, VDDQ_RAIL_Y + tie_height / 2)
-        cell.contact(x + PAD / 2, VDDQ_RAIL_Y + 0.07)
-        rect(METAL1, x + PAD / 2 - VIA_PAD / 2, VDDQ_RAIL_Y - 0.25, x + PAD / 2 + VIA_PAD / 2, VDDQ_RAIL_Y + 0.25)
-        builder.via_stack(x + PAD / 2, VDDQ_RAIL_Y - 0.10)
-    rect(NWELL, nwell_left, chain_bottom - NWELL_ENCLOSURE, ties[1] + PAD + NWELL_ENCLOSURE,
+        rect(ACTIV, x, VDDQ_RAIL_Y - tie_height / 2, x + CONT_PAD, VDDQ_RAIL_Y + tie_height / 2)
+        cell.contact(x + CONT_PAD / 2, VDDQ_RAIL_Y + 0.07)
+        rect(METAL1, x + CONT_PAD / 2 - VIA_PAD / 2, VDDQ_RAIL_Y - 0.25, x + CONT_PAD / 2 + VIA_PAD / 2, VDDQ_RAIL_Y + 0.25)
+        cell.via_stack(x + CONT_PAD / 2, VDDQ_RAIL_Y - 0.10)
+    rect(NWELL, nwell_left, chain_bottom - NWELL_ENCLOSURE, ties[1] + CONT_PAD + NWELL_ENCLOSURE,
          CHAIN_TOP + NWELL_ENCLOSURE)
 
     # VDDQ: chain's first pad to the left tie
     rect(METAL1, chain_pad_x - VIA_PAD / 2, VDDQ_RAIL_Y - 0.25, chain_pad_x + VIA_PAD / 2, CHAIN_TOP - 0.005)
-    rect(METAL1, ties[0] + PAD / 2, VDDQ_RAIL_Y - 0.25, chain_pad_x, VDDQ_RAIL_Y + 0.04)
+    rect(METAL1, ties[0] + CONT_PAD / 2, VDDQ_RAIL_Y - 0.25, chain_pad_x, VDDQ_RAIL_Y + 0.04)
 
     # diode row: VBIAS pad, three gates, VDD pad
     diode_y = DIODE_ROW_Y + STRIP / 2
     diode_right = diode_gates[-1][1]
-    pad_left = gate_left - CONT_TO_GATE - PAD
-    vdd_pad_x = diode_right + CONT_TO_GATE + PAD / 2
-    vbias_pad_x = pad_left + PAD / 2
-    rect(ACTIV, pad_left, DIODE_ROW_Y, vdd_pad_x + PAD / 2, DIODE_ROW_Y + STRIP)
-    builder.pad(vbias_pad_x, diode_y)
-    builder.pad(vdd_pad_x, diode_y)
+    pad_left = gate_left - CONT_TO_GATE - CONT_PAD
+    vdd_pad_x = diode_right + CONT_TO_GATE + CONT_PAD / 2
+    vbias_pad_x = pad_left + CONT_PAD / 2
+    rect(ACTIV, pad_left, DIODE_ROW_Y, vdd_pad_x + CONT_PAD / 2, DIODE_ROW_Y + STRIP)
+    cell.pad(vbias_pad_x, diode_y)
+    cell.pad(vdd_pad_x, diode_y)
     for x0, x1 in diode_gates:
         rect(GATPOLY, x0, DIODE_ROW_Y - 0.18, x1, VDD_BUS[1])
-    diode_psd = (pad_left - PSD_ENCLOSURE, vdd_pad_x + PAD / 2 + PSD_ENCLOSURE)
+    diode_psd = (pad_left - PSD_ENCLOSURE, vdd_pad_x + CONT_PAD / 2 + PSD_ENCLOSURE)
     rect(PSD, diode_psd[0], DIODE_ROW_Y - PSD_GATE_ENCLOSURE, diode_psd[1], DIODE_ROW_Y + STRIP + PSD_GATE_ENCLOSURE)
 
     # VBIAS NWell ties at both ends of the diode
     tie_width = 0.45
     diode_ties = (diode_psd[0] - PSD_TO_TIE - 0.05 - tie_width, diode_psd[1] + PSD_TO_TIE + 0.05)
     for x in diode_ties:
-        rect(ACTIV, x, diode_y - PAD / 2, x + tie_width, diode_y + PAD / 2)
+        rect(ACTIV, x, diode_y - CONT_PAD / 2, x + tie_width, diode_y + CONT_PAD / 2)
         cell.contact(x + tie_width / 2, diode_y)
-    rect(NWELL, min(nwell_left, diode_ties[0] - NWELL_ENCLOSURE), diode_y - PAD / 2 - NWELL_ENCLOSURE,
-         diode_ties[1] + tie_width + NWELL_ENCLOSURE, diode_y + PAD / 2 + NWELL_ENCLOSURE)
+    rect(NWELL, min(nwell_left, diode_ties[0] - NWELL_ENCLOSURE), diode_y - CONT_PAD / 2 - NWELL_ENCLOSURE,
+         diode_ties[1] + tie_width + NWELL_ENCLOSURE, diode_y + CONT_PAD / 2 + NWELL_ENCLOSURE)
 
     # VDD: diode end up to the rail
     rect(METAL1, vdd_pad_x - VIA_PAD / 2, vbias_y[0], vdd_pad_x + VIA_PAD / 2, VDD_RAIL_Y)
@@ -225,7 +193,7 @@ def build():
     # VBIAS across the VDD rail on Metal2, from the chain's last pad
     lower_via, upper_via = 3.05, 4.37
     rect(METAL1, chain_pad_x - VIA_PAD / 2, return_y[0], chain_pad_x + VIA_PAD / 2, 3.30)
-    rect(METAL1, chain_pad_x - VIA_PAD / 2, 4.22, chain_pad_x + VIA_PAD / 2, vbias_pad_y + PAD / 2)
+    rect(METAL1, chain_pad_x - VIA_PAD / 2, 4.22, chain_pad_x + VIA_PAD / 2, vbias_pad_y + CONT_PAD / 2)
     cell.via1(chain_pad_x, lower_via)
     cell.via1(chain_pad_x, upper_via)
     rect(METAL2, chain_pad_x - VIA_PAD / 2, lower_via - 0.145, chain_pad_x + VIA_PAD / 2, upper_via + 0.145)

@@ -42,6 +42,13 @@ TIE_PSD_OVERHANG = 0.07
 CONT_SIZE = 0.16
 VIA_SIZE = 0.19
 
+# contacts, vias and the metal over them
+CONT_ENCLOSURE = 0.07
+CONT_PAD = CONT_SIZE + 2 * CONT_ENCLOSURE
+CONT_PITCH = 0.48
+VIA_PAD = 0.29
+METAL_STRAP = 0.26
+
 # wells at the side edges
 VDD_NWELL_Y = (1.75, 5.81)
 VDD_NWELL_OVERHANG = 0.24
@@ -90,6 +97,32 @@ class Cell:
 
     def via2(self, x, y):
         self.contact(x, y, VIA2, VIA_SIZE)
+
+    def contact_row(self, x0, x1, y, pitch=CONT_PITCH):
+        """Contacts centred on y from x0 to x1, the first and last inside both ends."""
+        half = CONT_SIZE / 2
+        count = int((x1 - x0 - CONT_SIZE) / pitch + 1e-9) + 1
+        span = (count - 1) * pitch
+        start = (x0 + x1) / 2 - span / 2
+        centres = [start + k * pitch for k in range(count)]
+        for x in centres:
+            self.contact(x, y)
+        return centres[0] - half, centres[-1] + half
+
+    def metal_over(self, x0, x1, y, width=METAL_STRAP):
+        """Metal1 along a contact row, with the end-cap enclosure."""
+        self.rect(METAL1, x0 - 0.05, y - width / 2, x1 + 0.05, y + width / 2)
+
+    def pad(self, x, y):
+        """Activ pad with one contact."""
+        self.rect(ACTIV, x - CONT_PAD / 2, y - CONT_PAD / 2, x + CONT_PAD / 2, y + CONT_PAD / 2)
+        self.contact(x, y)
+
+    def via_stack(self, x, y):
+        """Via1 and Via2 up to the VDDQ rail."""
+        self.via1(x, y)
+        self.rect(METAL2, x - VIA_PAD / 2, y - 0.30, x + VIA_PAD / 2, y + 0.30)
+        self.via2(x, y)
 
     def place(self, device, x, y, orientation="R0"):
         """Place a device PCell with the lower left corner of its Activ at (x, y)."""
