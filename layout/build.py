@@ -7,10 +7,12 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
 
 import lsbias_x1  # noqa: E402
+import lsdn_x1  # noqa: E402
 import lsup_x1  # noqa: E402
 
 GENERATORS = {
     "LSBIAS_X1": lsbias_x1.build,
+    "LSDN_X1": lsdn_x1.build,
     "LSUP_X1": lsup_x1.build,
 }
 

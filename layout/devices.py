@@ -15,20 +15,20 @@ SD_LENGTH = 0.34
 SD_CONTACT = (0.07, 0.23)
 
 
-def lv_nmos(width, length=0.13):
-    return nmos(width=width, length=length)
+def lv_nmos(width, length=0.13, fingers=1):
+    return nmos(width=width, length=length, nf=fingers)
 
 
-def lv_pmos(width, length=0.13):
-    return pmos(width=width, length=length)
+def lv_pmos(width, length=0.13, fingers=1):
+    return pmos(width=width, length=length, nf=fingers)
 
 
-def hv_nmos(width, length=0.45):
-    return nmos_hv(width=width, length=length)
+def hv_nmos(width, length=0.45, fingers=1):
+    return nmos_hv(width=width, length=length, nf=fingers)
 
 
-def hv_pmos(width, length=0.45):
-    return pmos_hv(width=width, length=length)
+def hv_pmos(width, length=0.45, fingers=1):
+    return pmos_hv(width=width, length=length, nf=fingers)
 
 
 def activ_length(length):
