@@ -2,13 +2,14 @@
 
 ucross-level is a library of 1.2 V to 3.3 V interface cells for the IHP SG13G2 process: level-up and level-down shifters, the bias cell of the level-up shifter, 3.3 V pre-drivers in double guard rings, termination, decoupling and tap cells. The cells are double-height and sit in ordinary sg13g2_stdcell rows next to kit cells, on the site DoubleCoreSite (0.48 by 7.56 um) with VSS on both outer rails, VDD on the middle rail and VDDQ on a Metal3 rail in the upper half.
 
-The level-up shifter LSUP_X1 is a port of the protected shifter of Fig. 6 of "Level Shifters for High-Speed 1-V to 3.3-V Interfaces in a 0.13-um Cu-Interconnection/Low-k CMOS Technology". Its 1.2 V switches are guarded by 1.2 V cascodes and 3.3 V clamps whose gate bias VBIAS comes from the bias cell LSBIAS_X1.
+The level-up shifter LSUP_X1 is a port of the protected shifter of Fig. 6 of "Level Shifters for High-Speed 1-V to 3.3-V Interfaces in a 0.13-um Cu-Interconnection/Low-k CMOS Technology". Its 1.2 V switches are guarded by 1.2 V cascodes and 3.3 V clamps whose gate bias VBIAS comes from the bias cell LSBIAS_X1. The level-down shifter LSDN_X1 is the NMOS-only circuit of Fig. 5(b) of the same paper, with a weak 1.2 V keeper that holds its middle node while VDDQ is off.
 
 ## Cells
 
 | Cell | Function | Supplies | State |
 |---|---|---|---|
 | LSUP_X1 | level-up shifter, X = A, A at VDD, X at VDDQ | VDD, VDDQ, VSS, VBIAS | schematic, layout, LEF, extraction, Liberty, Verilog, stress bench, benches kit and lowvdd against sg13g2_LevelUp |
+| LSDN_X1 | level-down shifter, X = A, A at VDDQ, X at VDD | VDD, VDDQ, VSS | schematic, layout, LEF, extraction, Liberty, Verilog, stress bench |
 | LSBIAS_X1 | clamp gate bias for up to 8 LSUP inputs | VDD, VDDQ, VSS, VBIAS | schematic, layout, LEF, extraction, Liberty, Verilog, bench lsbias |
 
 Every cell still to be built, and every view, bench and check still missing, is listed with its reason in signoff/pending, which CI prints.
