@@ -774,11 +774,11 @@ def test_unknown_cell_cannot_run(tmp_path):
     assert not (tmp_path / "results").exists()
 
 
-def test_lsdn_configuration_has_its_bench_and_no_cell_entry():
+def test_lsdn_configuration_has_its_bench_and_cell_keys_only():
     written = tomllib.loads(corners.text(LSDN))
     project = tomllib.loads((ROOT / "signoff" / "ucross.toml").read_text())
     assert written["library"]["cells"] == ["LSDN_X1"]
-    assert "cell" not in written
+    assert written["cell"] == [{"name": "LSDN_X1", "ports": "A X VDD VDDQ VSS", "joined": ["VSS"]}]
     assert written["bench"] == [next(bench for bench in project["bench"] if bench["name"] == "stress_lsdn_x1")]
     assert written["corner"] == tomllib.loads(corners.text(LSUP))["corner"]
 
