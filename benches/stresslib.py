@@ -9,6 +9,7 @@ import numpy as np
 
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PAIRS = ("gs", "gd", "gb", "ds")
+JUNCTIONS = ("db", "sb")
 GROUND = ("0", "gnd")
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6,
@@ -431,14 +432,14 @@ def node_wave(waves, net, device, scenario):
     return waves[net]
 
 
-def device_peaks(device, waves, scenario):
+def device_peaks(device, waves, scenario, pairs=PAIRS):
     """Largest magnitude of each terminal pair of one device over one run."""
     volts = {terminal: node_wave(waves, net, device.path, scenario)
              for terminal, net in device.nodes.items()}
     if len(waves["time"]) == 0:
         raise BenchError(f"the {scenario} results hold no time points")
     peaks = []
-    for pair in PAIRS:
+    for pair in pairs:
         difference = np.abs(volts[pair[0]] - volts[pair[1]])
         index = int(np.argmax(difference))
         peaks.append(Peak(device.path, pair, float(difference[index]), scenario,
@@ -446,7 +447,7 @@ def device_peaks(device, waves, scenario):
     return peaks
 
 
-def worst_per_device(devices, runs):
+def worst_per_device(devices, runs, pairs=PAIRS):
     """runs maps scenario to waveforms; returns the worst Peak of every device, in device order."""
     if not devices:
         raise BenchError("no sg13_lv_nmos or sg13_lv_pmos device to measure")
@@ -455,16 +456,21 @@ def worst_per_device(devices, runs):
     worst = {}
     for scenario, waves in runs.items():
         for device in devices:
-            for peak in device_peaks(device, waves, scenario):
+            for peak in device_peaks(device, waves, scenario, pairs):
                 if device.path not in worst or peak.value > worst[device.path].value:
                     worst[device.path] = peak
     return [worst[device.path] for device in devices]
 
 
-def lv_max(devices, runs):
-    peaks = worst_per_device(devices, runs)
+def lv_max(devices, runs, pairs=PAIRS):
+    peaks = worst_per_device(devices, runs, pairs)
     top = peaks[0]
     for peak in peaks[1:]:
         if peak.value > top.value:
             top = peak
     return top, peaks
+
+
+def junction_max(devices, runs):
+    """The largest drain-bulk or source-bulk magnitude, which lv_max leaves out."""
+    return lv_max(devices, runs, JUNCTIONS)
