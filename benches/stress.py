@@ -9,8 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from stresslib import (BenchError, ConvergenceError, instance_line, kit_subckts,  # noqa: E402
-                       lv_devices, lv_max, netlist_cell, read_netlist, run_ngspice,
+from stresslib import (GROUND, BenchError, ConvergenceError, instance_line,  # noqa: E402
+                       junction_max, kit_subckts, lv_devices, lv_max, netlist_cell, read_netlist, run_ngspice,
                        spice_number)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +22,15 @@ REST = {"rest_low": ("settle_low", "low"), "rest_high": ("settle_high", "high")}
 EARLY = {"early_50ns": 50e-9, "early_1us": 1e-6}
 EARLY_DELAYS = (0.3e-6, 1e-6, 3e-6)
 SEQUENCES = ("vdd_first", "vddq_first", "vdd_off", "vddq_off", *EARLY)
+LSDN_SEQUENCES = ("vdd_first", "vddq_first", "vdd_off", "vddq_off")
+# each state with one supply off, named by the supply that is off and A before it went off
+OFF = {"off_vdd_low": ("vdd", False), "off_vdd_high": ("vdd", True),
+       "off_vddq_low": ("vddq", False), "off_vddq_high": ("vddq", True)}
+# the run in which that supply falls from the rest state, whose end seeds the state
+FALLS = {name: name.replace("off", "drop", 1) for name in OFF}
+# zero-volt sources in series with the cell's own supply pins
+SENSES = {"vdd": "vdut_vdd", "vddq": "vdut_vddq"}
+OFF_MARGIN = 1e-9
 
 
 class SettleError(BenchError):
@@ -50,6 +59,8 @@ class Timeline:
     edge_step: float
     fine_step: float
     edge_window: float
+    input: str = "vdd"
+    whole: bool = False
     time: float = 0.0
     points: dict = field(default_factory=lambda: {source: [(0.0, 0.0)] for source in SOURCES})
     guards: list = field(default_factory=list)
@@ -73,10 +84,13 @@ class Timeline:
                                  settled, still, follow, watch))
         self.time += duration
 
-    def rest(self, high):
-        """Supplies up and A static from t = 0, so that the operating point is the rest state."""
+    def rest(self, high, off=None):
+        """Supplies at their final levels and A static from t = 0, so that the operating point is
+        the rest state; off names a supply held at 0 V."""
         self.points = {"vdd": [(0.0, self.vdd)], "vddq": [(0.0, self.vddq)],
                        "frac": [(0.0, 1.0 if high else 0.0)]}
+        if off:
+            self.points[off] = [(0.0, 0.0)]
 
     def ramp(self, source, up, duration):
         target = {"vdd": self.vdd, "vddq": self.vddq}[source] if up else 0.0
@@ -92,11 +106,13 @@ class Timeline:
     def hold(self, duration, label=None, check=None, settled=True, still=False, watch=None):
         powered = self.level("vdd") > 0 and self.level("vddq") > 0
         state = "high" if self.level("frac") > 0.5 else "low"
-        if not label and self.level("vdd") == 0:
-            off = "VDD and VDDQ" if self.level("vddq") == 0 else "VDD"
+        output = other(self.input)
+        if not label and self.level(self.input) == 0:
+            off = "VDD and VDDQ" if self.level(output) == 0 else self.input.upper()
             label = f"hold {off} off, A at 0 V, set {state}"
         elif not label:
-            label = f"hold A {state}" + (", VDDQ off" if self.level("vddq") == 0 else "")
+            label = f"hold A {state}" + (f", {output.upper()} off" if self.level(output) == 0
+                                         else "")
         self._phase(label, duration, powered if check is None else check, settled=settled,
                     still=still, watch=watch)
 
@@ -140,24 +156,15 @@ class Timeline:
         return [(value, index % 2 * 1e-3) for index, value in enumerate(kept)]
 
 
+def other(supply):
+    return "vddq" if supply == "vdd" else "vdd"
+
+
 def pwl(points):
     return " ".join(f"{time:.15g} {value:.15g}" for time, value in points)
 
 
-def scenarios(vdd, vddq, hold_up, hold_state, steps, settle_hold, still):
-    """The power sequences and input patterns, each as its own transient."""
-    made = []
-
-    def timeline(name):
-        line = Timeline(name, vdd, vddq, *steps)
-        made.append(line)
-        return line
-
-    def bursts(line):
-        line.burst(20e-9, 1e-9, 4)
-        line.burst(4e-9, 100e-12, 8)
-        line.burst(1e-9, 20e-12, 8)
-
+def settle_and_rest(timeline, settle_hold, still, edge):
     for name, high in (("settle_low", False), ("settle_high", True)):
         line = timeline(name)
         line.edge(high, 1e-9)
@@ -172,10 +179,27 @@ def scenarios(vdd, vddq, hold_up, hold_state, steps, settle_hold, still):
         line = timeline(name)
         line.rest(high)
         line.hold(still, f"hold A {'high' if high else 'low'} from the operating point", still=True)
-        line.edge(not high, 20e-12)
+        line.edge(not high, edge)
         line.hold(still, settled=False)
-        line.edge(high, 20e-12)
+        line.edge(high, edge)
         line.hold(still, settled=False)
+
+
+def scenarios(vdd, vddq, hold_up, hold_state, steps, settle_hold, still):
+    """The power sequences and input patterns of LSUP, each as its own transient."""
+    made = []
+
+    def timeline(name):
+        line = Timeline(name, vdd, vddq, *steps)
+        made.append(line)
+        return line
+
+    def bursts(line):
+        line.burst(20e-9, 1e-9, 4)
+        line.burst(4e-9, 100e-12, 8)
+        line.burst(1e-9, 20e-12, 8)
+
+    settle_and_rest(timeline, settle_hold, still, 20e-12)
 
     line = timeline("vdd_first")
     line.ramp("vdd", True, 5e-6)
@@ -263,6 +287,128 @@ def scenarios(vdd, vddq, hold_up, hold_state, steps, settle_hold, still):
     return made
 
 
+def lsdn_scenarios(vdd, vddq, hold_up, hold_state, steps, settle_hold, still):
+    """The power sequences and input patterns of LSDN, whose A swings to VDDQ."""
+    made = []
+
+    def timeline(name):
+        line = Timeline(name, vdd, vddq, *steps, input="vddq")
+        made.append(line)
+        return line
+
+    def bursts(line):
+        line.burst(20e-9, 1e-9, 4)
+        line.burst(4e-9, 100e-12, 8)
+        line.burst(1e-9, 20e-12, 8)
+        line.burst(1e-9, 10e-12, 8)
+
+    settle_and_rest(timeline, settle_hold, still, 10e-12)
+
+    # X's supply first, with A set high so that it rises with VDDQ
+    line = timeline("vdd_first")
+    line.edge(True, 1e-9)
+    line.ramp("vdd", True, 5e-6)
+    line.hold(2e-6)
+    line.ramp("vddq", True, 5e-6)
+    line.hold(hold_up)
+    line.edge(False, 10e-12)
+    line.hold(hold_state)
+    line.edge(True, 20e-12)
+    line.hold(hold_state)
+    bursts(line)
+    line.hold(hold_state)
+
+    # A's own supply first, with A low
+    line = timeline("vddq_first")
+    line.ramp("vddq", True, 5e-6)
+    line.hold(2e-6)
+    line.ramp("vdd", True, 5e-6)
+    line.hold(hold_up)
+    line.edge(True, 10e-12)
+    line.hold(hold_state)
+    line.edge(False, 20e-12)
+    line.hold(hold_state)
+    bursts(line)
+    line.hold(hold_state)
+
+    # A keeps switching at VDDQ while VDD is off
+    line = timeline("vdd_off")
+    line.edge(True, 1e-9)
+    line.ramp("vdd", True, 50e-9)
+    line.ramp("vddq", True, 50e-9)
+    line.hold(hold_up)
+    line.ramp("vdd", False, 2e-6)
+    line.hold(hold_state)
+    line.edge(False, 10e-12)
+    line.hold(hold_state)
+    line.ramp("vdd", True, 2e-6)
+    line.hold(hold_up)
+    line.edge(True, 10e-12)
+    line.hold(hold_state)
+    line.ramp("vdd", False, 50e-9)
+    line.hold(hold_state)
+    line.edge(False, 20e-12)
+    line.hold(hold_state)
+    line.ramp("vdd", True, 50e-9)
+    line.hold(hold_up)
+    line.edge(True, 10e-12)
+    line.hold(hold_state)
+
+    # A is set low while VDDQ is off, so that NDN must turn Y against the keeper as VDDQ returns
+    line = timeline("vddq_off")
+    line.ramp("vdd", True, 5e-6)
+    line.ramp("vddq", True, 5e-6)
+    line.hold(hold_up)
+    line.edge(True, 10e-12)
+    line.hold(hold_state)
+    line.ramp("vddq", False, 2e-6)
+    line.hold(hold_state)
+    line.edge(False, 1e-9)
+    line.hold(hold_state)
+    line.ramp("vddq", True, 2e-6)
+    line.hold(hold_up)
+    line.edge(True, 10e-12)
+    line.hold(hold_state)
+    line.ramp("vddq", False, 50e-9)
+    line.hold(hold_state)
+    line.ramp("vddq", True, 50e-9)
+    line.hold(hold_up)
+    line.edge(False, 20e-12)
+    line.hold(hold_state)
+    return made
+
+
+def off_states(vdd, vddq, steps, source, hold, fall=None):
+    """Each state with one supply off, as a pair of runs: the supply falls from the rest state
+    and stays off for fall, by default as long as the hold, and the end of that run seeds the
+    operating point of the state, which is then held still."""
+    made = []
+    for name, (supply, high) in OFF.items():
+        drop = Timeline(FALLS[name], vdd, vddq, *steps, input=source, whole=True)
+        drop.rest(high)
+        drop.ramp(supply, False, 2e-6)
+        drop.hold(hold if fall is None else fall)
+        line = Timeline(name, vdd, vddq, *steps, input=source, whole=True)
+        line.rest(high, off=supply)
+        line.hold(hold, f"hold {supply.upper()} off from the operating point, A"
+                        f" {'high' if high else 'low'} before", check=False, still=True)
+        made.append((drop, line))
+    return made
+
+
+@dataclass
+class Circuit:
+    input: str
+    settle_nets: str
+    rest_nets: str
+    scenarios: object
+    sequences: tuple
+
+
+CIRCUITS = {"lsup": Circuit("vdd", "INT1,INT2,M1,M2", "INT1,INT2", scenarios, SEQUENCES),
+            "lsdn": Circuit("vddq", "Y,Y_N", "none", lsdn_scenarios, LSDN_SEQUENCES)}
+
+
 def nets_of(cell):
     return {node.lower() for element in cell.elements for node in element.nodes}
 
@@ -286,7 +432,7 @@ class Bench:
         kit = kit_subckts(self.header)
         subckts, self.dut = netlist_cell(self.netlist, self.cell)
         ports = {port.lower() for port in self.dut.ports}
-        nets = {port: port for port in ("a", "x", "vdd", "vddq", "vss")}
+        nets = {"a": "a", "x": "x", "vdd": "dut_vdd", "vddq": "dut_vddq", "vss": "vss"}
         if "vbias" in ports:
             nets["vbias"] = "vbias"
         self.dut_line = instance_line("xdut", self.dut, nets)
@@ -325,6 +471,13 @@ class Bench:
         if absent:
             raise BenchError(f"{self.cell} has no {', '.join(absent)} to give at rest")
         self.rest_waves = [f"xdut.{net.lower()}" for net in self.rest_nets]
+        # every net of both cells, so that the end of one run can seed a whole operating point
+        self.state_waves = [f"xdut.{net}" for net in sorted(present - ports - set(GROUND))]
+        self.state_waves.append("x")
+        if self.bias_line:
+            inside = nets_of(bias) - {port.lower() for port in bias.ports} - set(GROUND)
+            self.state_waves += [f"xbias.{net}" for net in sorted(inside)] + ["vbias"]
+        self.currents = [f"i({SENSES[supply]})" for supply in SENSES]
 
     def drawn_nets(self):
         if not Path(self.schematic).is_file():
@@ -334,11 +487,11 @@ class Bench:
             raise BenchError(f"schematic {self.schematic} holds no .subckt {self.cell}")
         return nets_of(subckts[self.cell.lower()])
 
-    def saved(self):
-        nets = {"vdd", "vddq", "a", "x", "vss"}
+    def saved(self, whole=False):
+        nets = {"vdd", "vddq", "a", "x", "vss", "dut_vdd", "dut_vddq"}
         if self.bias_line:
             nets.add("vbias")
-        nets.update(self.settle_waves + self.rest_waves)
+        nets.update(self.settle_waves + self.rest_waves + (self.state_waves if whole else []))
         for device in self.devices + self.bias_devices:
             nets.update(net for net in device.nodes.values() if net != "0")
         return sorted(nets)
@@ -357,9 +510,12 @@ class Bench:
             f"vvdd vdd 0 pwl {pwl(line.points['vdd'])}",
             f"vvddq vddq 0 pwl {pwl(line.points['vddq'])}",
             "",
-            "* input as a fraction of vdd",
+            "* the cell's own supply pins, apart from the bias cell's",
+            *(f"{sense} {supply} dut_{supply} 0" for supply, sense in SENSES.items()),
+            "",
+            f"* input as a fraction of {line.input}",
             f"vfrac frac 0 pwl {pwl(line.points['frac'])}",
-            "ba a 0 v = v(vdd) * v(frac)",
+            f"ba a 0 v = v({line.input}) * v(frac)",
         ]
         guard = line.guard_points()
         if guard:
@@ -371,11 +527,12 @@ class Bench:
             text.append(self.bias_line)
         text += [f"cload x 0 {self.load:.6g}", ""]
         if line.nodeset:
-            text += ["* operating point guess from the settle run",
+            text += ["* operating point guess from an earlier run",
                      ".nodeset " + " ".join(f"v({net})={value:.6f}"
                                             for net, value in line.nodeset.items()),
                      ""]
-        text.append(".save " + " ".join(f"v({net})" for net in self.saved()))
+        text.append(".save " + " ".join([f"v({net})" for net in self.saved(line.whole)]
+                                        + self.currents))
         options = self.options
         if method:
             options = re.sub(r"method=\w+", "", options).strip() + f" method={method}"
@@ -529,8 +686,9 @@ def rest_value(waves, net, scenario):
     return float(waves[net][0])
 
 
-def check_holds(line, waves, nets, vddq, tolerance):
-    """Every powered hold must end with X at the level of A, and settled unless marked otherwise."""
+def check_holds(line, waves, nets, rail, tolerance):
+    """Every powered hold must end with X at the level of A, and settled unless marked otherwise;
+    rail is the level of X's own supply."""
     time = waves["time"]
     missing = [net for net in ["x", *nets] if net not in waves]
     if missing:
@@ -556,9 +714,142 @@ def check_holds(line, waves, nets, vddq, tolerance):
             continue
         output = waves["x"][end]
         high = phase.levels["frac"] > 0.5
-        if (high and output < 0.9 * vddq) or (not high and output > 0.1 * vddq):
+        if (high and output < 0.9 * rail) or (not high and output > 0.1 * rail):
             raise BenchError(f"{line.name}: X is {output:.3f} V at the end of '{phase.label}'"
                              f" ({phase.stop * 1e6:.3f} us), so the cell does not follow A")
+
+
+def check_same_state(line, waves, drop, fallen, rail):
+    """X at the operating point must sit on the side of half its rail where the fall of the
+    supply left it, where that rail is up. A fall that ends with X on the other side may not have
+    settled yet, so the error is a SettleError."""
+    for name, run in ((line.name, waves), (drop.name, fallen)):
+        if "x" not in run:
+            raise BenchError(f"{name}: x is missing from the results")
+    start = rest_value(waves, "x", line.name)
+    end = float(fallen["x"][-1])
+    # from a nodeset of the powered state, and even from the end of a 10 us fall, ngspice put the
+    # latch of LSUP_X1 in its other state with VDD off, where a long transient kept it in its own
+    if rail > 0 and (start > rail / 2) != (end > rail / 2):
+        raise SettleError(f"{line.name}: X is {start:.3f} V at the operating point and"
+                          f" {end:.3f} V at the end of {drop.name}, so the operating point is not"
+                          f" the state that the supply left")
+
+
+def still_current(line, waves, current, share, floor):
+    """The current at the end of the still hold, which must stay within share of its starting
+    value plus floor all through the hold."""
+    if current not in waves:
+        raise BenchError(f"{line.name}: {current} is missing from the results")
+    phases = [phase for phase in line.phases if phase.still]
+    if len(phases) != 1:
+        raise BenchError(f"{line.name} has {len(phases)} still holds, not one")
+    phase = phases[0]
+    time = waves["time"]
+    inside = (time >= phase.start) & (time <= phase.stop)
+    if inside.sum() < 2 or time[-1] < phase.stop * (1 - 1e-9):
+        raise BenchError(f"{line.name}: the results do not cover '{phase.label}'")
+    wave = waves[current][inside]
+    move = float(abs(wave - wave[0]).max())
+    allowed = share * abs(wave[0]) + floor
+    if move >= allowed:
+        raise BenchError(f"{line.name}: {current} moves by {move * 1e9:.4g} nA from"
+                         f" {wave[0] * 1e9:.4g} nA in '{phase.label}', more than"
+                         f" {allowed * 1e9:.4g} nA, so the hold ends before the state settles")
+    return float(wave[-1]), move
+
+
+@dataclass
+class OffState:
+    name: str
+    supply: str
+    high: bool
+    current: float
+    rest: float
+    x: float
+    rail: float
+    moves: dict = field(default_factory=dict)
+    current_move: float = 0.0
+
+    @property
+    def moved(self):
+        return max(self.moves, key=self.moves.get)
+
+    @property
+    def limit(self):
+        return 2 * abs(self.rest) + OFF_MARGIN
+
+    @property
+    def ratio(self):
+        return abs(self.current) / self.limit
+
+    @property
+    def distance(self):
+        """X's distance from the nearer of 0 V and its own supply."""
+        return min(abs(self.x), abs(self.x - self.rail))
+
+
+@dataclass
+class OffHold:
+    time: float
+    steps: int
+    base_step: float
+    tolerance: float
+    share: float
+    floor: float
+    growth: int = 4
+    tries: int = 3
+
+    def step(self, duration):
+        return max(self.base_step, duration / self.steps)
+
+
+def supply_off(bench, name, plan, folder, hold, rest, rail, note, nodeset=None):
+    """One state with a supply off: the fall of that supply, the operating point that the end of
+    the fall seeds, and the still hold from there, with longer falls where X has not yet reached
+    that state. plan gives the pairs of off_states for a length of fall, rest the current of the
+    pin that stays on at rest with both supplies up, and rail the level of X's own supply in this
+    state. Returns the state, both timelines and both results."""
+    supply, high = OFF[name]
+    on = other(supply)
+    falls = [hold.time * hold.growth ** count for count in range(hold.tries)]
+    for count, fall in enumerate(falls):
+        drop, line = plan(fall)[name]
+        drop.nodeset = nodeset or {}
+        fallen = bench.simulate(drop, folder, hold.step(fall), note, hold.base_step)
+        line.nodeset = end_values(drop, fallen, drop.phases[-1].label, bench.state_waves)
+        waves = bench.simulate(line, folder, hold.step(hold.time), note, hold.base_step)
+        try:
+            check_same_state(line, waves, drop, fallen, rail)
+        except SettleError as error:
+            if count + 1 == len(falls):
+                tried = ", ".join(f"{value * 1e6:g}" for value in falls)
+                raise BenchError(f"{error}, after falls of {tried} us") from None
+            note(f"{error}; running {drop.name} again with a fall of {falls[count + 1] * 1e6:g} us")
+            continue
+        break
+    moves = check_still(line, waves, bench.settle_waves + ["x"], hold.tolerance)
+    current, move = still_current(line, waves, f"i({SENSES[on]})", hold.share, hold.floor)
+    state = OffState(name, on, high, current, rest, float(waves["x"][-1]), rail, moves, move)
+    return state, (drop, line), (fallen, waves)
+
+
+def off_worst(states):
+    """The states of the largest current ratio and of X farthest from a rail."""
+    if not states:
+        raise BenchError("no supply-off state to measure")
+    for state in states:
+        for name in ("current", "rest", "x", "rail"):
+            if not math.isfinite(getattr(state, name)):
+                raise BenchError(f"{state.name}: {name} is not a number")
+    ratio = states[0]
+    distance = states[0]
+    for state in states[1:]:
+        if state.ratio > ratio.ratio:
+            ratio = state
+        if state.distance > distance.distance:
+            distance = state
+    return ratio, distance
 
 
 def settled_sequence(name, holds, simulate, check, note):
@@ -638,14 +929,15 @@ def log_writer(path):
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(description="1.2 V device stress of a level-up shifter")
+    parser = argparse.ArgumentParser(description="1.2 V device stress of a level shifter")
     parser.add_argument("--cell", required=True)
+    parser.add_argument("--circuit", choices=sorted(CIRCUITS), default="lsup")
     parser.add_argument("--schematic", type=Path, required=True)
     parser.add_argument("--bias", type=Path)
     parser.add_argument("--bias-cell", default="LSBIAS_X1")
     parser.add_argument("--load", default="10f")
-    parser.add_argument("--settle-nets", default="INT1,INT2,M1,M2")
-    parser.add_argument("--rest-nets", default="INT1,INT2")
+    parser.add_argument("--settle-nets")
+    parser.add_argument("--rest-nets")
     parser.add_argument("--min-hold", default="10u")
     parser.add_argument("--settle-hold", default="200u")
     parser.add_argument("--settle-growth", type=int, default=4)
@@ -655,6 +947,11 @@ def arguments(argv):
     # so in about 4 us, so 5 us shows most of the offset where 2 us would show 40 percent of it
     parser.add_argument("--still-time", default="5u")
     parser.add_argument("--still-tolerance", default="1m")
+    parser.add_argument("--off-hold", default="1m")
+    parser.add_argument("--off-tolerance", default="1m")
+    # a fraction of the current at the start of the hold
+    parser.add_argument("--off-current-tolerance", default="0.05")
+    parser.add_argument("--off-current-floor", default="1p")
     parser.add_argument("--edge-step", default="10p")
     parser.add_argument("--fine-step", default="2p")
     parser.add_argument("--edge-window", default="2n")
@@ -668,7 +965,9 @@ def arguments(argv):
 
 def run(argv):
     options = arguments(argv)
+    circuit = CIRCUITS[options.circuit]
     folder, vdd, vddq, corner = signoff_corner()
+    rail = {"vdd": vdd, "vddq": vddq}[other(circuit.input)]
     tolerance = spice_number(options.settle_tolerance)
     min_hold = spice_number(options.min_hold)
     steps = [spice_number(value) for value in (options.edge_step, options.fine_step,
@@ -677,10 +976,19 @@ def run(argv):
     settle_hold = spice_number(options.settle_hold)
     still = spice_number(options.still_time)
     still_tolerance = spice_number(options.still_tolerance)
-    rest_nets = [net for net in options.rest_nets.split(",") if net]
-    if len(rest_nets) != 2:
-        raise BenchError(f"--rest-nets needs two nets, one for A low and one for A high,"
-                         f" not {options.rest_nets!r}")
+    off_hold = spice_number(options.off_hold)
+    off_tolerance = spice_number(options.off_tolerance)
+    current_share = spice_number(options.off_current_tolerance)
+    current_floor = spice_number(options.off_current_floor)
+    if min(off_hold, off_tolerance, current_floor) <= 0 or current_share < 0:
+        raise BenchError("--off-hold, --off-tolerance and --off-current-floor must be positive,"
+                         " --off-current-tolerance at least 0")
+    settle_nets = circuit.settle_nets if options.settle_nets is None else options.settle_nets
+    rest_text = circuit.rest_nets if options.rest_nets is None else options.rest_nets
+    rest_nets = [] if rest_text == "none" else [net for net in rest_text.split(",") if net]
+    if len(rest_nets) not in (0, 2) or (not rest_nets and rest_text != "none"):
+        raise BenchError(f"--rest-nets needs two nets, one for A low and one for A high, or none,"
+                         f" not {rest_text!r}")
     if options.settle_growth < 2 or options.settle_tries < 1 or options.hold_steps < 1:
         raise BenchError("--settle-growth must be at least 2, --settle-tries and --hold-steps"
                          " at least 1")
@@ -688,10 +996,12 @@ def run(argv):
     bench = Bench(Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST")),
                   options.schematic, options.cell, options.bias, options.bias_cell,
                   spice_number(options.load),
-                  [net for net in options.settle_nets.split(",") if net], options.spiceinit,
+                  [net for net in settle_nets.split(",") if net], options.spiceinit,
                   options.spice_options, rest_nets, spice_number(options.stall_step))
     note = log_writer(folder / "stress.log")
     note(f"stress bench of {options.cell} at {corner}, VDD {vdd:g} V, VDDQ {vddq:g} V")
+    note(f"circuit {options.circuit}, A at {circuit.input.upper()},"
+         f" X at {other(circuit.input).upper()}")
     note(f"cell netlist {bench.netlist} {title(bench.netlist)}")
     note(f"cell schematic {bench.schematic} {title(bench.schematic)}")
     note(f"bias netlist {bench.bias} {title(bench.bias)}" if bench.bias else
@@ -705,7 +1015,7 @@ def run(argv):
              f" {options.cell}: {', '.join(bench.unwatched)}")
 
     def plan(hold_up=min_hold, hold_state=min_hold, settle=settle_hold):
-        made = scenarios(vdd, vddq, hold_up, hold_state, steps, settle, still)
+        made = circuit.scenarios(vdd, vddq, hold_up, hold_state, steps, settle, still)
         return {line.name: line for line in made}
 
     started = clock.monotonic()
@@ -715,7 +1025,7 @@ def run(argv):
     def settle_run(name, hold):
         line = plan(settle=hold)[name]
         waves = bench.simulate(line, folder, hold / 400, note, max_step)
-        check_holds(line, waves, [], vddq, tolerance)
+        check_holds(line, waves, [], rail, tolerance)
         runs[name], lines[name] = waves, line
 
     def rest_run(name):
@@ -727,7 +1037,7 @@ def run(argv):
         note(f"{name}: nodeset from the end of '{label}' in {source}: {values}")
         waves = bench.simulate(line, folder, max_step, note)
         moves = check_still(line, waves, bench.settle_waves, still_tolerance)
-        check_holds(line, waves, bench.settle_waves, vddq, tolerance)
+        check_holds(line, waves, bench.settle_waves, rail, tolerance)
         runs[name], lines[name] = waves, line
         largest = max(moves, key=moves.get)
         values = ", ".join(f"{net} {waves[net][0]:.6f} V" for net in bench.settle_waves)
@@ -797,9 +1107,9 @@ def run(argv):
     factors = [options.settle_growth ** count for count in range(options.settle_tries)]
 
     def check(line, waves):
-        check_holds(line, waves, bench.settle_waves, vddq, tolerance)
+        check_holds(line, waves, bench.settle_waves, rail, tolerance)
 
-    for name in SEQUENCES:
+    for name in circuit.sequences:
         def simulate(up, state, name=name):
             line = plan(up, state)[name]
             step = max(max_step, min(up, state) / options.hold_steps)
@@ -812,7 +1122,44 @@ def run(argv):
         factor = factors[count]
         note(f"{name}: holds of {hold_up * factor * 1e6:g} us and {hold_state * factor * 1e6:g} us,"
              f" run {count + 1} of at most {len(factors)}")
-    order = SETTLE + tuple(REST) + SEQUENCES
+
+    # supply-off states, each from an operating point seeded by the end of its supply's fall
+    rest_of = {False: "rest_low", True: "rest_high"}
+    leakage = {}
+    for high, name in rest_of.items():
+        leakage[high] = {supply: rest_value(runs[name], current, name)
+                         for supply, current in zip(SENSES, bench.currents)}
+        note(f"leakage at rest with A {'high' if high else 'low'}:"
+             f" VDD pin {leakage[high]['vdd'] * 1e9:.4f} nA,"
+             f" VDDQ pin {leakage[high]['vddq'] * 1e9:.4f} nA")
+    output = other(circuit.input)
+    hold = OffHold(off_hold, options.hold_steps, max_step, off_tolerance, current_share,
+                   current_floor, options.settle_growth, options.settle_tries)
+
+    def pairs(fall):
+        made = off_states(vdd, vddq, steps, circuit.input, off_hold, fall)
+        return {line.name: (drop, line) for drop, line in made}
+
+    off = []
+    for name, (supply, high) in OFF.items():
+        state, (drop, line), (fallen, waves) = supply_off(
+            bench, name, pairs, folder, hold, leakage[high][other(supply)],
+            0.0 if supply == output else rail, note, lines[rest_of[high]].nodeset)
+        runs[drop.name], runs[line.name] = fallen, waves
+        lines[drop.name], lines[line.name] = drop, line
+        off.append(state)
+        fall = drop.phases[-1].stop - drop.phases[-1].start
+        note(f"{drop.name}: {supply.upper()} held off for {fall * 1e6:g} us after its fall")
+        note(f"{line.name}: {supply.upper()} off, A {'high' if high else 'low'} before,"
+             f" {state.supply.upper()} pin {state.current * 1e9:.4f} nA against"
+             f" {state.limit * 1e9:.4f} nA (ratio {state.ratio:.4f}), X {state.x:.4f} V,"
+             f" {state.distance:.4f} V from its rail; over {off_hold * 1e6:g} us {state.moved}"
+             f" moves {state.moves[state.moved] * 1e3:.4f} mV and the current"
+             f" {state.current_move * 1e9:.4g} nA")
+    worst_ratio, worst_rail = off_worst(off)
+
+    order = SETTLE + tuple(REST) + circuit.sequences
+    order += tuple(name for pair in FALLS.items() for name in pair[::-1])
     runs = {name: runs[name] for name in order}
     lines = {name: lines[name] for name in order}
     for name, line in lines.items():
@@ -839,14 +1186,25 @@ def run(argv):
              f"  {phase_at(lines[peak.scenario], peak.time, steps[2])}")
     summary = (f"worst: {top.device} |v{top.pair}| = {top.value:.4f} V in {top.scenario} at"
                f" {top.time * 1e6:.6f} us ({phase_at(lines[top.scenario], top.time, steps[2])})")
-    figures.insert(0, ("lv_max_v", top.value))
+    junction, _ = junction_max(devices, runs)
+    joined = (f"worst junction: {junction.device} |v{junction.pair}| = {junction.value:.4f} V in"
+              f" {junction.scenario} at {junction.time * 1e6:.6f} us"
+              f" ({phase_at(lines[junction.scenario], junction.time, steps[2])})")
+    off_summary = (f"supply off: largest current ratio {worst_ratio.ratio:.4f} in"
+                   f" {worst_ratio.name}, X farthest from its rail by {worst_rail.distance:.4f} V"
+                   f" in {worst_rail.name}")
+    figures = [("lv_max_v", top.value), ("junction_max_v", junction.value), *figures,
+               ("off_current_ratio", worst_ratio.ratio), ("x_off_rail_v", worst_rail.distance)]
     note()
     note(summary)
+    note(joined)
+    note(off_summary)
     for name, value in figures:
         note(figure_line(value, name))
     print(f"stress {options.cell} at {corner}, bias netlist {bench.bias or 'none'},"
           f" log {folder / 'stress.log'}", file=sys.stderr)
-    print(summary, file=sys.stderr)
+    for line in (summary, joined, off_summary):
+        print(line, file=sys.stderr)
     return figures
 
 

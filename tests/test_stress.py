@@ -605,7 +605,8 @@ def test_bench_prints_figure_and_log(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr()
     assert out.out.splitlines()[0].startswith("lv_max_v = ")
     figures = printed(out.out)
-    assert list(figures) == ["lv_max_v", "lsdr1_rest_v", "lsdr2_rest_v"]
+    assert list(figures) == ["lv_max_v", "junction_max_v", "lsdr1_rest_v", "lsdr2_rest_v",
+                             "off_current_ratio", "x_off_rail_v"]
     assert 1.1 < figures["lv_max_v"] < LIMIT
     assert figures["lsdr1_rest_v"] == pytest.approx(3.3, abs=0.01)
     assert figures["lsdr2_rest_v"] == pytest.approx(3.3, abs=0.01)
@@ -641,7 +642,8 @@ def test_bench_holds_the_bias_cell_on_the_cell_vdd(tmp_path, monkeypatch, capsys
     assert f"bias netlist {bias}" in (run / "stress.log").read_text()
     deck = (run / "stress_vdd_off.sp").read_text()
     assert "xbias vbias vdd vddq vss LSBIAS_X1" in deck.splitlines()
-    assert "xdut a vbias x vdd vddq vss LSUP_X1" in deck.splitlines()
+    assert "xdut a vbias x dut_vdd dut_vddq vss LSUP_X1" in deck.splitlines()
+    assert "vdut_vdd vdd dut_vdd 0" in deck.splitlines()
     assert "ba a 0 v = v(vdd) * v(frac)" in deck.splitlines()
 
 
@@ -1234,7 +1236,8 @@ def test_settle_hold_grows_until_int_settles(tmp_path, monkeypatch, capsys):
     bench_environment(monkeypatch, tmp_path, CASES / "stress_still.spice")
     assert stress.main(GROWING + ["--settle-tries", "2"]) == 0
     figures = printed(capsys.readouterr().out)
-    assert list(figures) == ["lv_max_v", "int_rest_v", "lsdr2_rest_v"]
+    assert list(figures) == ["lv_max_v", "junction_max_v", "int_rest_v", "lsdr2_rest_v",
+                             "off_current_ratio", "x_off_rail_v"]
     assert figures["int_rest_v"] == pytest.approx(1.65, abs=1e-4)
     log = (tmp_path / "run" / "stress.log").read_text()
     # the RC node of the deck is 24 mV short of rest 40 us after power-up
