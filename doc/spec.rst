@@ -171,6 +171,41 @@ A core may switch A as soon as VDD is up, while VBIAS still moves after its rise
 
 Every one of INT1, INT2, M1 and M2 that the schematic of LSUP_X1 holds must keep its name in the netlist under test, so a label lost in the layout fails the bench. A net that a fault copy removes from the schematic and the layout alike is not watched, and the bench log names it.
 
+The bench also prints junction_max_v, the largest \|Vdb\| or \|Vsb\| of any 1.2 V device over the whole bench, and its log names the device, pair, scenario and time. The junction of N4 at INT2 carries INT at rest and the spike above it: 1.8255, 1.6327 and 2.0078 V at the typical, slow and fast corners (``signoff sim signoff/ucross.toml stress_lsup_x1`` at commit 99e2db9; Magic's netlist puts the source of N4, its X3, at INT2). The kit's lv model cards give VDB_MAX and VSB_MAX of 1.6 V, which is no usable junction rating (Design review findings, finding 23), so the figure has no row yet.
+
+Supply-off states
+~~~~~~~~~~~~~~~~~
+
+The stress program measures every cell it runs in the four states with one supply off: VDD off with VDDQ up and VDDQ off with VDD up, each after A low and after A high. The cell's own VDD and VDDQ pins are fed through 0 V sources, while LSBIAS_X1 stays on the plain supplies, so the bias cell's current is not counted. Each state takes two runs. In the first the supply falls in 2 us from the rest state and stays off for 1 ms. The end of that run is the nodeset of the operating point of the second, which has the supply off and A static from the start and then holds that state for 1 ms. Every watched net and X must move by less than 1 mV over the hold, and the current by less than 5 percent of its value plus 1 pA, or the bench gives no figure. Where X's supply is up, X at the operating point must also lie on the same side of half its rail as at the end of the fall. If it does not, the fall runs again for 4 and then 16 ms before the bench gives up. This check is needed because from the powered state, and from the end of a fall of 10 us, ngspice put the latch of LSUP_X1 in its other state with VDD off, although a transient of 10 ms kept it in its own.
+
+The current of each state is held to twice the current of the same pin at rest with both supplies up and the same A, plus 1 nA, and off_current_ratio is the largest ratio of the four, at most 1. x_off_rail_v is the largest distance of X at the end of a hold from the nearer of 0 V and the level of its own supply in that state, at most 0.1 V. The log gives the current, limit and X of each state and the leakage of both pins at rest.
+
+.. list-table:: Supply-off figures of stress_lsup_x1 on the extracted cells (``signoff sim`` at commit 99e2db9)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - off_current_ratio, worst state
+     - 0.1361, VDDQ off after A low
+     - 0.2293, VDDQ off after A high
+     - 0.3171, VDDQ off after A low
+   * - x_off_rail_v (V)
+     - 0.000000
+     - 0.000000
+     - 0.000000
+   * - VDD pin at rest, A low and A high (nA)
+     - 0.151, 0.105
+     - 0.097, 0.402
+     - 0.641, 0.320
+   * - VDDQ pin at rest, A low and A high (nA)
+     - 0.053, 0.053
+     - 0.458, 0.432
+     - 0.016, 0.015
+
+With VDD off the latch of LSUP_X1 keeps the state that A left, and X stays at VDDQ after A high or at 0 V after A low. With VDDQ off X sits at 0 V.
+
 The table below compares the two-diode bias with LSBIAS_X1 as it stood before the early edges of the stress bench, with its whole decap on VDD. The split of that decap is compared under LSBIAS_X1.
 
 .. list-table:: LSUP_X1 with the two-diode bias and with LSBIAS_X1 before the early edges
@@ -212,6 +247,46 @@ The table below compares the two-diode bias with LSBIAS_X1 as it stood before th
      - 0.877
      - 0.471
      - as the row above
+
+LSDN_X1
+-------
+
+LSDN_X1 is the NMOS-only level-down shifter of Fig. 5(b) of the paper. An sg13_hv inverter on VDDQ makes A_N from A. NUP, an sg13_hv_nmos with its drain on VDD and its gate on A, pulls the middle node Y up, and NDN, with its gate on A_N, pulls it down. Two 1.2 V inverters buffer Y to X through Y_N, and a weak 1.2 V keeper, XMNK and XMPK with their gates on Y_N, holds Y when VDDQ is off.
+
+Stress
+~~~~~~
+
+The stress program runs LSDN_X1 with its own table (``--circuit lsdn``). A swings to VDDQ, edges of A take 10 and 20 ps, and A toggles in bursts at 50 MHz with 1 ns edges, at 250 MHz with 100 ps edges and at 1000 MHz with 20 ps and with 10 ps edges. The table holds both power-up orders and each supply falling and coming back, with A switched while VDD is off and set low while VDDQ is off, so that NDN must turn Y against the keeper as VDDQ returns. The watched nets are Y and Y_N, and the table gives no rest figures and has no VBIAS and no early edges. Until the layout exists the bench runs on the schematic (``signoff sim signoff/ucross.toml stress_lsdn_x1 --schematic`` at commit 99e2db9).
+
+.. list-table:: stress_lsdn_x1 on the schematic
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - lv_max_v (V)
+     - 1.306874
+     - 1.188383
+     - 1.420029
+   * - junction_max_v (V)
+     - 1.306874
+     - 1.188383
+     - 1.420029
+   * - off_current_ratio, worst state
+     - 0.1369, VDDQ off after A low
+     - 0.3199, VDDQ off after A low
+     - 0.2301, VDDQ off after A low
+   * - x_off_rail_v (V)
+     - 0.000000
+     - 0.000001
+     - 0.000000
+   * - VDD pin at rest, A low and A high (nA)
+     - 0.189, 0.147
+     - 0.888, 0.841
+     - 0.426, 0.204
+
+The largest stress is on XMN1, whose drain Y_N overshoots VDD on the 10 ps edges of the 1000 MHz burst. With VDDQ off the keeper holds Y at the rail that A left, and the cell draws the same current from VDD as at rest. At the typical corner after A low that is 0.1885 nA, which equals the sum of each device's current from VDD in a one-point run of the device alone at its bias (tests/test_stress_supply.py). The off devices XMN1 and XMPK leak 10.6 pA of it and XMP2 74 pA, and the gates of XMNK, XMN2 and XMP1, which are on, draw 104 pA. A copy without the keeper (tests/faults/no_keeper.patch) settles with Y at 0.68 V and draws 7.13 uA from VDD, a ratio of about 5000 against its limit. Its X still sits at VDD, although it was low before VDDQ went off, so x_off_rail_v does not see that fault.
 
 LSBIAS_X1
 ---------

@@ -10,6 +10,7 @@ The level-up shifter LSUP_X1 is a port of the protected shifter of Fig. 6 of "Le
 |---|---|---|---|
 | LSUP_X1 | level-up shifter, X = A, A at VDD, X at VDDQ | VDD, VDDQ, VSS, VBIAS | schematic, layout, LEF, extraction, Liberty, Verilog, stress bench, benches kit and lowvdd against sg13g2_LevelUp |
 | LSBIAS_X1 | clamp gate bias for up to 8 LSUP inputs | VDD, VDDQ, VSS, VBIAS | schematic, layout, LEF, extraction, Liberty, Verilog, bench lsbias |
+| LSDN_X1 | level-down shifter, X = A, A at VDDQ, X at VDD | VDD, VDDQ, VSS | schematic, stress bench on the schematic |
 
 Every cell still to be built, and every view, bench and check still missing, is listed with its reason in signoff/pending, which CI prints.
 
