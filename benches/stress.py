@@ -10,8 +10,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from stresslib import (GROUND, BenchError, ConvergenceError, instance_line,  # noqa: E402
-                       junction_max, kit_subckts, lv_devices, lv_max, netlist_cell, read_netlist, run_ngspice,
-                       spice_number)
+                       junction_max, kit_subckts, lv_devices, lv_max, netlist_cell, read_netlist,
+                       run_ngspice, spice_number)
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("vdd", "vddq", "frac")
@@ -61,6 +61,7 @@ class Timeline:
     edge_window: float
     input: str = "vdd"
     whole: bool = False
+    sensed: bool = False
     time: float = 0.0
     points: dict = field(default_factory=lambda: {source: [(0.0, 0.0)] for source in SOURCES})
     guards: list = field(default_factory=list)
@@ -177,6 +178,7 @@ def settle_and_rest(timeline, settle_hold, still, edge):
     # the first edge after a long hold, from the rest state
     for name, high in (("rest_low", False), ("rest_high", True)):
         line = timeline(name)
+        line.sensed = True
         line.rest(high)
         line.hold(still, f"hold A {'high' if high else 'low'} from the operating point", still=True)
         line.edge(not high, edge)
@@ -384,11 +386,11 @@ def off_states(vdd, vddq, steps, source, hold, fall=None):
     operating point of the state, which is then held still."""
     made = []
     for name, (supply, high) in OFF.items():
-        drop = Timeline(FALLS[name], vdd, vddq, *steps, input=source, whole=True)
+        drop = Timeline(FALLS[name], vdd, vddq, *steps, input=source, whole=True, sensed=True)
         drop.rest(high)
         drop.ramp(supply, False, 2e-6)
         drop.hold(hold if fall is None else fall)
-        line = Timeline(name, vdd, vddq, *steps, input=source, whole=True)
+        line = Timeline(name, vdd, vddq, *steps, input=source, whole=True, sensed=True)
         line.rest(high, off=supply)
         line.hold(hold, f"hold {supply.upper()} off from the operating point, A"
                         f" {'high' if high else 'low'} before", check=False, still=True)
@@ -436,6 +438,7 @@ class Bench:
         if "vbias" in ports:
             nets["vbias"] = "vbias"
         self.dut_line = instance_line("xdut", self.dut, nets)
+        self.plain_line = instance_line("xdut", self.dut, nets | {"vdd": "vdd", "vddq": "vddq"})
         self.devices = lv_devices(subckts, self.cell, "xdut", nets, kit)
         if not self.devices:
             raise BenchError(f"{self.cell} in {self.netlist} holds no 1.2 V device")
@@ -487,14 +490,15 @@ class Bench:
             raise BenchError(f"schematic {self.schematic} holds no .subckt {self.cell}")
         return nets_of(subckts[self.cell.lower()])
 
-    def saved(self, whole=False):
-        nets = {"vdd", "vddq", "a", "x", "vss", "dut_vdd", "dut_vddq"}
+    def saved(self, whole=False, sensed=True):
+        nets = {"vdd", "vddq", "a", "x", "vss"}
         if self.bias_line:
             nets.add("vbias")
         nets.update(self.settle_waves + self.rest_waves + (self.state_waves if whole else []))
         for device in self.devices + self.bias_devices:
             nets.update(net for net in device.nodes.values() if net != "0")
-        return sorted(nets)
+        pins = {f"dut_{supply}" for supply in SENSES}
+        return sorted(nets | pins if sensed else nets - pins)
 
     def deck(self, line, max_step, method=None):
         """The ngspice deck of one timeline."""
@@ -510,9 +514,12 @@ class Bench:
             f"vvdd vdd 0 pwl {pwl(line.points['vdd'])}",
             f"vvddq vddq 0 pwl {pwl(line.points['vddq'])}",
             "",
-            "* the cell's own supply pins, apart from the bias cell's",
-            *(f"{sense} {supply} dut_{supply} 0" for supply, sense in SENSES.items()),
-            "",
+        ]
+        if line.sensed:
+            text += ["* the cell's own supply pins, apart from the bias cell's",
+                     *(f"{sense} {supply} dut_{supply} 0" for supply, sense in SENSES.items()),
+                     ""]
+        text += [
             f"* input as a fraction of {line.input}",
             f"vfrac frac 0 pwl {pwl(line.points['frac'])}",
             f"ba a 0 v = v({line.input}) * v(frac)",
@@ -522,7 +529,7 @@ class Bench:
             text += ["",
                      "* breakpoints that bound the time step on edges and ramps",
                      f"vguard guard 0 pwl {pwl(guard)}"]
-        text += ["", "* cells", self.dut_line]
+        text += ["", "* cells", self.dut_line if line.sensed else self.plain_line]
         if self.bias_line:
             text.append(self.bias_line)
         text += [f"cload x 0 {self.load:.6g}", ""]
@@ -531,8 +538,8 @@ class Bench:
                      ".nodeset " + " ".join(f"v({net})={value:.6f}"
                                             for net, value in line.nodeset.items()),
                      ""]
-        text.append(".save " + " ".join([f"v({net})" for net in self.saved(line.whole)]
-                                        + self.currents))
+        saved = [f"v({net})" for net in self.saved(line.whole, line.sensed)]
+        text.append(".save " + " ".join(saved + (self.currents if line.sensed else [])))
         options = self.options
         if method:
             options = re.sub(r"method=\w+", "", options).strip() + f" method={method}"
@@ -562,7 +569,7 @@ class Bench:
         for count, (step, method) in enumerate(runs):
             deck.write_text(self.deck(line, step, method))
             try:
-                return run_ngspice(deck, folder, self.spiceinit, stop_time=line.time)
+                waves = run_ngspice(deck, folder, self.spiceinit, stop_time=line.time)
             except ConvergenceError as error:
                 if count + 1 == len(runs):
                     raise
@@ -572,6 +579,14 @@ class Bench:
                      f" {step * 1e9:.4g} ns{with_method}")
                 log = folder / f"stress_{line.name}.log"
                 log.rename(folder / f"stress_{line.name}_run{count + 1}.log")
+                continue
+            # only the runs that read currents hold the sense sources, because in the early runs
+            # of LSUP_X1 they moved the time steps enough to shift lv_max_v by 0.4 mV; elsewhere
+            # the cell's pins are the supplies themselves
+            if not line.sensed:
+                for supply in SENSES:
+                    waves[f"dut_{supply}"] = waves[supply]
+            return waves
 
 
 def settle_times(waves, nets, start, stop, rest, tolerance):

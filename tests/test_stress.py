@@ -642,9 +642,14 @@ def test_bench_holds_the_bias_cell_on_the_cell_vdd(tmp_path, monkeypatch, capsys
     assert f"bias netlist {bias}" in (run / "stress.log").read_text()
     deck = (run / "stress_vdd_off.sp").read_text()
     assert "xbias vbias vdd vddq vss LSBIAS_X1" in deck.splitlines()
-    assert "xdut a vbias x dut_vdd dut_vddq vss LSUP_X1" in deck.splitlines()
-    assert "vdut_vdd vdd dut_vdd 0" in deck.splitlines()
+    assert "xdut a vbias x vdd vddq vss LSUP_X1" in deck.splitlines()
     assert "ba a 0 v = v(vdd) * v(frac)" in deck.splitlines()
+
+    # a run that reads the cell's currents feeds its pins alone through the sense sources
+    deck = (run / "stress_off_vdd_low.sp").read_text().splitlines()
+    assert "xbias vbias vdd vddq vss LSBIAS_X1" in deck
+    assert "xdut a vbias x dut_vdd dut_vddq vss LSUP_X1" in deck
+    assert "vdut_vdd vdd dut_vdd 0" in deck and "vdut_vddq vddq dut_vddq 0" in deck
 
 
 def stalling_ngspice(folder, monkeypatch, stalls):

@@ -291,17 +291,37 @@ def test_lsdn_deck_takes_a_from_vddq_and_senses_the_cell_pins(tmp_path):
     bench = lsdn_bench(tmp_path)
     assert not bench.bias_line and bench.settle_waves == ["xdut.y", "xdut.y_n"]
     assert bench.state_waves == ["xdut.a_n", "xdut.y", "xdut.y_n", "x"]
-    deck = bench.deck(lsdn_plan()["vdd_off"], 150e-9).splitlines()
+    plan = lsdn_plan()
+    deck = bench.deck(plan["vdd_off"], 150e-9).splitlines()
+    assert "ba a 0 v = v(vddq) * v(frac)" in deck and "xdut a x vdd vddq vss LSDN_X1" in deck
+    saved = next(line for line in deck if line.startswith(".save "))
+    assert "i(vdut_vdd)" not in saved and "v(xdut.a_n)" not in saved
+    assert not any(line.startswith("vdut_") for line in deck)
+
+    # the rest runs read the currents of the cell's pins
+    deck = bench.deck(plan["rest_low"], 150e-9).splitlines()
     for line in ("ba a 0 v = v(vddq) * v(frac)", "vdut_vdd vdd dut_vdd 0",
                  "vdut_vddq vddq dut_vddq 0", "xdut a x dut_vdd dut_vddq vss LSDN_X1"):
         assert line in deck
     saved = next(line for line in deck if line.startswith(".save "))
     assert saved.endswith("i(vdut_vdd) i(vdut_vddq)") and "v(xdut.a_n)" not in saved
 
-    # the runs of a supply-off state keep every net, to seed an operating point
+    # the runs of a supply-off state keep every net too, to seed an operating point
     deck = bench.deck(off_line(), 150e-9).splitlines()
     saved = next(line for line in deck if line.startswith(".save "))
-    assert "v(xdut.a_n)" in saved and "v(x)" in saved
+    assert "v(xdut.a_n)" in saved and "v(x)" in saved and "i(vdut_vddq)" in saved
+
+
+def test_runs_without_sense_sources_read_the_supplies_at_the_pins(tmp_path):
+    bench = lsdn_bench(tmp_path)
+    line = lsdn_plan()["vdd_first"]
+    line.points = {"vdd": [(0.0, 1.2)], "vddq": [(0.0, 3.3)], "frac": [(0.0, 0.0)]}
+    line.phases, line.guards, line.time = [], [], 0.0
+    line.hold(1e-9, check=False)
+    run = bench.simulate(line, tmp_path, 1e-10, print)
+    assert list(run["dut_vdd"]) == list(run["vdd"]) and list(run["dut_vddq"]) == list(run["vddq"])
+    top, _ = lv_max(bench.devices, {"vdd_first": run})
+    assert top.value == pytest.approx(1.2, abs=1e-3)
 
 
 def test_lsdn_follows_a_at_the_vdd_rail():
