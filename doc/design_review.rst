@@ -106,12 +106,12 @@ The design review of the architecture looked for failures in ordinary operation,
      - With VDDQ off and VDD up, A and A_N of LSDN_X1 both sit at 0 V, NUP and NDN are off and Y floats. Leakage took Y of the review's sketch from 0 to 0.69 V in 1 ms at tt 25 C, where the first inverter drew 13 uA. No device is overstressed, so the stress row passes.
      - high
      - A weak keeper on Y (XMNK and XMPK, 0.15/0.5 um, gates on Y_N). The stress program measures, in each state with one supply off, the current from the supply that stays on and X against its rail, for every cell it runs.
-     - off_current_ratio and x_off_rail_v of stress_lsdn_x1 on the schematic and of stress_lsup_x1 at the three corners (``signoff sim`` at commit 99e2db9, in the specification under Supply-off states). tests/test_stress_supply.py holds the ratio just inside and past its limit, the VDDQ-off current of LSDN_X1 against each device alone at its bias, and tests/faults/no_keeper.patch on a copy of the schematic, where Y settles at 0.68 V and the cell draws 7.13 uA from VDD. The rows of the two figures are not in the configuration yet.
+     - off_current_ratio and x_off_rail_v of stress_lsdn_x1 on the schematic and of stress_lsup_x1 at the three corners (``signoff sim`` at commit 426673f, in the specification under Supply-off states). tests/test_stress_supply.py holds the ratio just inside and past its limit, the VDDQ-off current of LSDN_X1 against each device alone at its bias, and tests/faults/no_keeper.patch on a copy of the schematic, where Y settles at 0.68 V and the cell draws 7.13 uA from VDD. The rows of the two figures are not in the configuration yet.
    * - 23
      - The drain of N3 and of N4 sits at INT, so its junction to the bulk carries INT and the spike above it, up to 2.0 V at the fast corner, while lv_max_v takes the gate pairs and drain-source only. The kit's lv model cards give VDB_MAX and VSB_MAX of 1.6 V, the value that its hv cards give for devices whose drains sit at 3.3 V in the kit's IO cells.
      - medium
      - The stress program prints junction_max_v, the largest drain-bulk or source-bulk magnitude of any 1.2 V device over the whole bench, beside lv_max_v, and names the device, pair and time in its log.
-     - junction_max_v of stress_lsup_x1: 1.8255, 1.6327 and 2.0078 V at the typical, slow and fast corners, each on N4 at INT2 (``signoff sim`` at commit 99e2db9). tests/test_stress_supply.py holds the worst junction of two devices and of two pairs in both orders. The figure has no row yet, and the plan keeps it open until a junction rating is found or INT at rest is brought to 1.6 V.
+     - junction_max_v of stress_lsup_x1: 1.8255, 1.6327 and 2.0078 V at the typical, slow and fast corners, each on N4 at INT2 (``signoff sim`` at commit 426673f). tests/test_stress_supply.py holds the worst junction of two devices and of two pairs in both orders. The figure has no row yet, and the plan keeps it open until a junction rating is found or INT at rest is brought to 1.6 V.
    * - case 2
      - Second-review case 2: stress and INT were never checked at high supply. At VDD 1.32 V and -40 C the diode-referenced bias raised INT above 2.0 V and N3 over the limit.
      - high

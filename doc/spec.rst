@@ -171,7 +171,7 @@ A core may switch A as soon as VDD is up, while VBIAS still moves after its rise
 
 Every one of INT1, INT2, M1 and M2 that the schematic of LSUP_X1 holds must keep its name in the netlist under test, so a label lost in the layout fails the bench. A net that a fault copy removes from the schematic and the layout alike is not watched, and the bench log names it.
 
-The bench also prints junction_max_v, the largest \|Vdb\| or \|Vsb\| of any 1.2 V device over the whole bench, and its log names the device, pair, scenario and time. The junction of N4 at INT2 carries INT at rest and the spike above it: 1.8255, 1.6327 and 2.0078 V at the typical, slow and fast corners (``signoff sim signoff/ucross.toml stress_lsup_x1`` at commit 99e2db9; Magic's netlist puts the source of N4, its X3, at INT2). The kit's lv model cards give VDB_MAX and VSB_MAX of 1.6 V, which is no usable junction rating (Design review findings, finding 23), so the figure has no row yet.
+The bench also prints junction_max_v, the largest \|Vdb\| or \|Vsb\| of any 1.2 V device over the whole bench, and its log names the device, pair, scenario and time. The junction of N4 at INT2 carries INT at rest and the spike above it: 1.8255, 1.6327 and 2.0078 V at the typical, slow and fast corners (``signoff sim signoff/ucross.toml stress_lsup_x1`` at commit 426673f; Magic's netlist puts the source of N4, its X3, at INT2). The kit's lv model cards give VDB_MAX and VSB_MAX of 1.6 V, which is no usable junction rating (Design review findings, finding 23), so the figure has no row yet.
 
 Supply-off states
 ~~~~~~~~~~~~~~~~~
@@ -180,7 +180,7 @@ The stress program measures every cell it runs in the four states with one suppl
 
 The current of each state is held to twice the current of the same pin at rest with both supplies up and the same A, plus 1 nA, and off_current_ratio is the largest ratio of the four, at most 1. x_off_rail_v is the largest distance of X at the end of a hold from the nearer of 0 V and the level of its own supply in that state, at most 0.1 V. The log gives the current, limit and X of each state and the leakage of both pins at rest.
 
-.. list-table:: Supply-off figures of stress_lsup_x1 on the extracted cells (``signoff sim`` at commit 99e2db9)
+.. list-table:: Supply-off figures of stress_lsup_x1 on the extracted cells (``signoff sim`` at commit 426673f)
    :header-rows: 1
 
    * - Figure
@@ -256,7 +256,7 @@ LSDN_X1 is the NMOS-only level-down shifter of Fig. 5(b) of the paper. An sg13_h
 Stress
 ~~~~~~
 
-The stress program runs LSDN_X1 with its own table (``--circuit lsdn``). A swings to VDDQ, edges of A take 10 and 20 ps, and A toggles in bursts at 50 MHz with 1 ns edges, at 250 MHz with 100 ps edges and at 1000 MHz with 20 ps and with 10 ps edges. The table holds both power-up orders and each supply falling and coming back, with A switched while VDD is off and set low while VDDQ is off, so that NDN must turn Y against the keeper as VDDQ returns. The watched nets are Y and Y_N, and the table gives no rest figures and has no VBIAS and no early edges. Until the layout exists the bench runs on the schematic (``signoff sim signoff/ucross.toml stress_lsdn_x1 --schematic`` at commit 99e2db9).
+The stress program runs LSDN_X1 with its own table (``--circuit lsdn``). A swings to VDDQ, edges of A take 10 and 20 ps, and A toggles in bursts at 50 MHz with 1 ns edges, at 250 MHz with 100 ps edges and at 1000 MHz with 20 ps and with 10 ps edges. The table holds both power-up orders and each supply falling and coming back, with A switched while VDD is off and set low while VDDQ is off, so that NDN must turn Y against the keeper as VDDQ returns. The watched nets are Y and Y_N, and the table gives no rest figures and has no VBIAS and no early edges. Until the layout exists the bench runs on the schematic (``signoff sim signoff/ucross.toml stress_lsdn_x1 --schematic`` at commit 426673f).
 
 .. list-table:: stress_lsdn_x1 on the schematic
    :header-rows: 1
