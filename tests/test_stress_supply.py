@@ -337,12 +337,6 @@ def test_lsdn_follows_a_at_the_vdd_rail():
 
 # simulated supply-off states
 
-def off_run(folder, bench, name, nodeset, hold=100e-6):
-    line = off_line(name, hold)
-    line.nodeset = nodeset
-    return line, bench.simulate(line, folder, hold / 100, print)
-
-
 HOLD = stress.OffHold(1e-3, 1000, 150e-9, 1e-3, 0.05, 1e-12)
 
 
@@ -400,10 +394,9 @@ def test_drifting_off_state_gives_no_figure(tmp_path):
     bench = stress.Bench(write_header(tmp_path), netlist, netlist, "STRESS_DRIFT", None,
                          "LSBIAS_X1", 1e-14, ["INT"], ROOT / ".spiceinit", "method=gear", [])
     bench.prepare()
-    line, run = off_run(tmp_path, bench, "off_vdd_low", {})
     with pytest.raises(BenchError, match="off_vdd_low: xdut.int moves by .* mV in 'hold VDD off"
                                          " from the operating point, A low before'"):
-        stress.check_still(line, run, bench.settle_waves + ["x"], 1e-3)
+        bench_off_state(tmp_path, bench, "off_vdd_low", "vdd", rail=3.3)
 
 
 def keeperless(folder):
