@@ -783,6 +783,7 @@ class OffState:
     rest: float
     x: float
     rail: float
+    before: float
     moves: dict = field(default_factory=dict)
     current_move: float = 0.0
 
@@ -799,9 +800,14 @@ class OffState:
         return abs(self.current) / self.limit
 
     @property
+    def held(self):
+        """The rail that X must hold: 0 V where its own supply is off, else the rail it sat at
+        before the other supply went off."""
+        return self.rail if self.rail > 0 and self.before > self.rail / 2 else 0.0
+
+    @property
     def distance(self):
-        """X's distance from the nearer of 0 V and its own supply."""
-        return min(abs(self.x), abs(self.x - self.rail))
+        return abs(self.x - self.held)
 
 
 @dataclass
@@ -819,12 +825,12 @@ class OffHold:
         return max(self.base_step, duration / self.steps)
 
 
-def supply_off(bench, name, plan, folder, hold, rest, rail, note, nodeset=None):
+def supply_off(bench, name, plan, folder, hold, rest, rail, before, note, nodeset=None):
     """One state with a supply off: the fall of that supply, the operating point that the end of
     the fall seeds, and the still hold from there, with longer falls where X has not yet reached
     that state. plan gives the pairs of off_states for a length of fall, rest the current of the
-    pin that stays on at rest with both supplies up, and rail the level of X's own supply in this
-    state. Returns the state, both timelines and both results."""
+    pin that stays on at rest with both supplies up, rail the level of X's own supply in this
+    state and before the level of X at rest. Returns the state, both timelines and both results."""
     supply, high = OFF[name]
     on = other(supply)
     falls = [hold.time * hold.growth ** count for count in range(hold.tries)]
@@ -845,16 +851,17 @@ def supply_off(bench, name, plan, folder, hold, rest, rail, note, nodeset=None):
         break
     moves = check_still(line, waves, bench.settle_waves + ["x"], hold.tolerance)
     current, move = still_current(line, waves, f"i({SENSES[on]})", hold.share, hold.floor)
-    state = OffState(name, on, high, current, rest, float(waves["x"][-1]), rail, moves, move)
+    state = OffState(name, on, high, current, rest, float(waves["x"][-1]), rail, before, moves,
+                     move)
     return state, (drop, line), (fallen, waves)
 
 
 def off_worst(states):
-    """The states of the largest current ratio and of X farthest from a rail."""
+    """The states of the largest current ratio and of X farthest from the rail it held."""
     if not states:
         raise BenchError("no supply-off state to measure")
     for state in states:
-        for name in ("current", "rest", "x", "rail"):
+        for name in ("current", "rest", "x", "rail", "before"):
             if not math.isfinite(getattr(state, name)):
                 raise BenchError(f"{state.name}: {name} is not a number")
     ratio = states[0]
@@ -1159,7 +1166,8 @@ def run(argv):
     for name, (supply, high) in OFF.items():
         state, (drop, line), (fallen, waves) = supply_off(
             bench, name, pairs, folder, hold, leakage[high][other(supply)],
-            0.0 if supply == output else rail, note, lines[rest_of[high]].nodeset)
+            0.0 if supply == output else rail, rest_value(runs[rest_of[high]], "x", rest_of[high]),
+            note, lines[rest_of[high]].nodeset)
         runs[drop.name], runs[line.name] = fallen, waves
         lines[drop.name], lines[line.name] = drop, line
         off.append(state)
@@ -1168,7 +1176,7 @@ def run(argv):
         note(f"{line.name}: {supply.upper()} off, A {'high' if high else 'low'} before,"
              f" {state.supply.upper()} pin {state.current * 1e9:.4f} nA against"
              f" {state.limit * 1e9:.4f} nA (ratio {state.ratio:.4f}), X {state.x:.4f} V,"
-             f" {state.distance:.4f} V from its rail; over {off_hold * 1e6:g} us {state.moved}"
+             f" {state.distance:.4f} V from the rail it held ({state.held:g} V); over {off_hold * 1e6:g} us {state.moved}"
              f" moves {state.moves[state.moved] * 1e3:.4f} mV and the current"
              f" {state.current_move * 1e9:.4g} nA")
     worst_ratio, worst_rail = off_worst(off)
@@ -1206,7 +1214,7 @@ def run(argv):
               f" {junction.scenario} at {junction.time * 1e6:.6f} us"
               f" ({phase_at(lines[junction.scenario], junction.time, steps[2])})")
     off_summary = (f"supply off: largest current ratio {worst_ratio.ratio:.4f} in"
-                   f" {worst_ratio.name}, X farthest from its rail by {worst_rail.distance:.4f} V"
+                   f" {worst_ratio.name}, X farthest from the rail it held by {worst_rail.distance:.4f} V"
                    f" in {worst_rail.name}")
     figures = [("lv_max_v", top.value), ("junction_max_v", junction.value), *figures,
                ("off_current_ratio", worst_ratio.ratio), ("x_off_rail_v", worst_rail.distance)]

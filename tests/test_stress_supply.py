@@ -30,9 +30,9 @@ def waves(**nets):
     return result
 
 
-def state(name="off_vddq_low", current=0.5 * NANO, rest=0.25 * NANO, x=0.0, rail=1.2):
+def state(name="off_vddq_low", current=0.5 * NANO, rest=0.25 * NANO, x=0.0, rail=1.2, before=0.0):
     supply, high = stress.OFF[name]
-    return stress.OffState(name, stress.other(supply), high, current, rest, x, rail)
+    return stress.OffState(name, stress.other(supply), high, current, rest, x, rail, before)
 
 
 # current ratio and X
@@ -54,22 +54,23 @@ def test_off_current_just_inside_and_past_its_limit(scale):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_off_state_in_both_orders(order):
-    states = [state("off_vdd_low", current=0.8 * NANO, rest=0.1 * NANO, x=3.25, rail=3.3),
+    states = [state("off_vdd_low", current=0.8 * NANO, rest=0.1 * NANO, x=3.25, rail=3.3, before=3.3),
               state("off_vddq_high", current=3.0 * NANO, rest=2.0 * NANO, x=0.02, rail=1.2),
-              state("off_vddq_low", current=0.6 * NANO, rest=0.0, x=1.17, rail=1.2)][::order]
+              state("off_vddq_low", current=0.6 * NANO, rest=0.0, x=1.17, rail=1.2, before=1.2)][::order]
     ratio, distance = stress.off_worst(states)
     # 0.8/1.2, 3.0/5.0 and 0.6/1.0 nA; 0.05, 0.02 and 0.03 V from a rail
     assert (ratio.name, ratio.ratio) == ("off_vdd_low", pytest.approx(2 / 3))
     assert (distance.name, distance.distance) == ("off_vdd_low", pytest.approx(0.05))
 
 
-@pytest.mark.parametrize("x, rail, distance", [(0.3, 0.0, 0.3), (-0.02, 1.2, 0.02),
-                                               (1.25, 1.2, 0.05), (0.7, 1.2, 0.5)])
-def test_x_is_measured_from_the_nearer_rail(x, rail, distance):
-    assert state(x=x, rail=rail).distance == pytest.approx(distance)
+@pytest.mark.parametrize("x, rail, before, distance", [
+    (0.3, 0.0, 0.0, 0.3), (0.3, 0.0, 3.3, 0.3), (-0.02, 1.2, 0.0, 0.02), (1.25, 1.2, 1.2, 0.05),
+    (0.7, 1.2, 0.0, 0.7), (0.7, 1.2, 1.2, 0.5), (1.2, 1.2, 0.0, 1.2), (0.0, 3.3, 3.3, 3.3)])
+def test_x_is_measured_from_the_rail_it_held(x, rail, before, distance):
+    assert state(x=x, rail=rail, before=before).distance == pytest.approx(distance)
 
 
-@pytest.mark.parametrize("field", ["current", "rest", "x"])
+@pytest.mark.parametrize("field", ["current", "rest", "x", "before"])
 def test_garbled_off_state_fails(field):
     off = state()
     setattr(off, field, math.nan)
@@ -347,7 +348,8 @@ def bench_off_state(folder, bench, name, source="vddq", rest=0.0, rail=1.2, hold
         return {line.name: (drop, line)
                 for drop, line in stress.off_states(1.2, 3.3, STEPS, source, hold.time, fall)}
 
-    return stress.supply_off(bench, name, plan, folder, hold, rest, rail, notes)
+    before = rail if stress.OFF[name][1] else 0.0
+    return stress.supply_off(bench, name, plan, folder, hold, rest, rail, before, notes)
 
 
 def device_current(folder, name, nodes, model, sizes, levels):
@@ -464,12 +466,7 @@ def test_operating_point_in_the_other_latch_state_fails(tmp_path):
         bench_off_state(tmp_path, bench, "off_vdd_high", "vdd", rail=3.3, hold=short)
 
 
-@pytest.mark.xfail(reason="x_off_rail_v passes the copy without the keeper at 25 C: Y floats to"
-                          " about 0.68 V, yet the first inverter holds Y_N near 0 V, so X sits at"
-                          " VDD although it was low before VDDQ went off; only off_current_ratio"
-                          " sees the fault, and no figure checks that X keeps its level",
-                   strict=True)
-def test_x_figure_sees_the_floating_y(tmp_path):
+def test_x_figure_sees_the_keeperless_copy_flip(tmp_path):
     off, _ = keeperless_off_state(tmp_path)
     assert off.distance > 0.1
 
