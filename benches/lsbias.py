@@ -10,7 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from stress import environment, log_writer, nets_of, pwl, signoff_corner, title  # noqa: E402
+from stress import (environment, log_writer, nets_of, off_limit, pwl, signoff_corner,  # noqa: E402
+                    title)
 from stresslib import (BenchError, ConvergenceError, instance_line, kit_subckts,  # noqa: E402
                        lv_devices, netlist_cell, run_batch, run_ngspice, spice_number)
 
@@ -418,7 +419,7 @@ class Bench:
 
 
 def figure_line(name, value):
-    digits = {"_v": 6, "_na": 4, "_us": 4, "_ff": 3, "_fc": 4}
+    digits = {"_v": 6, "_na": 4, "_us": 4, "_ff": 3, "_fc": 4, "_ratio": 6}
     places = next(count for suffix, count in digits.items() if name.endswith(suffix))
     return f"{name} = {value:.{places}f}"
 
@@ -531,11 +532,13 @@ def run(argv):
     note(f"VDD off: operating point VBIAS {off.vbias:.6f} V, INT1 {off.int1:.6f} V,"
          f" INT2 {off.int2:.6f} V; largest moves in the first {off_hold * 1e6:g} us: "
          + ", ".join(f"{name} {move:.3g}" for name, move in off.moves.items()))
+    limit = off_limit(at_rest.current)
     note(f"current from VDDQ into {options.cell}: {off.current * 1e9:.4f} nA with VDD off,"
-         f" {at_rest.current * 1e9:.4f} nA with both supplies up")
+         f" {at_rest.current * 1e9:.4f} nA with both supplies up, limit {limit * 1e9:.4f} nA")
 
     figures = [("int_v", at_rest.int1), ("int_v", at_rest.int2), ("vbias_v", at_rest.vbias),
                ("i_static_na", at_rest.current * 1e9), ("i_vdd_off_na", off.current * 1e9),
+               ("off_current_ratio", abs(off.current) / limit),
                ("startup_us", startup * 1e6), ("droop_v", droop), ("decap_ff", decap * 1e15)]
     note()
     for name, value in figures:

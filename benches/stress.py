@@ -774,6 +774,14 @@ def still_current(line, waves, current, share, floor):
     return float(wave[-1]), move
 
 
+def off_limit(rest):
+    """Largest current a pin may draw with the other supply off: twice its leakage at rest with
+    both supplies up, plus a floor."""
+    if not math.isfinite(rest):
+        raise BenchError(f"the current at rest is {rest}, not a number")
+    return 2 * abs(rest) + OFF_MARGIN
+
+
 @dataclass
 class OffState:
     name: str
@@ -793,7 +801,7 @@ class OffState:
 
     @property
     def limit(self):
-        return 2 * abs(self.rest) + OFF_MARGIN
+        return off_limit(self.rest)
 
     @property
     def ratio(self):

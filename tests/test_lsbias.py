@@ -146,6 +146,23 @@ def test_vdd_off_current_of_a_hand_written_result_just_inside_and_past_a_limit(t
     assert (float(line.split("=")[1]) <= limit) == inside
 
 
+@pytest.mark.parametrize("rest", [37e-9, -37e-9])
+def test_vdd_off_limit_is_twice_the_rest_current_and_a_nanoampere(rest):
+    assert lsbias.off_limit(rest) == pytest.approx(75e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("current, over", [(74.99e-9, False), (75.01e-9, True)])
+def test_vdd_off_ratio_just_inside_and_past_its_row(current, over):
+    ratio = abs(current) / lsbias.off_limit(37e-9)
+    line = lsbias.figure_line("off_current_ratio", ratio)
+    assert (float(line.split("=")[1]) > 1) == over
+
+
+def test_vdd_off_limit_of_a_garbled_rest_fails():
+    with pytest.raises(BenchError, match="not a number"):
+        lsbias.off_limit(math.nan)
+
+
 @pytest.mark.parametrize("shape", ["ramp", "bump"])
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("share", [0.9, 1.1])
@@ -344,12 +361,13 @@ def test_bench_prints_every_figure_from_synthetic_results(bench, capsys):
                  vdd_first={"startup": 40e-6}) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["int_v = 1.800000", "int_v = 1.800000", "vbias_v = 2.400000",
-                     "i_static_na = 37.0000", "i_vdd_off_na = 198.1000", "startup_us = 40.0000",
+                     "i_static_na = 37.0000", "i_vdd_off_na = 198.1000",
+                     f"off_current_ratio = {198.1 / 75:.6f}", "startup_us = 40.0000",
                      "droop_v = 0.200000",
                      f"decap_ff = {lsbias.capacitance(5 - 3e4j, 10e6) * 1e15:.3f}"]
     log = (bench.folder / "lsbias.log").read_text()
     assert ("current from VDDQ into LSBIAS_X1: 198.1000 nA with VDD off, 37.0000 nA with both"
-            " supplies up") in log
+            " supplies up, limit 75.0000 nA") in log
     assert "VDD off: operating point VBIAS 1.700865 V, INT1 0.003760 V, INT2 1.263280 V" in log
     assert log.count("i_vdd_off_na = ") == log.count("i_static_na = ") == 1
     off_deck = (bench.folder / "lsbias_vdd_off.sp").read_text()
