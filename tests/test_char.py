@@ -398,3 +398,15 @@ def test_leakage_adds_the_current_of_a_high_input_to_its_supply():
     values["cap_vbias_0"] = -2e-15
     with pytest.raises(CharError, match="capacitance"):
         characterise.static_figures(cell, corner, states, values)
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_3p30V_25C", "slow_1p08V_3p00V_125C"])
+def test_every_committed_cell_has_its_own_footprint_and_is_kept_from_repair(corner):
+    # OpenROAD takes LSDN_X1 and LSUPREF_X1 as equivalent (both X = A) unless their footprints differ
+    library = liberty.read((ROOT / "lib" / f"ucross_{corner}.lib").read_text())
+    cells = library.find("cell")
+    footprints = [cell.attributes.get("cell_footprint") for cell in cells]
+    assert {cell.args[0] for cell in cells} >= {"LSUP_X1", "LSDN_X1", "LSBIAS_X1"}
+    assert None not in footprints and len(set(footprints)) == len(cells)
+    for cell in cells:
+        assert (cell.attributes.get("dont_use"), cell.attributes.get("dont_touch")) == ("true", "true")
