@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture looked for failures in ordinary operation, in limits and mode changes, and in budgets, on schematic sketches before any cell was drawn (findings 1 to 10). A second review added the fast corner, stress over PVT and the block's 3.3 V nets, from a stress run on the extracted LSUP_X1 and short schematic runs (findings 11 to 15), and took up the two cases of "Cases from a second review of the plan" (case 1 with finding 14, case 2 in its own row). A third review of the bias cell added the early edges of A after VDD rises, the coupling onto VBIAS and the specification's description of the cell (findings 16 to 18). A fourth review of the parts still to be drawn added the floating middle node of LSDN_X1 with VDDQ off and the junctions of the 1.2 V devices (findings 19 and 23). Its findings 20 to 22 are not in this table yet. Each finding below carries its fix and the test or run that covers it. Where that test does not exist yet, the row names its entry in signoff/pending. A figure in the failing-case column is the review's own (Design review of the architecture, under the finding's number) unless the row names a run of this repository, and every other figure names its run.
+The design review of the architecture looked for failures in ordinary operation, in limits and mode changes, and in budgets, on schematic sketches before any cell was drawn (findings 1 to 10). A second review added the fast corner, stress over PVT and the block's 3.3 V nets, from a stress run on the extracted LSUP_X1 and short schematic runs (findings 11 to 15), and took up the two cases of "Cases from a second review of the plan" (case 1 with finding 14, case 2 in its own row). A third review of the bias cell added the early edges of A after VDD rises, the coupling onto VBIAS and the specification's description of the cell (findings 16 to 18). A fourth review of the first-release parts still to be drawn, from short schematic runs and OpenROAD's equivalence report, added the floating middle node of LSDN_X1, the limits of the flow's extraction and of a domain check of kit pins alone, the CI budget and the junctions of the 1.2 V devices (findings 19 to 23). A fourth review of the parts still to be drawn added the floating middle node of LSDN_X1 with VDDQ off and the junctions of the 1.2 V devices (findings 19 and 23). Its findings 20 to 22 are not in this table yet. Each finding below carries its fix and the test or run that covers it. Where that test does not exist yet, the row names its entry in signoff/pending. A figure in the failing-case column is the review's own (Design review of the architecture, under the finding's number) unless the row names a run of this repository, and every other figure names its run.
 
 .. list-table::
    :header-rows: 1
@@ -103,15 +103,30 @@ The design review of the architecture looked for failures in ordinary operation,
      - The LSBIAS_X1 section of the specification and its device table are written from cells/LSBIAS_X1.spice and the runs of the bias studies.
      - None beyond reading the section against the netlist.
    * - 19
-     - With VDDQ off and VDD up, A and A_N of LSDN_X1 both sit at 0 V, NUP and NDN are off and Y floats. Leakage took Y of the review's sketch from 0 to 0.69 V in 1 ms at tt 25 C, where the first inverter drew 13 uA. No device is overstressed, so the stress row passes.
+     - With VDDQ off and VDD up, A and A_N of LSDN_X1 both sit at 0 V, NUP and NDN are off and Y floats. Leakage took Y of the review's sketch from 0 to 0.69 V in 1 ms at tt 25 C, where the first inverter drew 13 uA and X was undefined. No device is overstressed, so the stress row passes.
      - high
-     - A weak keeper on Y (XMNK and XMPK, 0.15/0.5 um, gates on Y_N). The stress program measures, in each state with one supply off, the current from the supply that stays on and X against its rail, for every cell it runs.
-     - off_current_ratio and x_off_rail_v of stress_lsdn_x1 on the schematic and of stress_lsup_x1 at the three corners (``signoff sim`` at commit 426673f, in the specification under Supply-off states). tests/test_stress_supply.py holds the ratio just inside and past its limit, the VDDQ-off current of LSDN_X1 against each device alone at its bias, and tests/faults/no_keeper.patch on a copy of the schematic, where Y settles at 0.68 V and the cell draws 7.13 uA from VDD. The rows of the two figures are not in the configuration yet.
-   * - 23
-     - The drain of N3 and of N4 sits at INT, so its junction to the bulk carries INT and the spike above it, up to 2.0 V at the fast corner, while lv_max_v takes the gate pairs and drain-source only. The kit's lv model cards give VDB_MAX and VSB_MAX of 1.6 V, the value that its hv cards give for devices whose drains sit at 3.3 V in the kit's IO cells.
+     - A weak keeper on Y (XMNK and XMPK, 0.15/0.5 um, gates on Y_N). The stress program measures, for every cell it runs, the current from the supply that stays on in each state with one supply off and the distance of X from the rail it held, with rows of the project's own (lsup_x1_off_current, lsdn_x1_off_current, lsup_x1_x_off_rail, lsdn_x1_x_off_rail). Bench lsbias gives the VDDQ current of LSBIAS_X1 with VDD off against the same rule (lsbias_off_current).
+     - The four rows at the three corners in ``signoff run signoff/ucross.toml``, and the faults no_keeper and no_keeper_x (tests/faults/no_keeper.patch removes the keeper from schematic and layout), which must fail lsdn_x1_off_current and lsdn_x1_x_off_rail. tests/test_stress_supply.py holds the ratio just inside and past its limit, the worst state in both orders, the VDDQ-off current of LSDN_X1 against the sum of its devices' currents each simulated alone at its bias, and the keeperless copy, where Y settles at 0.68 V and the cell draws 7.13 uA. studies/lsdn_keeper gives the keeper's cost, 11 to 13 percent of delay. lsbias_off_current misses at every corner and stands in signoff/pending (ucross:spec:lsbias_off_current).
+   * - 20
+     - The flow extracts with OpenRCX, which grounds every coupling under its threshold and sees no net inside a cell, so short crossings and VBIAS routed beside the Metal2 inside LSUP_X1 or a GRINV_X4 output add coupling that no SPEF holds, and a check against the 8 fF budget would pass a block over it.
+     - high
+     - VBIAS is extracted flat from the routed GDS with Magic, inside cells included and with no threshold, every coupling to a net that holds a VDDQ-domain pin is summed, and the coupling that the extracted LSUP_X1 of the stress bench already holds is subtracted. VBIAS gets a spacing rule in the router and stays off Metal2 over VDDQ-domain cells.
+     - Pending: the block's check and its planted VBIAS route (plan:check:vbias_coupling, plan:block:demonstrator).
+   * - 21
+     - OpenROAD's report_equiv_cells lists LSDN_X1 and LSUPREF_X1 as equivalent (both X = A) when the Liberty writes no cell_footprint. A swap by repair_timing, or a wrong instance in the Verilog, puts LSUPREF_X1's 1.2 V input inverter on a 3.3 V read-back net, and LVS, timing and a check of kit pins alone all pass it.
      - medium
-     - The stress program prints junction_max_v, the largest drain-bulk or source-bulk magnitude of any 1.2 V device over the whole bench, beside lv_max_v, and names the device, pair and time in its log.
-     - junction_max_v of stress_lsup_x1: 1.8255, 1.6327 and 2.0078 V at the typical, slow and fast corners, each on N4 at INT2 (``signoff sim`` at commit 426673f). tests/test_stress_supply.py holds the worst junction of two devices and of two pairs in both orders. The figure has no row yet, and the plan keeps it open until a junction rating is found or INT at rest is brought to 1.6 V.
+     - Every library cell has its own cell_footprint and is dont_use and dont_touch in the Liberty, and the block's domain check compares each library pin's related_power_pin with the domain of its net, not only kit pins.
+     - tests/test_char.py (test_every_committed_cell_has_its_own_footprint_and_is_kept_from_repair) on the committed Liberty of both corners, and signoff's liberty check, which reads it with OpenSTA and Yosys. Pending: the domain check and its cases with LSUPREF_X1 on the read-back net and LSDN_X1 on a 1.2 V output (plan:check:domain).
+   * - 22
+     - With two cells, ``make test`` took 1232 s on two cores, 737 s of it in the faults group, because each fault rebuilt every cell and ran the stress bench at every corner, and the stages still to come would not fit in 60 minutes.
+     - medium
+     - Each sign-off group's time is measured under ``taskset -c 0,1`` on every issue. A fault's build rebuilds only the cell that it patches (``make cells CELLS=LSUP_X1``, ``make cells extract CELLS=LSBIAS_X1``, ``make cells CELLS=LSDN_X1``), and a fault that names a spec row simulates that row alone. The block's faults will edit the routed netlist instead of running the flow again.
+     - The group times in each issue's closing note.
+   * - 23
+     - The drain of N3 and of N4 sits at INT, so its junction to the bulk carries INT and the spike above it, up to 2.0 V at the fast corner, while lv_max_v takes the gate pairs and drain-source only. The kit's lv model cards give VDB_MAX and VSB_MAX of 1.6 V, the value that its hv cards give for devices whose drains sit at 3.3 V in the kit's own IO cells, so the card is no usable junction rating, and the kit publishes no other.
+     - medium
+     - The stress program prints junction_max_v, the largest drain-bulk or source-bulk magnitude of any 1.2 V device over the whole bench, beside lv_max_v, and names the device, pair and time in its log. Rows of the project's own at 1.6 V (lsup_x1_junction, lsdn_x1_junction).
+     - The junction figure at the three corners and over the sweep (Specification, Junctions). lsdn_x1_junction is met. lsup_x1_junction misses at every corner and stands in signoff/pending (ucross:spec:lsup_x1_junction) until a junction rating is found or INT at rest is brought to 1.6 V at every point. tests/test_stress_supply.py holds the worst junction of two devices and of two pairs in both orders.
    * - case 2
      - Second-review case 2: stress and INT were never checked at high supply. At VDD 1.32 V and -40 C the diode-referenced bias raised INT above 2.0 V and N3 over the limit.
      - high
