@@ -171,40 +171,7 @@ A core may switch A as soon as VDD is up, while VBIAS still moves after its rise
 
 Every one of INT1, INT2, M1 and M2 that the schematic of LSUP_X1 holds must keep its name in the netlist under test, so a label lost in the layout fails the bench. A net that a fault copy removes from the schematic and the layout alike is not watched, and the bench log names it.
 
-The bench also prints junction_max_v, the largest \|Vdb\| or \|Vsb\| of any 1.2 V device over the whole bench, and its log names the device, pair, scenario and time. The junction of N4 at INT2 carries INT at rest and the spike above it: 1.8255, 1.6327 and 2.0078 V at the typical, slow and fast corners (``signoff sim signoff/ucross.toml stress_lsup_x1`` at commit 426673f; Magic's netlist puts the source of N4, its X3, at INT2). The kit's lv model cards give VDB_MAX and VSB_MAX of 1.6 V, which is no usable junction rating (Design review findings, finding 23), so the figure has no row yet.
-
-Supply-off states
-~~~~~~~~~~~~~~~~~
-
-The stress program measures every cell it runs in the four states with one supply off: VDD off with VDDQ up and VDDQ off with VDD up, each after A low and after A high. The cell's own VDD and VDDQ pins are fed through 0 V sources, while LSBIAS_X1 stays on the plain supplies, so the bias cell's current is not counted. Each state takes two runs. In the first the supply falls in 2 us from the rest state and stays off for 1 ms. The end of that run is the nodeset of the operating point of the second, which has the supply off and A static from the start and then holds that state for 1 ms. Every watched net and X must move by less than 1 mV over the hold, and the current by less than 5 percent of its value plus 1 pA, or the bench gives no figure. Where X's supply is up, X at the operating point must also lie on the same side of half its rail as at the end of the fall. If it does not, the fall runs again for 4 and then 16 ms before the bench gives up. This check is needed because from the powered state, and from the end of a fall of 10 us, ngspice put the latch of LSUP_X1 in its other state with VDD off, although a transient of 10 ms kept it in its own.
-
-The current of each state is held to twice the current of the same pin at rest with both supplies up and the same A, plus 1 nA, and off_current_ratio is the largest ratio of the four, at most 1. x_off_rail_v is the largest distance of X at the end of a hold from the nearer of 0 V and the level of its own supply in that state, at most 0.1 V. The log gives the current, limit and X of each state and the leakage of both pins at rest.
-
-.. list-table:: Supply-off figures of stress_lsup_x1 on the extracted cells (``signoff sim`` at commit 426673f)
-   :header-rows: 1
-
-   * - Figure
-     - Typical
-     - Slow
-     - Fast
-   * - off_current_ratio, worst state
-     - 0.1361, VDDQ off after A low
-     - 0.2293, VDDQ off after A high
-     - 0.3171, VDDQ off after A low
-   * - x_off_rail_v (V)
-     - 0.000000
-     - 0.000000
-     - 0.000000
-   * - VDD pin at rest, A low and A high (nA)
-     - 0.151, 0.105
-     - 0.097, 0.402
-     - 0.641, 0.320
-   * - VDDQ pin at rest, A low and A high (nA)
-     - 0.053, 0.053
-     - 0.458, 0.432
-     - 0.016, 0.015
-
-With VDD off the latch of LSUP_X1 keeps the state that A left, and X stays at VDDQ after A high or at 0 V after A low. With VDDQ off X sits at 0 V.
+The bench also prints junction_max_v and the figures of the states with one supply off, which are described under Junctions and Supply-off states below. The sweep of commit f37b416 (``make pvt``, studies/pvt/lsup_x1) gives them at every point and repeats lv_max_v at every point to the digits printed, at most 1.5379 V.
 
 The table below compares the two-diode bias with LSBIAS_X1 as it stood before the early edges of the stress bench, with its whole decap on VDD. The split of that decap is compared under LSBIAS_X1.
 
@@ -247,46 +214,6 @@ The table below compares the two-diode bias with LSBIAS_X1 as it stood before th
      - 0.877
      - 0.471
      - as the row above
-
-LSDN_X1
--------
-
-LSDN_X1 is the NMOS-only level-down shifter of Fig. 5(b) of the paper. An sg13_hv inverter on VDDQ makes A_N from A. NUP, an sg13_hv_nmos with its drain on VDD and its gate on A, pulls the middle node Y up, and NDN, with its gate on A_N, pulls it down. Two 1.2 V inverters buffer Y to X through Y_N, and a weak 1.2 V keeper, XMNK and XMPK with their gates on Y_N, holds Y when VDDQ is off.
-
-Stress
-~~~~~~
-
-The stress program runs LSDN_X1 with its own table (``--circuit lsdn``). A swings to VDDQ, edges of A take 10 and 20 ps, and A toggles in bursts at 50 MHz with 1 ns edges, at 250 MHz with 100 ps edges and at 1000 MHz with 20 ps and with 10 ps edges. The table holds both power-up orders and each supply falling and coming back, with A switched while VDD is off and set low while VDDQ is off, so that NDN must turn Y against the keeper as VDDQ returns. The watched nets are Y and Y_N, and the table gives no rest figures and has no VBIAS and no early edges. Until the layout exists the bench runs on the schematic (``signoff sim signoff/ucross.toml stress_lsdn_x1 --schematic`` at commit 426673f).
-
-.. list-table:: stress_lsdn_x1 on the schematic
-   :header-rows: 1
-
-   * - Figure
-     - Typical
-     - Slow
-     - Fast
-   * - lv_max_v (V)
-     - 1.306874
-     - 1.188383
-     - 1.420029
-   * - junction_max_v (V)
-     - 1.306874
-     - 1.188383
-     - 1.420029
-   * - off_current_ratio, worst state
-     - 0.1369, VDDQ off after A low
-     - 0.3199, VDDQ off after A low
-     - 0.2301, VDDQ off after A low
-   * - x_off_rail_v (V)
-     - 0.000000
-     - 0.000001
-     - 0.000000
-   * - VDD pin at rest, A low and A high (nA)
-     - 0.189, 0.147
-     - 0.888, 0.841
-     - 0.426, 0.204
-
-The largest stress is on XMN1, whose drain Y_N overshoots VDD on the 10 ps edges of the 1000 MHz burst. With VDDQ off the keeper holds Y at the rail that A left, and the cell draws the same current from VDD as at rest. At the typical corner after A low that is 0.1885 nA, which equals the sum of each device's current from VDD in a one-point run of the device alone at its bias (tests/test_stress_supply.py). The off devices XMN1 and XMPK leak 10.6 pA of it and XMP2 74 pA, and the gates of XMNK, XMN2 and XMP1, which are on, draw 104 pA. A copy without the keeper (tests/faults/no_keeper.patch) settles with Y at 0.68 V and draws 7.13 uA from VDD, a ratio of about 5000 against its limit. Its X still sits at VDD, although it was low before VDDQ went off, so x_off_rail_v does not see that fault.
 
 LSBIAS_X1
 ---------
@@ -492,6 +419,215 @@ Coupling budget
 
 VBIAS settles through tens of nanoamps, so charge coupled onto it stays for microseconds in the cold, and INT, lifted through the clamps, falls back only by leakage. The total coupling capacitance from VDDQ-domain nets onto one VBIAS net, with its eight loads, must therefore be at most 8 fF. This is the largest that kept lv_max at most 1.55 V at the sweep's worst point, ss_1p08V_3p60V_m40C, with a 3.6 V edge of 100 ps through the coupling and an edge of A on all eight loads 10 ns later, at reltol 1e-7: 1.549318 V at 8 fF and 1.550253 V at 9 fF (studies/vbias_coupling, run cell_delay_10n_e7 at commit 8586102). With the extracted LSBIAS_X1 in place of its schematic, the same two values gave 1.549148 and 1.550084 V (run extracted_delay_10n_e7 at commit 3d7101e), so the budget stands. A later edge of A allows more, 19 fF at 2 us and 35 fF at 10 us for the decap before the split, whose budget at 10 ns was 9 fF (same study, commit 50f333d). At some 0.1 fF per um of minimum-spaced Metal2, 8 fF is about 80 um of parallel run, so the block routes VBIAS with spacing or a shield and checks the budget on its extraction (plan:check:vbias_coupling in signoff/pending). More decap buys little: 1.5 and 2 times the first split's decap raised the budget at 10 ns by 4 and 8 fF, for 62 and 124 um2 more gate area, at reltol 1e-6.
 
+LSDN_X1
+-------
+
+LSDN_X1 is the NMOS-only level-down shifter of Fig. 5(b) of the paper, with X = A. A 3.3 V inverter on VDDQ makes A_N from A. NUP, an sg13_hv_nmos with its drain on VDD and its gate on A, pulls the middle node Y up to VDD, and NDN, an sg13_hv_nmos with its gate on A_N, pulls Y down. Both gates swing to VDDQ, so both devices work in their linear region and the circuit has no lower limit on VDD. Two 1.2 V inverters buffer Y to X through Y_N. No 1.2 V device sees more than VDD and its overshoot.
+
+With VDDQ off and VDD up, A and A_N both sit at 0 V and nothing but leakage sets Y. Without a keeper Y rises towards mid-rail within a millisecond, and the first inverter draws microamperes (Design review findings, finding 19). A weak 1.2 V keeper, XMNK and XMPK with their gates on Y_N, holds Y at the rail that A left for as long as VDD stays up. NUP and NDN overpower it with gates at VDDQ. The keeper costs 10 to 13 percent of delay (studies/lsdn_keeper).
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Layer
+     - Function
+   * - A
+     - input
+     - VDDQ
+     - Metal1
+     - data in
+   * - X
+     - output
+     - VDD
+     - Metal1
+     - X = A
+   * - VDD
+     - power
+     - 1.2 V
+     - Metal1 rail
+     -
+   * - VDDQ
+     - power
+     - 3.3 V
+     - Metal3 rail
+     -
+   * - VSS
+     - ground
+     - 0 V
+     - both Metal1 outer rails, joined in the block
+     -
+
+.. list-table:: Devices of cells/LSDN_X1.spice
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Role
+   * - XMNI, XMPI
+     - sg13_hv_nmos, sg13_hv_pmos
+     - 0.5/0.45, 1.0/0.45
+     - input inverter on VDDQ, A_N
+   * - XNUP
+     - sg13_hv_nmos
+     - 1.0/0.45
+     - pulls Y up to VDD, gate A
+   * - XNDN
+     - sg13_hv_nmos
+     - 1.0/0.45
+     - pulls Y down, gate A_N
+   * - XMN1, XMP1
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.5/0.13, 1.0/0.13
+     - first inverter, Y_N
+   * - XMNK, XMPK
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 0.15/0.5, 0.15/0.5
+     - keeper on Y, gates on Y_N
+   * - XMN2, XMP2
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 1.0/0.13, 2.0/0.13
+     - output inverter, X
+
+The layout is 17 sites wide, 8.16 by 7.56 um (61.7 um2), and is drawn by layout/lsdn_x1.py with the kit's device PCells. The 1.2 V devices stand in a column at the left edge in kit-like rows: the first inverter and the keeper below the VDD rail, the output inverter above it with two fingers each, the PMOS devices in the VDD NWell of the template (x from -0.24 to 1.94 um). NDN and NUP share the Y diffusion below the VDD rail, and the input inverter stands above it, XMPI in a VDDQ NWell from x = 3.80 to 6.04 um, which keeps 1.86 um from the VDD NWell and 2.12 um from the right edge, with its tie on VDDQ. One ThickGateOx region from x = 3.80 to 7.68 um covers the 3.3 V devices. VDDQ comes down from the Metal3 rail through two Via2 and Via1 stacks at x = 4.66 and 5.18 um. A, A_N and Y_N cross the VDD rail on gate poly, so the cell has no Metal2 across the rail and the block's VDD via stacks need not avoid it. The A pin is on Metal1 at y = 2.95 to 3.21 um from x = 3.19 to 4.125 um, the X pin at y = 5.60 to 5.86 um from x = 0.80 to 1.65 um.
+
+Stress
+~~~~~~
+
+The stress program runs LSDN_X1 with its own table (``--circuit lsdn``) on the extracted netlist. A swings to VDDQ, single edges of A take 10 and 20 ps, and A toggles in bursts at 50 MHz with 1 ns edges, at 250 MHz with 100 ps edges and at 1000 MHz with 20 ps and with 10 ps edges. The table holds both power-up orders and each supply falling in 2 us and in 50 ns and coming back, with A switched while VDD is off and set low while VDDQ is off, so that NDN must turn Y against the keeper as VDDQ returns. The watched nets are Y and Y_N. The table gives no rest figures and has no VBIAS and no early edges. The largest stress is on XMN1, whose drain Y_N overshoots VDD on the 10 ps edges of the 1000 MHz burst.
+
+.. list-table:: stress_lsdn_x1 on the extracted LSDN_X1 at the three corners (``make pvt CELL=LSDN_X1`` at commit fa4eb4b, points tt_1p20V_3p30V_25C, ss_1p08V_3p00V_125C and ff_1p32V_3p60V_m40C)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - lv_max_v (V)
+     - 1.296656
+     - 1.174855
+     - 1.412985
+   * - where
+     - 1000 MHz burst, 10 ps edges
+     - single edge of A in 10 ps
+     - 1000 MHz burst, 10 ps edges
+   * - junction_max_v (V)
+     - 1.296656
+     - 1.174855
+     - 1.412985
+   * - off_current_ratio, worst state
+     - 0.1372, VDDQ off after A low
+     - 0.3215, VDDQ off after A low
+     - 0.2209, VDDQ off after A low
+   * - x_off_rail_v (V)
+     - 0.000000
+     - 0.000001
+     - 0.000000
+   * - VDD pin at rest, A low and A high (nA)
+     - 0.189, 0.136
+     - 0.901, 0.799
+     - 0.396, 0.183
+
+Y_N overshoots VDD by about 0.1 V on those edges, so the worst pair is the gate-source of the output NMOS (XMN2) and the drain junction of XMN1 carries the same figure. Over the 75 points of the PVT sweep (studies/pvt/lsdn_x1, ``make pvt CELL=LSDN_X1`` at commit fa4eb4b, 739 s with two points at once) lv_max_v is at most 1.4280 V, at ss, 125 C, 1.32 V and 3.6 V, junction_max_v the same, off_current_ratio at most 0.4962 and x_off_rail_v at most 25 uV, and every point was measured.
+
+Supply-off states
+-----------------
+
+A cell must keep its output defined and draw no more than leakage while either supply is off and the other is up. The stress program measures every cell that it runs in the four states with one supply off: VDD off with VDDQ up and VDDQ off with VDD up, each after A low and after A high. The cell's own VDD and VDDQ pins are fed through 0 V sources, while LSBIAS_X1 of an LSUP deck stays on the plain supplies, so the bias cell's current is not counted. Each state takes two runs. In the first the supply falls in 2 us from the rest state and stays off for 1 ms. The end of that run is the nodeset of the operating point of the second, which has the supply off and A static from the start and then holds that state for 1 ms. Every watched net and X must move by less than 1 mV over the hold, and the current by less than 5 percent of its value plus 1 pA, or the bench gives no figure. Where X's supply is up, X at the operating point must also lie on the same side of half its rail as at the end of the fall, and if it does not, the fall runs again for 4 and then 16 ms before the bench gives up. This check is needed because from the powered state, and from the end of a fall of 10 us, ngspice put the latch of LSUP_X1 in its other state with VDD off, although a transient of 10 ms kept it in its own.
+
+.. list-table:: Rows of the supply-off states
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - lsup_x1_off_current, lsdn_x1_off_current
+     - off_current_ratio of the stress bench: the current of the pin that stays on, over twice that pin's current at rest with both supplies up and the same A, plus 1 nA, in the worst of the four states
+     - at most 1
+   * - lsup_x1_x_off_rail, lsdn_x1_x_off_rail
+     - x_off_rail_v of the stress bench: the distance of X at the end of each hold from the rail it held before the supply went off, or from 0 V where its own supply is off, the largest of the four states
+     - at most 0.1 V
+   * - lsbias_off_current
+     - off_current_ratio of bench lsbias: the current from VDDQ with VDD at 0 V, over twice the current from VDDQ at rest plus 1 nA
+     - at most 1
+
+A held cell draws its leakage, a fraction of a nanoampere, while a floating Y in a copy of LSDN_X1 without its keeper drew microamperes at the typical and fast corners and 3.4 nA at the slow one (studies/lsdn_keeper), each over the limit of twice the leakage plus 1 nA. Bench lsbias takes LSBIAS_X1 with its eight loads from a DC operating point with VDD and A at 0 V, and fails when VBIAS, INT1 or INT2 of the first load moves by 1 mV or the current by 1 nA over a hold of 5 us that follows.
+
+.. list-table:: Supply-off figures at the three corners (stress benches: ``make pvt`` at commits f37b416 and fa4eb4b, the points of the three corners; bench lsbias: ``signoff sim signoff/ucross.toml lsbias`` at commit 4e2ca73)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - off_current_ratio of LSUP_X1, worst state
+     - 0.1361, VDDQ off after A low
+     - 0.2293, VDDQ off after A high
+     - 0.3171, VDDQ off after A low
+   * - VDD pin of LSUP_X1 with VDDQ off, after A low and A high (nA)
+     - 0.177, 0.131
+     - 0.109, 0.414
+     - 0.724, 0.402
+   * - VDDQ pin of LSUP_X1 with VDD off, after A low and A high (nA)
+     - 0.013, 0.013
+     - 0.150, 0.124
+     - 0.007, 0.006
+   * - off_current_ratio of LSDN_X1, worst state
+     - 0.1372, VDDQ off after A low
+     - 0.3215, VDDQ off after A low
+     - 0.2209, VDDQ off after A low
+   * - VDD pin of LSDN_X1 with VDDQ off, after A low and A high (nA)
+     - 0.189, 0.136
+     - 0.901, 0.799
+     - 0.396, 0.183
+   * - x_off_rail_v, LSUP_X1 and LSDN_X1 (V)
+     - 0.000000, 0.000000
+     - 0.000000, 0.000001
+     - 0.000000, 0.000000
+   * - VDDQ current of LSBIAS_X1 with VDD off and at rest (nA)
+     - 113.48, 37.38
+     - 57.76, 18.69
+     - 198.11, 69.09
+   * - off_current_ratio of LSBIAS_X1
+     - 1.498
+     - 1.505
+     - 1.423
+
+Over the PVT sweep off_current_ratio is at most 0.5236 for LSUP_X1 and 0.4962 for LSDN_X1, both at ff, 125 C, 1.32 V and 3.6 V, and x_off_rail_v at most 1 and 25 uV.
+
+With VDD off the latch of LSUP_X1 keeps the state that A left, and X stays at VDDQ after A high or at 0 V after A low. With VDDQ off X of LSUP_X1 sits at 0 V. With VDDQ off the keeper of LSDN_X1 holds Y at the rail that A left, and the cell draws from VDD what it draws at rest. At the typical corner after A low that is 0.1885 nA on the schematic, which equals the sum of each device's current from VDD in a one-point run of the device alone at its bias (tests/test_stress_supply.py): XMP2 leaks 74 pA, the off devices XMN1 and XMPK 10.6 pA, and the gates of XMNK, XMN2 and XMP1, which are on, draw 104 pA. The copy without the keeper (tests/faults/no_keeper.patch) settles on the schematic with Y at 0.68 V and X at VDD, although X was low before VDDQ went off, and draws 7.13 uA from VDD, a ratio of about 5000 against its limit. The faults no_keeper and no_keeper_x must fail both rows of LSDN_X1.
+
+With VDD off the chain of LSBIAS_X1 has its gates at 0 V, so its current rises to about 1.5 times the limit at every corner. No node floats, but lsbias_off_current misses and stands in signoff/pending until a bias whose chain current does not grow with VDD off is designed.
+
+Junctions
+---------
+
+junction_max_v of the stress bench is the largest \|Vdb\| or \|Vsb\| of any 1.2 V device over the whole bench, and its log names the device, pair, scenario and time. lv_max_v leaves these pairs out. The only rating the kit gives is VDB_MAX and VSB_MAX of 1.6 V on its lv model cards, the same value that its hv cards give for devices whose drains sit at 3.3 V in the kit's own IO cells, so the card is no usable junction rating, and the kit publishes no other (Design review findings, finding 23). The rows lsup_x1_junction and lsdn_x1_junction hold the figure to that 1.6 V.
+
+.. list-table:: junction_max_v (stress benches, ``make pvt`` at commits f37b416 and fa4eb4b)
+   :header-rows: 1
+
+   * - Cell
+     - Typical
+     - Slow
+     - Fast
+     - PVT sweep
+   * - LSUP_X1 (V)
+     - 1.8255
+     - 1.6327
+     - 2.0078
+     - 1.5890 to 2.0378, 72 of 75 points over 1.6 V; the highest at fs, -40 C, 1.32 V and 3.6 V
+   * - LSDN_X1 (V)
+     - 1.2967
+     - 1.1749
+     - 1.4130
+     - 1.1635 to 1.4280, none over 1.6 V
+
+The drain of N3 and of N4 of LSUP_X1 sits at INT, so its junction carries INT at rest and the spike above it, and Magic's netlist puts the source of N4, its X3, at INT2. lsup_x1_junction therefore misses at every corner and stands in signoff/pending until a junction rating is found or INT at rest is brought to 1.6 V at every point of the sweep. In LSDN_X1 no 1.2 V node lies above VDD but for its overshoot, and junction_max_v equals lv_max_v.
+
 Timing and power views
 ----------------------
 
@@ -550,6 +686,33 @@ The Liberty files lib/ucross_typ_1p20V_3p30V_25C.lib and lib/ucross_slow_1p08V_3
      - 153, 183
 
 The falling edge of X is the slow one, because it waits for P1 to charge LSDR1 after INT2 has been discharged from its rest near 1.8 V. Most of the internal energy is drawn from VDDQ while the clamp path pulls a node of the cross-coupled pair against P1 or P2. VDD takes a little energy back on a rising X, where the cascode gates return charge to it.
+
+.. list-table:: LSDN_X1 in the Liberty of commit 036c217
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_3p30V_25C
+     - slow_1p08V_3p00V_125C
+   * - X rising, at 0.02 ns and 1 fF, 0.08 ns and 15 fF, 2 ns and 100 fF (ps)
+     - 122, 166, 570
+     - 190, 252, 877
+   * - X falling, same points (ps)
+     - 121, 173, 575
+     - 191, 261, 768
+   * - capacitance of A (fF)
+     - 4.94
+     - 4.75
+   * - leakage with A low, VDD and VDDQ (pW)
+     - 227, 0.21
+     - 973, 15.7
+   * - leakage with A high, VDD and VDDQ (pW)
+     - 163, 0.40
+     - 862, 57.9
+   * - internal energy at 0.08 ns and 15 fF, X rising and falling, from VDD and from VDDQ (fJ)
+     - 29.4 and 14.2, -7.7 and 59.1
+     - 21.6 and 10.8, -6.4 and 46.4
+
+Both edges of LSDN_X1 are fast and nearly equal, because NUP and NDN switch Y with gates at VDDQ. The input slew is that of a 3.3 V signal, so the first row of the grid is a 20 ps edge of 3.3 V. A draws its charge from VDDQ, and so does the input inverter, which takes most of the energy of a falling X.
 
 LSBIAS_X1 has no logic and no arc. Its Liberty holds the pin VBIAS as an output with no function and its leakage, 78.5 nW at the typical corner and 35.9 nW at the slow one. The chain's current flows from VDDQ through the diode into VDD, so the VDD figure is negative (-44.9 nW at the typical corner).
 

@@ -11,7 +11,6 @@ The level-up shifter LSUP_X1 is a port of the protected shifter of Fig. 6 of "Le
 | LSUP_X1 | level-up shifter, X = A, A at VDD, X at VDDQ | VDD, VDDQ, VSS, VBIAS | schematic, layout, LEF, extraction, Liberty, Verilog, stress bench, benches kit and lowvdd against sg13g2_LevelUp |
 | LSDN_X1 | level-down shifter, X = A, A at VDDQ, X at VDD | VDD, VDDQ, VSS | schematic, layout, LEF, extraction, Liberty, Verilog, stress bench |
 | LSBIAS_X1 | clamp gate bias for up to 8 LSUP inputs | VDD, VDDQ, VSS, VBIAS | schematic, layout, LEF, extraction, Liberty, Verilog, bench lsbias |
-| LSDN_X1 | level-down shifter, X = A, A at VDDQ, X at VDD | VDD, VDDQ, VSS | schematic, stress bench on the schematic |
 
 Every cell still to be built, and every view, bench and check still missing, is listed with its reason in signoff/pending, which CI prints.
 
@@ -32,7 +31,7 @@ Two commands do the whole set-up on a fresh machine, from the repository's root:
 
 `make` creates a virtual environment in build/venv with `python3.12 -m venv` (pyenv's Python 3.12.1), installs the packages into it with uv, builds each cell's GDS in build/gds, checks it against the cell template, writes its LEF to build/lef and its extracted netlist to build/extracted, characterises the extracted netlists into the Liberty of the typical and slow corners in build/lib, and writes the Verilog models of the committed typical Liberty to build/verilog. `make views` copies the rebuilt LEF and Liberty over the committed files in lef/ and lib/ and writes the Verilog of the new typical Liberty into verilog/. `.ci/run` is the CI job: it installs make, patch, rsync and git where they are missing, stops with a message where PDK_ROOT, the kit, Python 3.12 with its venv module or one of the EDA tools below is missing, runs both commands and prints signoff/pending.
 
-`make pvt` runs the stress bench of one cell (CELL, LSUP_X1 by default) at the 75 points of the PVT sweep, one `signoff sim` run a point on every core, and writes README.md and results.csv into the cell's own folder, studies/pvt/lsup_x1 or, for `make pvt CELL=LSDN_X1`, studies/pvt/lsdn_x1. Each table holds lv_max_v against the locked stress row, and the bench's junction, supply-off current and X-at-rail figures against the project's own rows. It is too long for CI; the sweep of LSUP_X1 at commit 80d2079, with the early edges of A after VDD rises and the extracted LSBIAS_X1, took 22 minutes with four points at once. LSDN_X1 is not drawn yet, so studies/pvt/lsdn_x1 holds only its configuration. `make pvt POINTS="ss_1p32V_3p60V_m40C tt_1p20V_3p30V_25C" JOBS=2` runs chosen points and writes its table to build/pvt/lsup_x1. For a tolerance study, `make pvt SPICE_OPTIONS="method=trap reltol=1e-4"` runs the bench with those ngspice options in place of its default, which sets the integration method, so the text must name a method too. Its configuration is written to build/pvt/lsup_x1_options.toml and its table to build/pvt/lsup_x1.
+`make pvt` runs the stress bench of one cell (CELL, LSUP_X1 by default) at the 75 points of the PVT sweep, one `signoff sim` run a point on every core, and writes README.md and results.csv into the cell's own folder, studies/pvt/lsup_x1 or, for `make pvt CELL=LSDN_X1`, studies/pvt/lsdn_x1. Each table holds lv_max_v against the locked stress row, and the bench's junction, supply-off current and X-at-rail figures against the project's own rows. It is too long for CI: with two points at once the sweep of LSUP_X1 at commit f37b416 took 42 minutes and that of LSDN_X1 at commit fa4eb4b 12 minutes. `make pvt POINTS="ss_1p32V_3p60V_m40C tt_1p20V_3p30V_25C" JOBS=2` runs chosen points and writes its table to build/pvt/lsup_x1. For a tolerance study, `make pvt SPICE_OPTIONS="method=trap reltol=1e-4"` runs the bench with those ngspice options in place of its default, which sets the integration method, so the text must name a method too. Its configuration is written to build/pvt/lsup_x1_options.toml and its table to build/pvt/lsup_x1.
 
 ## Tools
 

@@ -15,4 +15,4 @@ The table is from a run at commit 6d3adee, with the kit's models of each corner 
 | fast, ff 1.32/3.60 V -40 C | with keeper | 110.5 | 108.3 | 0.4262 | 0.4262 | 0.000 |
 | | without | 97.68 | 97.14 | 23270 | 19520 | 0.747 |
 
-The keeper holds Y at 0 V, and the cell then draws from VDD what it draws at rest. Without it, Y rises towards mid-rail at the typical and fast corners and the first inverter draws microamperes. At the slow corner the leakage of NDN holds Y near 0.16 V, so the current stays at a few nanoamperes there, still over the cell's limit of twice its leakage at rest plus 1 nA. The keeper adds 12.8 and 10.7 percent to the two delays at the slow corner and about 11 percent at the others. The 0.1885 nA at the typical corner equals the VDDQ-off current that stress_lsdn_x1 gives after A low on the schematic.
+The keeper holds Y at 0 V, and the cell then draws from VDD what it draws at rest. Without it, Y rises towards mid-rail at the typical and fast corners and the first inverter draws microamperes. At the slow corner the leakage of NDN holds Y near 0.16 V, so the current stays at a few nanoamperes there, still over the cell's limit of twice its leakage at rest plus 1 nA. The keeper adds 12.8 and 10.7 percent to the two delays at the slow corner, 12.0 and 10.4 percent at the typical corner and 13.1 and 11.5 percent at the fast corner. The 0.1885 nA at the typical corner equals the VDDQ-off current that stress_lsdn_x1 gives after A low on the schematic.
