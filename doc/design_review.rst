@@ -106,7 +106,7 @@ The design review of the architecture looked for failures in ordinary operation,
      - With VDDQ off and VDD up, A and A_N of LSDN_X1 both sit at 0 V, NUP and NDN are off and Y floats. Leakage took Y of the review's sketch from 0 to 0.69 V in 1 ms at tt 25 C, where the first inverter drew 13 uA and X was undefined. No device is overstressed, so the stress row passes.
      - high
      - A weak keeper on Y (XMNK and XMPK, 0.15/0.5 um, gates on Y_N). The stress program measures, for every cell it runs, the current from the supply that stays on in each state with one supply off and the distance of X from the rail it held, with rows of the project's own (lsup_x1_off_current, lsdn_x1_off_current, lsup_x1_x_off_rail, lsdn_x1_x_off_rail). Bench lsbias gives the VDDQ current of LSBIAS_X1 with VDD off against the same rule (lsbias_off_current).
-     - The four rows at the three corners in ``signoff run signoff/ucross.toml``, and the faults no_keeper and no_keeper_x (tests/faults/no_keeper.patch removes the keeper from schematic and layout), which must fail lsdn_x1_off_current and lsdn_x1_x_off_rail. tests/test_stress_supply.py holds the ratio just inside and past its limit, the worst state in both orders, the VDDQ-off current of LSDN_X1 against the sum of its devices' currents each simulated alone at its bias, and the keeperless copy, where Y settles at 0.68 V and the cell draws 7.13 uA. studies/lsdn_keeper gives the keeper's cost, 10 to 13 percent of delay. lsbias_off_current misses at every corner and stands in signoff/pending (ucross:spec:lsbias_off_current).
+     - The four rows at the three corners in ``signoff run signoff/ucross.toml``, and the faults no_keeper and no_keeper_x (tests/faults/no_keeper.patch removes the keeper from schematic and layout), which must fail lsdn_x1_off_current and lsdn_x1_x_off_rail. tests/test_stress_supply.py holds the ratio just inside and past its limit, the worst state in both orders, the VDDQ-off current of LSDN_X1 against the sum of its devices' currents each simulated alone at its bias, and the keeperless copy, where Y settles at 0.68 V and the cell draws 7.13 uA. studies/lsdn_keeper gives the keeper's cost, 10 to 13 percent of delay. lsbias_off_current misses at every corner and stands in signoff/pending (ucross:spec:lsbias_off_current), and with it the logic item of LSBIAS_X1, for which bench lsbias stands in (ucross:logic:LSBIAS_X1/bench).
    * - 20
      - The flow extracts with OpenRCX, which grounds every coupling under its threshold and sees no net inside a cell, so short crossings and VBIAS routed beside the Metal2 inside LSUP_X1 or a GRINV_X4 output add coupling that no SPEF holds, and a check against the 8 fF budget would pass a block over it.
      - high

@@ -600,7 +600,7 @@ Over the PVT sweep off_current_ratio is at most 0.5236 for LSUP_X1 and 0.4962 fo
 
 With VDD off the latch of LSUP_X1 keeps the state that A left, and X stays at VDDQ after A high or at 0 V after A low. With VDDQ off X of LSUP_X1 sits at 0 V. With VDDQ off the keeper of LSDN_X1 holds Y at the rail that A left, and the cell draws from VDD what it draws at rest. At the typical corner after A low that is 0.1885 nA on the schematic, which equals the sum of each device's current from VDD in a one-point run of the device alone at its bias (tests/test_stress_supply.py): XMP2 leaks 74 pA, the off devices XMN1 and XMPK 10.6 pA, and the gates of XMNK, XMN2 and XMP1, which are on, draw 104 pA. The copy without the keeper (tests/faults/no_keeper.patch) settles on the schematic with Y at 0.68 V and X at VDD, although X was low before VDDQ went off, and draws 7.13 uA from VDD, a ratio of about 5000 against its limit. The faults no_keeper and no_keeper_x must fail both rows of LSDN_X1.
 
-With VDD off the chain of LSBIAS_X1 has its gates at 0 V, so its current rises to about 1.5 times the limit at every corner. No node floats, but lsbias_off_current misses and stands in signoff/pending until a bias whose chain current does not grow with VDD off is designed.
+With VDD off the chain of LSBIAS_X1 has its gates at 0 V, so its current rises to about 1.5 times the limit at every corner. No node floats, but lsbias_off_current misses and stands in signoff/pending until a bias whose chain current does not grow with VDD off is designed. Bench lsbias stands in for the logic check of LSBIAS_X1, so that item fails with the row.
 
 Junctions
 ---------
