@@ -17,6 +17,16 @@ def write_header(folder):
     return header
 
 
+def bench_environment(monkeypatch, folder, netlist, header=None):
+    """The variables that signoff gives a command bench at the typical corner."""
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header or write_header(folder)))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder / "run"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p20V_3p30V_25C")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDDQ", "3.3")
+
+
 def write_raw(path, waves, title, ascii=False):
     """An ngspice raw file of waves, keyed by net or current name, time first."""
     names = ["time"] + [name if name.startswith("i(") else f"v({name})"

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.dont_write_bytecode = True
 
 import stress  # noqa: E402
+from benchfiles import bench_environment  # noqa: E402
 from stresslib import (BenchError, Device, instance_line, kit_subckts, lv_devices,  # noqa: E402
                        lv_max, netlist_cell, read_netlist, read_raw, run_ngspice,
                        spice_number)
@@ -565,13 +566,8 @@ def test_lv_device_outside_an_instance_fails(tmp_path):
 
 # the whole bench
 
-def bench_environment(monkeypatch, folder, netlist):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(folder)))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder / "run"))
-    monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p20V_3p30V_25C")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_VDDQ", "3.3")
+def stress_environment(monkeypatch, folder, netlist):
+    bench_environment(monkeypatch, folder, netlist, write_header(folder))
     monkeypatch.setenv("PDK", "sky130A")
 
 
@@ -600,7 +596,7 @@ def settled_at_rest(folder, state, hold, nets):
 
 
 def test_bench_prints_figure_and_log(tmp_path, monkeypatch, capsys):
-    bench_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
+    stress_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
     assert stress.main(QUICK) == 0
     out = capsys.readouterr()
     assert out.out.splitlines()[0].startswith("lv_max_v = ")
@@ -628,7 +624,7 @@ def test_bench_prints_figure_and_log(tmp_path, monkeypatch, capsys):
 
 
 def test_bench_holds_the_bias_cell_on_the_cell_vdd(tmp_path, monkeypatch, capsys):
-    bench_environment(monkeypatch, tmp_path, ROOT / "cells" / "LSUP_X1.spice")
+    stress_environment(monkeypatch, tmp_path, ROOT / "cells" / "LSUP_X1.spice")
     bias = ROOT / "cells" / "LSBIAS_X1.spice"
     arguments = ["--cell", "LSUP_X1", "--bias", str(bias)] + QUICK[2:]
     arguments[arguments.index("--schematic") + 1] = str(ROOT / "cells" / "LSUP_X1.spice")
@@ -672,7 +668,7 @@ def stalling_ngspice(folder, monkeypatch, stalls):
 
 
 def test_bench_runs_a_stalled_deck_again(tmp_path, monkeypatch, capsys):
-    bench_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
+    stress_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
     stalling_ngspice(tmp_path, monkeypatch, 1)
     assert stress.main(QUICK) == 0
     assert capsys.readouterr().out.startswith("lv_max_v = ")
@@ -681,7 +677,7 @@ def test_bench_runs_a_stalled_deck_again(tmp_path, monkeypatch, capsys):
 
 
 def test_bench_fails_when_the_fourth_run_stalls_too(tmp_path, monkeypatch, capsys):
-    bench_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
+    stress_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
     stalling_ngspice(tmp_path, monkeypatch, 4)
     assert stress.main(QUICK) == 1
     out = capsys.readouterr()
@@ -732,7 +728,7 @@ def test_stalled_run_takes_trap_at_the_stall_and_then_the_ramp_step(tmp_path, mo
 def test_bench_failure_prints_no_figure(tmp_path, monkeypatch, capsys, case):
     netlist = {"missing": tmp_path / "absent.spice", "garbled": CASES / "stress_garbled.spice",
                "no_osdi": CASES / "stress_reference.spice"}[case]
-    bench_environment(monkeypatch, tmp_path, netlist)
+    stress_environment(monkeypatch, tmp_path, netlist)
     arguments = list(QUICK)
     if case == "no_osdi":
         spiceinit = tmp_path / "no_osdi.spiceinit"
@@ -831,7 +827,7 @@ def test_net_absent_from_the_schematic_alone_is_still_watched(tmp_path):
 def test_bench_logs_the_net_it_does_not_watch(tmp_path, monkeypatch):
     schematic = lsup_copy(tmp_path, "schematic.spice", without_n3)
     netlist = lsup_copy(tmp_path, "extracted.spice", lambda text: without_n3(text).lower())
-    bench_environment(monkeypatch, tmp_path, netlist)
+    stress_environment(monkeypatch, tmp_path, netlist)
 
     # stop at the first simulation, as only the log of prepare is wanted
     def stop(*arguments):
@@ -860,7 +856,7 @@ def test_schematic_that_cannot_be_read_fails(tmp_path, case, message):
 
 
 def test_bench_without_a_schematic_gives_no_figure(tmp_path, monkeypatch, capsys):
-    bench_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
+    stress_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
     arguments = list(QUICK)
     index = arguments.index("--schematic")
     del arguments[index:index + 2]
@@ -1238,7 +1234,7 @@ GROWING = ["--cell", "STRESS_STILL", "--schematic", str(CASES / "stress_still.sp
 
 
 def test_settle_hold_grows_until_int_settles(tmp_path, monkeypatch, capsys):
-    bench_environment(monkeypatch, tmp_path, CASES / "stress_still.spice")
+    stress_environment(monkeypatch, tmp_path, CASES / "stress_still.spice")
     assert stress.main(GROWING + ["--settle-tries", "2"]) == 0
     figures = printed(capsys.readouterr().out)
     assert list(figures) == ["lv_max_v", "junction_max_v", "int_rest_v", "lsdr2_rest_v",
@@ -1257,7 +1253,7 @@ def test_settle_hold_grows_until_int_settles(tmp_path, monkeypatch, capsys):
 
 
 def test_settle_hold_that_never_suffices_gives_no_figure(tmp_path, monkeypatch, capsys):
-    bench_environment(monkeypatch, tmp_path, CASES / "stress_still.spice")
+    stress_environment(monkeypatch, tmp_path, CASES / "stress_still.spice")
     assert stress.main(GROWING + ["--settle-tries", "1"]) == 1
     out = capsys.readouterr()
     assert out.out == ""
@@ -1269,7 +1265,7 @@ def test_settle_hold_that_never_suffices_gives_no_figure(tmp_path, monkeypatch, 
 @pytest.mark.parametrize("nets, message", [("LSDR1", "needs two nets"),
                                            ("LSDR1,INT9", "has no INT9 to give at rest")])
 def test_rest_nets_that_cannot_be_given_fail(tmp_path, monkeypatch, capsys, nets, message):
-    bench_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
+    stress_environment(monkeypatch, tmp_path, CASES / "stress_reference.spice")
     arguments = list(QUICK)
     arguments[arguments.index("--rest-nets") + 1] = nets
     assert stress.main(arguments) == 1

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 sys.dont_write_bytecode = True
 
 import stress  # noqa: E402
-from benchfiles import write_header  # noqa: E402
+from benchfiles import bench_environment, write_header  # noqa: E402
 from stresslib import BenchError, Device, junction_max, lv_max, run_ngspice  # noqa: E402
 
 LSDN = ROOT / "cells" / "LSDN_X1.spice"
@@ -472,15 +472,6 @@ def test_x_figure_sees_the_keeperless_copy_flip(tmp_path):
 
 
 # the whole bench
-
-def bench_environment(monkeypatch, folder, netlist):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(write_header(folder)))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder / "run"))
-    monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p20V_3p30V_25C")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_VDDQ", "3.3")
-
 
 QUICK = ["--cell", "LSDN_X1", "--circuit", "lsdn", "--schematic", str(LSDN),
          "--settle-hold", "40u", "--edge-step", "50p", "--fine-step", "10p", "--edge-window", "1n",
