@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lsbias import printed  # noqa: E402
 from stress import environment, log_writer, pwl, signoff_corner, title  # noqa: E402
 from stresslib import (BenchError, instance_line, kit_subckts, lv_devices,  # noqa: E402
-                       netlist_cell, run_batch, run_ngspice, spice_number)
+                       netlist_cell, run_batch, run_from_operating_point, spice_number)
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_NETLIST = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi"
@@ -185,12 +185,7 @@ def run_static(path, text, folder, spiceinit, names):
 
 def run_transient(path, text, folder, spiceinit, stop):
     path.write_text(text)
-    waves = run_ngspice(path, folder, spiceinit, stop_time=stop)
-    log = path.with_suffix(".log").read_text(errors="replace")
-    # the fallback starts the transient from a guess, not from the DC operating point
-    if re.search(r"transient op started", log, re.IGNORECASE):
-        raise BenchError(f"ngspice found no DC operating point for {path.name}, see"
-                         f" {path.with_suffix('.log')}")
+    waves = run_from_operating_point(path, folder, spiceinit, stop)
     for name in ("a", "x"):
         if name not in waves:
             raise BenchError(f"{name} is missing from the results of {path.name}")

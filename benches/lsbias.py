@@ -13,7 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from stress import (environment, log_writer, nets_of, off_limit, pwl, signoff_corner,  # noqa: E402
                     title)
 from stresslib import (BenchError, ConvergenceError, instance_line, kit_subckts,  # noqa: E402
-                       lv_devices, netlist_cell, run_batch, run_ngspice, spice_number)
+                       lv_devices, netlist_cell, run_batch, run_from_operating_point,
+                       run_ngspice, spice_number)
 
 ROOT = Path(__file__).resolve().parents[1]
 RAMP_STEPS = 50
@@ -401,14 +402,7 @@ class Bench:
     def vdd_off(self, folder, corner, vddq, hold):
         deck = folder / "lsbias_vdd_off.sp"
         deck.write_text(self.off_deck(corner, vddq, hold))
-        waves = run_ngspice(deck, folder, self.spiceinit, stop_time=hold)
-        # where the DC solution fails, ngspice starts from a transient of its own, whose end
-        # need not be the rest
-        log = (folder / "lsbias_vdd_off.log").read_text(errors="replace")
-        if "transient op started" in log.lower():
-            raise BenchError(f"ngspice found no DC operating point with VDD off and fell back"
-                             f" to a transient, see {folder / 'lsbias_vdd_off.log'}")
-        return waves
+        return run_from_operating_point(deck, folder, self.spiceinit, hold, "with VDD off")
 
     def decap(self, folder, corner, vdd, vddq):
         deck = folder / "lsbias_decap.sp"

@@ -307,6 +307,17 @@ def run_ngspice(deck, workdir, spiceinit, stop_time=None):
     return waves
 
 
+def run_from_operating_point(deck, workdir, spiceinit, stop_time, what=""):
+    """run_ngspice for a transient that must start from the DC operating point: where ngspice
+    finds no DC solution it starts from a transient of its own, whose end need not be the rest."""
+    waves = run_ngspice(deck, workdir, spiceinit, stop_time)
+    log = Path(workdir) / (Path(deck).stem + ".log")
+    if re.search(r"transient op started", log.read_text(errors="replace"), re.IGNORECASE):
+        raise BenchError(f"ngspice found no DC operating point {what or 'for ' + Path(deck).name}"
+                         f" and fell back to a transient, see {log}")
+    return waves
+
+
 def _fail(text, message):
     kind = ConvergenceError if "timestep too small" in text.lower() else BenchError
     for line in text.splitlines():
