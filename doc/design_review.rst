@@ -90,7 +90,7 @@ The design review of the architecture looked for failures in ordinary operation,
    * - 16
      - With VDDQ up and VDD at 0, VBIAS rests about 1.7 V above VSS. When VDD rises, the decap of LSBIAS_X1 on VDD lifts VBIAS about 0.39 V over its final value at the fast corner and INT1 with it, and an edge of A soon after puts N3 over the limit, while the bench waited for settling before the first edge after a supply came up. The bench with the early edges (commit e4abe09, ``make pvt`` at commit c311968) gives 1.6725 V on N3 at fast_1p32V_3p60V_m40C, 1.6031 V at the typical corner and 1.4789 V at the slow corner, and 21 of the 75 sweep points over 1.65 V, the worst 1.7200 V on N3 at ss, 125 C, 1.32 V and 3.6 V. Every point over the limit has VDDQ at 3.6 V. N4 reaches 1.6592 V at fs, -40 C, 1.32 V and 3.6 V.
      - high
-     - stress_lsup_x1 puts edges of A, rising and falling, at 0.3, 1 and 3 us after the end of every rise of VDD with VDDQ up, after ramps of 50 ns and 1 us, in a VDDQ-first power-up and each time VDD returns. The hold with VDD off must leave VBIAS settled. The decap of LSBIAS_X1 is split, 15.6/5 um with 4 fingers to VDD and 9.2/5 um with 2 fingers to VSS (commit f03f365), so that VBIAS lands within 40 mV of its final value from 0.3 us after the ramp on.
+     - stress_lsup_x1 puts edges of A, rising and falling, at 0.3, 1 and 3 us after the end of every rise of VDD with VDDQ up, after ramps of 50 ns and 1 us, in a VDDQ-first power-up and each time VDD returns. The hold with VDD off must leave VBIAS settled. The decap of LSBIAS_X1 is split, 15.6/5 um with 4 fingers to VDD and 9.2/5 um with 2 fingers to VSS (commit f03f365), so that VBIAS lands within 40 mV of its final value from 0.3 us after the ramp on, with one LSUP_X1 load.
      - early_50ns and early_1us of stress_lsup_x1 (tests/test_stress.py, test_early_edges_follow_every_rise_of_vdd) at all three corners in ``signoff run signoff/ucross.toml`` at commit ad3e6c1: 1.3502, 1.2227 and 1.4297 V at the typical, slow and fast corners, and 75 of 75 sweep points at most 1.5379 V (``make pvt`` at commit 8586102, and again with the extracted LSBIAS_X1 at commit 80d2079). The fault decap_on_vdd puts the whole decap back on VDD and must fail the stress row. In that run it gave 1.6725 V at the fast corner. With the layout of LSBIAS_X1 the fault patches layout and schematic alike, 26/5 um on VDD, and the stress bench takes the extracted cell, where it gave 1.654886 V (``signoff run signoff/ucross.toml`` in CI at commit 76a3d34), 4.9 mV over the limit: the cell's own wiring and well capacitance to VSS takes a little of the overshoot. The VBIAS step on a 50 ns rise of VDD at the fast corner, 0.804 V, against 0.768 V from the capacitive divider of the decaps (the decap and early decks of the LSBIAS_X1 bias studies at commit 18c998e).
    * - 17
      - At ss, -40 C, 1.08/3.6 V, a 3.6 V edge through Cc onto VBIAS and an edge of A 2 us later gave 1.541 V on N3 at 0, 1.551 V at 20 fF, 1.575 V at 40 fF and 1.698 V at 80 fF, and the cell stated no limit on such coupling. With eight extracted loads the study below gives 1.537, 1.547, 1.568 and 1.688 V at the same values (run review at commit 50f333d), and an edge of A 10 ns after the coupling edge is worse than one 2 us after.

@@ -246,7 +246,7 @@ The layout is 125 sites wide, 60.00 by 7.56 um (453.6 um2), and is drawn by layo
      - 9.2/5, 2
      - decap, gate on VBIAS, source and drain on VSS
 
-While VDD is off and VDDQ is up, the chain's gates sit at 0 V, its current rises to 198 nA at the fast corner and the diode holds VBIAS 1.50 to 1.70 V above VSS. When VDD returns, the capacitive divider of the decaps lifts VBIAS by the VDD share of its capacitance times the VDD step, and VBIAS must rise by 0.61 to 0.66 times VDD to land on its final value. A decap wholly on VDD has a share of about 0.96 and lifted VBIAS up to 0.44 V over its final value, and INT with it, which then took tens of microseconds to come back (Design review findings, finding 16). XMCD holds about five eighths of the gate area and XMCS the rest, so VBIAS lies within 40 mV of its final value from 0.3 us after a VDD ramp on, at every point that the bias study ran. XMCD keeps its plate on VDD, so that VBIAS still falls at once when VDD falls and pulls INT1 down with it.
+While VDD is off and VDDQ is up, the chain's gates sit at 0 V, its current rises to 198 nA at the fast corner and the diode holds VBIAS 1.50 to 1.70 V above VSS. When VDD returns, the capacitive divider of the decaps lifts VBIAS by the VDD share of its capacitance times the VDD step, and VBIAS must rise by 0.61 to 0.66 times VDD to land on its final value. A decap wholly on VDD has a share of about 0.96 and lifted VBIAS up to 0.44 V over its final value, and INT with it, which then took tens of microseconds to come back (Design review findings, finding 16). XMCD holds about five eighths of the gate area and XMCS the rest, so VBIAS lies within 40 mV of its final value from 0.3 us after a VDD ramp on, with one LSUP_X1 load, at every point that the bias study ran. With eight loads VBIAS lands lower and is not within 40 mV 0.3 us after the ramp. XMCD keeps its plate on VDD, so that VBIAS still falls at once when VDD falls and pulls INT1 down with it.
 
 At the fast corner the divider of the decaps' own capacitance, taken from AC runs at the two operating points, gives a VBIAS step of 0.768 V for a 1.32 V rise of VDD in 50 ns, against 0.804 V in the transient, and 1.242 V against 1.273 V for the whole decap on VDD (the decap and early decks of the LSBIAS_X1 bias studies at commit 18c998e). The transient step is the larger in both, because the gates of the chain and the diode also sit on VDD.
 

@@ -17,7 +17,7 @@ The current source is a series chain of narrow PMOS, 162 um long in total, built
 
 With VDD off, the diode holds VBIAS one drop above the 0 V rail, at 1.50 to 1.70 V, and INT1 of a load whose LSDR1 is high settles at 1.09 to 1.27 V. N3 then sees at most 1.27 V, so the first design's VDD-off detector is no longer needed.
 
-The decoupling is split between the rails. When VDD rises while VDDQ is up, VBIAS starts from its VDD-off value and the capacitive divider on VBIAS lifts it by the VDD share of its capacitance times the VDD step. To land on its final value, VBIAS must rise by 0.61 to 0.66 times VDD over the corners and points run here. The earlier cell had one decap of 26/5 um with its plate on VDD, whose share is about 0.96. VBIAS then overshot by up to 0.44 V, INT followed it through the clamps and took tens of microseconds to come back, and an edge of A in that time put up to 1.75 V on N3 (early deck). XMCD holds about five eighths of the gate area and XMCS the rest, so VBIAS is within 40 mV of its final value from 0.3 us after the ramp on, at every point run. XMCD keeps its plate on VDD so that VBIAS still falls at once when VDD falls and pulls INT1 down with it. The plate deck lets VDD fall in 10 ns with VDDQ up and records the largest gate-drain voltage on N3 from then on.
+The decoupling is split between the rails. When VDD rises while VDDQ is up, VBIAS starts from its VDD-off value and the capacitive divider on VBIAS lifts it by the VDD share of its capacitance times the VDD step. To land on its final value, VBIAS must rise by 0.61 to 0.66 times VDD over the corners and points run here. The earlier cell had one decap of 26/5 um with its plate on VDD, whose share is about 0.96. VBIAS then overshot by up to 0.44 V, INT followed it through the clamps and took tens of microseconds to come back, and an edge of A in that time put up to 1.75 V on N3 (early deck). XMCD holds about five eighths of the gate area and XMCS the rest, so VBIAS is within 40 mV of its final value from 0.3 us after the ramp on, at every point run with one LSUP_X1 load. XMCD keeps its plate on VDD so that VBIAS still falls at once when VDD falls and pulls INT1 down with it. The plate deck lets VDD fall in 10 ns with VDDQ up and records the largest gate-drain voltage on N3 from then on.
 
 | Decap | typ | slow | fast |
 |---|---|---|---|
