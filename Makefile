@@ -1,4 +1,4 @@
-CELLS := LSUP_X1 LSBIAS_X1 LSDN_X1
+CELLS := LSUP_X1 LSBIAS_X1 LSDN_X1 GRINV_X4
 CONFIG := signoff/ucross.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python

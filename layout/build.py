@@ -6,11 +6,13 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
 
+import grinv_x4  # noqa: E402
 import lsbias_x1  # noqa: E402
 import lsdn_x1  # noqa: E402
 import lsup_x1  # noqa: E402
 
 GENERATORS = {
+    "GRINV_X4": grinv_x4.build,
     "LSBIAS_X1": lsbias_x1.build,
     "LSDN_X1": lsdn_x1.build,
     "LSUP_X1": lsup_x1.build,

@@ -62,6 +62,15 @@ THICKGATEOX_EDGE = 0.43
 PIN_TRACK_PITCH = 0.48
 PIN_TRACKS_MIN = 2
 
+# guard rings of the GR cells (Specification, Guard rings)
+RING_WIDTH = 0.40
+RING_SPACE = 0.86
+RING_TO_DEVICE = 0.54
+RING_NWELL_ENCLOSURE = 0.24
+RING_PSD_ENCLOSURE = 0.10
+# Metal1 keeps M1.b from the VDD rail where a ring passes under it
+VDD_BAND = (VDD_RAIL_Y - RAIL_WIDTH / 2 - 0.18, VDD_RAIL_Y + RAIL_WIDTH / 2 + 0.18)
+
 GRID = 0.005
 
 
@@ -109,6 +118,16 @@ class Cell:
             self.contact(x, y)
         return centres[0] - half, centres[-1] + half
 
+    def contact_column(self, y0, y1, x, pitch=CONT_PITCH):
+        """Contacts centred on x from y0 to y1, the first and last inside both ends."""
+        half = CONT_SIZE / 2
+        count = int((y1 - y0 - CONT_SIZE) / pitch + 1e-9) + 1
+        span = (count - 1) * pitch
+        start = (y0 + y1) / 2 - span / 2
+        for k in range(count):
+            self.contact(x, start + k * pitch)
+        return start - half, start + span + half
+
     def metal_over(self, x0, x1, y, width=METAL_STRAP):
         """Metal1 along a contact row, with the end-cap enclosure."""
         self.rect(METAL1, x0 - 0.05, y - width / 2, x1 + 0.05, y + width / 2)
@@ -123,6 +142,39 @@ class Cell:
         self.via1(x, y)
         self.rect(METAL2, x - VIA_PAD / 2, y - 0.30, x + VIA_PAD / 2, y + 0.30)
         self.via2(x, y)
+
+    def ring(self, outline, hole, p_plus, rows=True):
+        """Guard ring of Activ between the outline and the hole, with contacts and Metal1.
+
+        Metal1 and contacts stop short of the VDD band, where the ring's Activ runs on under
+        the rail. A P+ ring gets pSD; rows=False leaves out the contacts of the top and bottom
+        sides, where the rail ties already hold a row.
+        """
+        x0, y0, x1, y1 = outline
+        hx0, hy0, hx1, hy1 = hole
+        sides = [(x0, y0, x1, hy0), (x0, hy1, x1, y1), (x0, hy0, hx0, hy1), (hx1, hy0, x1, hy1)]
+        for side in sides:
+            self.rect(ACTIV, *side)
+        if p_plus:
+            e = RING_PSD_ENCLOSURE
+            # no further out than the rail ties' own pSD, which the next row shares
+            low, high = -TIE_PSD_HEIGHT / 2, CELL_HEIGHT + TIE_PSD_HEIGHT / 2
+            for sx0, sy0, sx1, sy1 in ((x0 - e, y0 - e, x1 + e, hy0 + e), (x0 - e, hy1 - e, x1 + e, y1 + e),
+                                       (x0 - e, hy0 + e, hx0 + e, hy1 - e), (hx1 - e, hy0 + e, x1 + e, hy1 - e)):
+                self.rect(PSD, sx0, max(sy0, low), sx1, min(sy1, high))
+
+        for sx0, sy0, sx1, sy1 in sides[:2]:
+            self.rect(METAL1, sx0, sy0, sx1, sy1)
+            if rows:
+                self.contact_row(sx0 + 0.12, sx1 - 0.12, (sy0 + sy1) / 2)
+        for sx0, sy0, sx1, sy1 in sides[2:]:
+            for py0, py1 in outside_band(sy0, sy1):
+                self.rect(METAL1, sx0, py0, sx1, py1)
+                # clear of the row contacts at the corners
+                low = py0 + 0.18 if py0 == sy0 else py0
+                high = py1 - 0.18 if py1 == sy1 else py1
+                if high - low >= CONT_SIZE:
+                    self.contact_column(low, high, (sx0 + sx1) / 2)
 
     def place(self, device, x, y, orientation="R0"):
         """Place a device PCell with the lower left corner of its Activ at (x, y)."""
@@ -192,6 +244,16 @@ class Cell:
 
     def write(self, path):
         self.component.write_gds(str(path))
+
+
+def outside_band(y0, y1):
+    """Pieces of [y0, y1] clear of the VDD band."""
+    pieces = []
+    if y0 < VDD_BAND[0]:
+        pieces.append((y0, min(y1, VDD_BAND[0])))
+    if y1 > VDD_BAND[1]:
+        pieces.append((max(y0, VDD_BAND[1]), y1))
+    return pieces
 
 
 def rail_contacts(x0, x1):
