@@ -74,6 +74,12 @@ def read_corners(path=LIMITS):
 
 
 @dataclass
+class Grid:
+    slews: list
+    loads: list
+
+
+@dataclass
 class Pin:
     name: str
     direction: str
@@ -93,6 +99,8 @@ class Cell:
     output_range: str | None = None
     fixture: str | None = None
     window: float = 10e-9
+    grid: Grid | None = None
+    inner: list = field(default_factory=list)
 
     @property
     def inputs(self):
@@ -112,23 +120,46 @@ class Cell:
                 port.upper() != GROUND]
 
 
+def grid_values(entry, key, unit, label):
+    values = entry.get(key)
+    if values is None:
+        raise CharError(f"{label} gives no {key}")
+    if (not isinstance(values, list) or not values or
+            any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in values)):
+        raise CharError(f"{label} gives {key} as {values!r}, not a list of numbers")
+    if values[0] <= 0 or any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise CharError(f"{label} gives {key} {values}, which does not rise from above zero")
+    return [float(value) * unit for value in values]
+
+
+def read_grid(entry, label):
+    if not isinstance(entry, dict):
+        raise CharError(f"{label} is {entry!r}, not a table")
+    unknown = sorted(set(entry) - {"slew", "load"})
+    if unknown:
+        raise CharError(f"{label} gives {', '.join(unknown)}, which is neither slew nor load")
+    return Grid(grid_values(entry, "slew", 1e-9, label), grid_values(entry, "load", 1e-12, label))
+
+
 def read_cells(path=CELLS):
+    """The shared grid's slews and loads, and every described cell."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharError(f"cannot read {path}: {error}") from None
-    grid = data["grid"]
+    if "grid" not in data:
+        raise CharError(f"{path} gives no grid")
+    shared = read_grid(data["grid"], f"the grid of {Path(path).name}")
     cells = {}
-    for name, entry in data["cell"].items():
+    for name, entry in data.get("cell", {}).items():
         pins = {pin: Pin(pin, value["direction"], value["power"], value.get("function"),
                          value.get("bias", False))
                 for pin, value in entry["pin"].items()}
+        own = read_grid(entry["grid"], f"the grid of {name}") if "grid" in entry else None
         cells[name] = Cell(name, pins, entry["footprint"], [], entry.get("level_shifter"),
                            entry.get("input_voltage_range"), entry.get("output_voltage_range"),
-                           entry.get("fixture"), entry.get("window_ns", 10) * 1e-9)
-    slews = [float(value) * 1e-9 for value in grid["slew"]]
-    loads = [float(value) * 1e-12 for value in grid["load"]]
-    return slews, loads, cells
+                           entry.get("fixture"), entry.get("window_ns", 10) * 1e-9, own)
+    return shared.slews, shared.loads, cells
 
 
 # logic
@@ -298,8 +329,9 @@ def arc_deck(cell, corner, netlists, fixture, output, related, slews, loads, res
 REST_NET = re.compile(r"^(xdut|xfix)_(\d+)\.([a-z0-9_]+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
-def rest_nets(text, index):
-    """Inner nets of copy index of the cell and its fixture, from a print of every vector."""
+def rest_nets(text, index, required=True):
+    """Inner nets of copy index of the cell and its fixture, from a print of every vector. A cell
+    and fixture without inner nets print none, and are read with required False."""
     nets = {}
     for line in text.splitlines():
         match = REST_NET.match(line)
@@ -309,7 +341,7 @@ def rest_nets(text, index):
                 nets[key] = float(match.group(4))
             except ValueError:
                 raise CharError(f"{key[0]}_{index}.{key[1]} is printed as {match.group(4)!r}") from None
-    if not nets:
+    if not nets and required:
         raise CharError(f"no inner net of copy {index} was printed")
     return nets
 
@@ -519,15 +551,18 @@ class Runner:
         except MeasureError as error:
             raise CharError(f"{cell.name} at rest, {corner.name}: {error}") from None
         leakage, capacitance = static_figures(cell, corner, states, values)
-        rests = {tuple(sorted(state.items())): rest_nets(log, index)
+        fixture = self.fixture(cell)
+        required = bool(cell.inner or (fixture and fixture.inner))
+        rests = {tuple(sorted(state.items())): rest_nets(log, index, required)
                  for index, state in enumerate(states)}
         area = lef_area(self.lef / f"{cell.name}.lef", cell.name)
         return Result(cell, corner, area, leakage, capacitance), rests
 
     def arc(self, result, rests, output, related):
         cell, corner = result.cell, result.corner
+        grid = cell.grid or Grid(self.slews, self.loads)
         text, copies, stop = arc_deck(cell, corner, self.netlist_files(cell), self.fixture(cell),
-                                      output, related, self.slews, self.loads, rests)
+                                      output, related, grid.slews, grid.loads, rests)
         folder = self.folder(corner, cell, f"{related}_{output.name}")
         self.run(folder, text)
         try:
@@ -537,21 +572,28 @@ class Runner:
         return arc_figures(cell, corner, output, related, copies, waves, stop, result.leakage)
 
 
+def inner_nets(subckt):
+    ports = {port.upper() for port in subckt.ports} | {"0"}
+    return sorted({node.upper() for element in subckt.elements for node in element.nodes} - ports)
+
+
 def characterise(runner, corners, names, jobs):
     """Results of every named cell at every corner, the decks run jobs at a time."""
     for name in names:
         cell = runner.cells[name]
         _, subckt = netlist_cell(runner.netlists / f"{name}.spice", name)
         cell.ports = [port.upper() for port in subckt.ports]
+        cell.inner = inner_nets(subckt)
         unknown = sorted(set(cell.pins) - set(cell.ports))
         if unknown:
             raise CharError(f"{name} has no port {', '.join(unknown)} in its netlist")
-    for cell in runner.cells.values():
+    for cell in (runner.cells[name] for name in names):
         if cell.fixture and cell.fixture not in runner.cells:
             raise CharError(f"{cell.name} names fixture {cell.fixture}, which is not described")
         if cell.fixture and not runner.cells[cell.fixture].ports:
             _, subckt = netlist_cell(runner.netlists / f"{cell.fixture}.spice", cell.fixture)
             runner.cells[cell.fixture].ports = [port.upper() for port in subckt.ports]
+            runner.cells[cell.fixture].inner = inner_nets(subckt)
     pairs = [(runner.cells[name], corner) for corner in corners for name in names]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         statics = list(pool.map(lambda pair: runner.static(*pair), pairs))

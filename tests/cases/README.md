@@ -44,6 +44,16 @@ The Liberty files in char/ were written for the tests of the characteriser's rea
 | char/garbled_values.lib | small.lib with one cell_rise entry that is not a number |
 | char/small_point_missing.lib | small.lib with 2 by 2 tables, too small for the entry that the Verilog generator takes |
 
+## Cell descriptions
+
+The cell descriptions in char/ were written for the tests of the characteriser's reader of char/cells.toml. They describe no cell of the library.
+
+| File | Written as |
+|---|---|
+| char/cells_own_grid.toml | a shared 3 by 3 grid, a buffer BUF_FAKE on it and an inverter INV_FAKE on a 3 by 3 grid of its own |
+| char/cells_grid_missing.toml | cells_own_grid.toml with the load line of the own grid removed |
+| char/cells_grid_garbled.toml | cells_own_grid.toml with one load of the own grid written as the text "0.1 pF" |
+
 ## Captured output
 
 | File | Source | Changes |
