@@ -631,7 +631,7 @@ The drain of N3 and of N4 of LSUP_X1 sits at INT, so its junction carries INT at
 Timing and power views
 ----------------------
 
-The Liberty files lib/ucross_typ_1p20V_3p30V_25C.lib and lib/ucross_slow_1p08V_3p00V_125C.lib are written by char/characterise.py (``make lib``) from the netlists that ``signoff extract`` writes, and ``make views`` copies them into lib/. The cells and the table grid are described in char/cells.toml. For each cell, arc and corner one deck holds every grid point as its own copy of the cell, each metered on its own supply pins, and ngspice runs one such deck a process, one thread each, as many at once as there are cores. Every copy starts from the rest of its input state, because INT of an LSUP_X1 takes microseconds to settle and an edge that follows a long hold is the slower one. The rest comes from a deck of the static states, whose operating point is given to the arc deck as a nodeset. An LSUP_X1 copy takes VBIAS from an LSBIAS_X1 of its own on supplies apart from the cell's, the same fixture that signoff's logic and arcs checks put around it, so that the tables hold the real bias source and the cell's figures do not hold the bias cell's current.
+The Liberty files lib/ucross_typ_1p20V_3p30V_25C.lib and lib/ucross_slow_1p08V_3p00V_125C.lib are written by char/characterise.py (``make lib``) from the netlists that ``signoff extract`` writes, and ``make views`` copies them into lib/. The cells and the shared table grid are described in char/cells.toml. A cell can be given a grid of its own there, with both its slews and its loads, and its tables then use a template pair named after the cell (delay_grinv_x4_5x5 and energy_grinv_x4_5x5 for GRINV_X4), so that the tables of the other cells keep the shared templates. The max_capacitance of an output and the max_transition of an input are the largest load and slew of the grid that the cell's tables use. For each cell, arc and corner one deck holds every grid point as its own copy of the cell, each metered on its own supply pins, and ngspice runs one such deck a process, one thread each, as many at once as there are cores. Every copy starts from the rest of its input state, because INT of an LSUP_X1 takes microseconds to settle and an edge that follows a long hold is the slower one. The rest comes from a deck of the static states, whose operating point is given to the arc deck as a nodeset. An LSUP_X1 copy takes VBIAS from an LSBIAS_X1 of its own on supplies apart from the cell's, the same fixture that signoff's logic and arcs checks put around it, so that the tables hold the real bias source and the cell's figures do not hold the bias cell's current.
 
 .. list-table:: Characterisation
    :header-rows: 1
@@ -640,6 +640,8 @@ The Liberty files lib/ucross_typ_1p20V_3p30V_25C.lib and lib/ucross_slow_1p08V_3
      - Definition
    * - grid
      - input slew 0.02, 0.08, 0.25, 0.7 and 2.0 ns (20 to 80 percent of the input's own supply), load 0.001, 0.005, 0.015, 0.04 and 0.1 pF
+   * - grid of GRINV_X4
+     - the shared slews, load 0.004, 0.015, 0.05, 0.2 and 0.8 pF
    * - input edge
      - a straight ramp from the rest, from 0.1 ns on
    * - delay
@@ -716,9 +718,11 @@ Both edges of LSDN_X1 are fast and nearly equal, because NUP and NDN switch Y wi
 
 LSBIAS_X1 has no logic and no arc. Its Liberty holds the pin VBIAS as an output with no function and its leakage, 78.5 nW at the typical corner and 35.9 nW at the slow one. The chain's current flows from VDDQ through the diode into VDD, so the VDD figure is negative (-44.9 nW at the typical corner).
 
+GRINV_X4 drives 3.3 V nets far heavier than the shared grid, so its loads run from 4 fF to 0.8 pF. At the slow corner with a 0.02 ns input, Y rises in 1.92 ns and falls in 1.19 ns (20 to 80 percent) at 0.8 pF, and the delay grows by 1.65 ns/pF rising and 1.09 ns/pF falling, an output resistance of about 1.65 and 1.09 kOhm (1.07 and 0.78 kOhm at the typical corner). The smallest load lies just below the lightest VDDQ-domain input of the library, A of LSDN_X1 (4.75 fF at the slow corner). These figures are from the characteriser run on the schematic, cells/GRINV_X4.spice, because GRINV_X4 has no extracted netlist and no committed Liberty yet.
+
 Every cell has its own cell_footprint and is dont_use and dont_touch, so that synthesis never maps logic onto a shifter and the repair steps never size, swap or remove one. The level shifters carry is_level_shifter, level_shifter_type, input and output voltage ranges over the three corners, level_shifter_data_pin and input_signal_level on the data input. Every signal pin names its related_power_pin and related_ground_pin, and VBIAS is related to VDDQ. The fast corner has no Liberty in the first release.
 
-The Verilog models in verilog/ are written by char/verilog.py (``make verilog``) from the committed typical Liberty: the function of each output, and a specify delay for each arc that is the table entry at 0.25 ns and 15 fF. VBIAS of LSBIAS_X1 is left undriven, as its Liberty gives it no function. signoff's rebuilt check holds the committed Liberty within 1 percent of the one that ``make`` rebuilds and the committed Verilog equal to the one made from it.
+The Verilog models in verilog/ are written by char/verilog.py (``make verilog``) from the committed typical Liberty: the function of each output, and a specify delay for each arc that is the table entry at the third slew and load, 0.25 ns and 15 fF on the shared grid and 0.25 ns and 50 fF on that of GRINV_X4. VBIAS of LSBIAS_X1 is left undriven, as its Liberty gives it no function. signoff's rebuilt check holds the committed Liberty within 1 percent of the one that ``make`` rebuilds and the committed Verilog equal to the one made from it.
 
 signoff's arcs check compares one grid point of each table with its own simulation in each run. studies/char_grid compares every delay and slew entry of LSUP_X1 with a deck of one copy that measures with .meas. Its worst entry at commit b293a16 was 0.59 of the 5 percent or 2 ps that the check allows. tests/test_char_compare.py compares the delay entries at 0.08 ns and 15 fF with such a deck, the leakage of LSBIAS_X1 with VDDQ - VDD times the current of its source chain simulated alone, and the VBIAS capacitance with the gate capacitance of one clamp, the overlaps of the other and the extracted wiring (within 1.0 to 1.25, the clamp that is off adding its depletion charge).
 
