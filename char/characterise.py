@@ -101,6 +101,7 @@ class Cell:
     window: float = 10e-9
     grid: Grid | None = None
     inner: list = field(default_factory=list)
+    rails_only: list = field(default_factory=list)
 
     @property
     def inputs(self):
@@ -156,9 +157,13 @@ def read_cells(path=CELLS):
                          value.get("bias", False))
                 for pin, value in entry["pin"].items()}
         own = read_grid(entry["grid"], f"the grid of {name}") if "grid" in entry else None
+        rails = entry.get("rails_only", [])
+        if not isinstance(rails, list) or not all(isinstance(rail, str) for rail in rails):
+            raise CharError(f"rails_only of {name} must be a list of supply names")
         cells[name] = Cell(name, pins, entry["footprint"], [], entry.get("level_shifter"),
                            entry.get("input_voltage_range"), entry.get("output_voltage_range"),
-                           entry.get("fixture"), entry.get("window_ns", 10) * 1e-9, own)
+                           entry.get("fixture"), entry.get("window_ns", 10) * 1e-9, own,
+                           rails_only=rails)
     return shared.slews, shared.loads, cells
 
 

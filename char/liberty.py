@@ -195,7 +195,8 @@ def pin_lines(result, pin, grid):
         if pin.function:
             lines.append(f'      function : "{pin.function}";')
             lines.append(f"      max_capacitance : {number(max(grid.loads) * 1e12)};")
-        down = " + ".join([f"!{supply}" for supply in cell.supplies] + [GROUND])
+        powered = [supply for supply in cell.supplies if supply not in cell.rails_only]
+        down = " + ".join([f"!{supply}" for supply in powered] + [GROUND])
         lines.append(f'      power_down_function : "{down}";')
         for arc in result.arcs:
             if arc.output == pin.name:

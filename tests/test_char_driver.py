@@ -110,6 +110,8 @@ def test_library_describes_the_inverter_on_a_grid_of_its_own():
     assert inverter.grid.slews == pytest.approx(slews)
     assert max(inverter.grid.loads) > max(loads)
     assert all(cells[name].grid is None for name in ("LSUP_X1", "LSBIAS_X1", "LSDN_X1"))
+    assert inverter.rails_only == ["VDD"]
+    assert all(cells[name].rails_only == [] for name in ("LSUP_X1", "LSBIAS_X1", "LSDN_X1"))
 
 
 # the inverting arc
@@ -267,6 +269,24 @@ def test_liberty_without_an_own_grid_holds_the_shared_templates_alone():
     library = liberty.read(text)
     assert [group.args for group in library.groups if group.kind.endswith("template")] == [
         ["delay_3x3"], ["energy_3x3"]]
+
+
+def rails_only_text(value):
+    return own_grid_text().replace('footprint = "fake_inv"\n', f'footprint = "fake_inv"\nrails_only = {value}\n')
+
+
+def test_power_down_function_leaves_out_a_rail_that_no_device_uses(tmp_path):
+    slews, loads, cells = read_text(tmp_path, rails_only_text('["VDD"]'))
+    library = liberty.read(written(cells, slews, loads))
+    down = {name: library.one("cell", name).one("pin", "Y").attributes["power_down_function"]
+            for name in ("BUF_FAKE", "INV_FAKE")}
+    assert down == {"BUF_FAKE": "!VDD + !VDDQ + VSS", "INV_FAKE": "!VDDQ + VSS"}
+
+
+@pytest.mark.parametrize("value", ['"VDD"', "[1]", "true"])
+def test_rails_only_that_is_no_list_of_names_fails(tmp_path, value):
+    with pytest.raises(CharError, match="rails_only of INV_FAKE"):
+        read_text(tmp_path, rails_only_text(value))
 
 
 def test_negative_zero_is_written_as_zero():
