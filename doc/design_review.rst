@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the architecture looked for failures in ordinary operation, in limits and mode changes, and in budgets, on schematic sketches before any cell was drawn (findings 1 to 10). A second review added the fast corner, stress over PVT and the block's 3.3 V nets, from a stress run on the extracted LSUP_X1 and short schematic runs (findings 11 to 15), and took up the two cases of "Cases from a second review of the plan" (case 1 with finding 14, case 2 in its own row). A third review of the bias cell added the early edges of A after VDD rises, the coupling onto VBIAS and the specification's description of the cell (findings 16 to 18). A fourth review of the first-release parts still to be drawn, from short schematic runs and OpenROAD's equivalence report, added the floating middle node of LSDN_X1, the limits of the flow's extraction and of a domain check of kit pins alone, the CI budget and the junctions of the 1.2 V devices (findings 19 to 23). A fourth review of the parts still to be drawn added the floating middle node of LSDN_X1 with VDDQ off and the junctions of the 1.2 V devices (findings 19 and 23). Its findings 20 to 22 are not in this table yet. Each finding below carries its fix and the test or run that covers it. Where that test does not exist yet, the row names its entry in signoff/pending. A figure in the failing-case column is the review's own (Design review of the architecture, under the finding's number) unless the row names a run of this repository, and every other figure names its run.
+The design review of the architecture looked for failures in ordinary operation, in limits and mode changes, and in budgets, on schematic sketches before any cell was drawn (findings 1 to 10). A second review added the fast corner, stress over PVT and the block's 3.3 V nets, from a stress run on the extracted LSUP_X1 and short schematic runs (findings 11 to 15), and took up the two cases of "Cases from a second review of the plan" (case 1 with finding 14, case 2 in its own row). A third review of the bias cell added the early edges of A after VDD rises, the coupling onto VBIAS and the specification's description of the cell (findings 16 to 18). A fourth review of the first-release parts still to be drawn, from short schematic runs and OpenROAD's equivalence report, added the floating middle node of LSDN_X1, the limits of the flow's extraction and of a domain check of kit pins alone, the CI budget and the junctions of the 1.2 V devices (findings 19 to 23). Finding 24 came from signoff's abutment check when GRINV_X4 was added to the library. Each finding below carries its fix and the test or run that covers it. Where that test does not exist yet, the row names its entry in signoff/pending. A figure in the failing-case column is the review's own (Design review of the architecture, under the finding's number) unless the row names a run of this repository, and every other figure names its run.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,11 @@ The design review of the architecture looked for failures in ordinary operation,
      - medium
      - The stress program prints junction_max_v, the largest drain-bulk or source-bulk magnitude of any 1.2 V device over the whole bench, beside lv_max_v, and names the device, pair and time in its log. Rows of the project's own at 1.6 V (lsup_x1_junction, lsdn_x1_junction).
      - The junction figure at the three corners and over the sweep (Specification, Junctions). lsdn_x1_junction is met. lsup_x1_junction misses at every corner and stands in signoff/pending (ucross:spec:lsup_x1_junction) until a junction rating is found or INT at rest is brought to 1.6 V at every point. tests/test_stress_supply.py holds the worst junction of two devices and of two pairs in both orders.
+   * - 24
+     - LSBIAS_X1's diode NWell, on VBIAS, lies 0.405 um from the cell's bottom edge. Across that rail the template lets another cell's VDDQ NWell come within 0.40 um, so the two NWells stand 0.805 to 0.975 um apart against the 1.80 um of NW.b1, and the VBIAS NWell lies 1.805 um from the nBuLay that the kit's deck draws under a wide VDDQ NWell, against 2.2 um of NBL.d. The template check takes every NWell off the side edges for VDDQ NWell and does not see it. signoff's abutment rows showed it once GRINV_X4 changed their sample (commit e2ff066).
+     - medium
+     - An NWell on any net other than VDDQ must keep 1.40 um from the top and bottom edges. LSBIAS_X1 is to be redrawn with its diode clear of the bottom edge and still NW.b1 from its chain's VDDQ NWell.
+     - Pending: ucross:abutment:rows_7.56um/NW.b1 and ucross:abutment:rows_7.56um/NBL.d, which also hold the VDDQ NWells of two cells across a rail that the stacked rows take for different nets.
    * - case 2
      - Second-review case 2: stress and INT were never checked at high supply. At VDD 1.32 V and -40 C the diode-referenced bias raised INT above 2.0 V and N3 over the limit.
      - high

@@ -533,6 +533,105 @@ The stress program runs LSDN_X1 with its own table (``--circuit lsdn``) on the e
 
 Y_N overshoots VDD by about 0.1 V on those edges, so the worst pair is the gate-source of the output NMOS (XMN2) and the drain junction of XMN1 carries the same figure. Over the 75 points of the PVT sweep (studies/pvt/lsdn_x1, ``make pvt CELL=LSDN_X1`` at commit fa4eb4b, 739 s with two points at once) lv_max_v is at most 1.4280 V, at ss, 125 C, 1.32 V and 3.6 V, junction_max_v the same, off_current_ratio at most 0.4962 and x_off_rail_v at most 25 uV, and every point was measured.
 
+GRINV_X4
+--------
+
+GRINV_X4 is the library's 3.3 V pre-driver, an inverter of sg13_hv devices on VDDQ with Y = !A. It drives four times the 3.3 V unit inverter of 1.0/0.45 um NMOS and 2.0/0.45 um PMOS, and each of its two devices stands in two guard rings, as Fig. 12 of the paper recommends for circuits that switch 3.3 V next to 1.2 V logic. The NMOS lies in a P+ ring tied to VSS, inside an N+ ring in NWell tied to VDDQ. The PMOS lies in its VDDQ NWell inside an N+ ring tied to VDDQ, inside a P+ ring tied to VSS. The cell carries the VDD rail of the template but uses no VDD.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Layer
+     - Function
+   * - A
+     - input
+     - VDDQ
+     - Metal1
+     - data in
+   * - Y
+     - output
+     - VDDQ
+     - Metal1
+     - Y = !A
+   * - VDD
+     - power
+     - 1.2 V
+     - Metal1 rail, not used
+     -
+   * - VDDQ
+     - power
+     - 3.3 V
+     - Metal3 rail
+     -
+   * - VSS
+     - ground
+     - 0 V
+     - both Metal1 outer rails, joined in the block
+     -
+
+.. list-table:: Devices of cells/GRINV_X4.spice
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W/L (um), fingers
+     - Role
+   * - XMN
+     - sg13_hv_nmos
+     - 4.0/0.45, 3 of 1.335 um drawn
+     - pull-down of Y
+   * - XMP
+     - sg13_hv_pmos
+     - 8.0/0.45, 3 of 2.665 um drawn
+     - pull-up of Y
+
+Guard rings
+~~~~~~~~~~~
+
+Every GR cell keeps the rules below, and the project's guard-ring deck, layout/guard_ring.drc, checks them on each GR cell (``make rings``, part of ``make test``). A ring is tie Activ outside ThickGateOx. The rings run the full height of the cell, so the VDD rail of the template crosses every ring and both devices. The ring's Activ runs on under the rail, where its Metal1 and its contacts stop 0.18 um short of the rail (M1.b), so each ring is one conductor through its own Activ.
+
+.. list-table:: Guard-ring rules
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Layout rules
+   * - ring Activ, closed round its device
+     - at least 0.40 um wide, one contact row
+     - Cnt.c, Act.a
+   * - ring Metal1
+     - over the whole ring Activ, on the ring's net, except from y = 3.38 to 4.18 um where the VDD rail crosses
+     - M1.a, M1.b
+   * - ring contacts
+     - on the ring's centre line at a 0.48 um pitch, every part of the ring Activ outside that band within 0.60 um of one
+     - Cnt.a, Cnt.b
+   * - inner ring Activ to device Activ
+     - at least 0.54 um
+     - TGO.a, TGO.b, pSD.i1, pSD.j1
+   * - ring Activ to any other ring Activ
+     - at least 0.86 um
+     - NW.e, NW.f
+   * - NWell enclosure of an N+ ring
+     - at least 0.24 um
+     - NW.e
+   * - pSD enclosure of a P+ ring
+     - 0.10 um, and no further beyond the cell's top and bottom edges than the rail ties' own pSD
+     -
+   * - ties
+     - P+ rings on VSS, N+ rings on VDDQ, both through Metal1 and the cell's rails
+     -
+
+The 0.86 um from ring to ring is the value that the architecture derived from NW.e1 and NW.f1 inside ThickGateOx. The rings lie outside ThickGateOx, where NW.e and NW.f need only 0.48 um, and the library keeps 0.86 um between every pair of rings.
+
+In GRINV_X4 the rings stand 0.54 um from the device Activ across the fingers. Along the fingers the NMOS keeps 0.64 um, so that the P+ ring's pSD keeps pSD.j1 from the gates, and the PMOS keeps 0.70 um for pSD.i1 and the N+ ring's space to that pSD.
+
+The layout is 39 sites wide, 18.72 by 7.56 um (141.5 um2), and is drawn by layout/grinv_x4.py. The two ringed devices stand side by side, the PMOS on the left and the NMOS on the right, each spanning the height of the cell. The generator draws both devices itself, because the kit's PCells run Metal1 and contacts along the whole finger, and the VDD rail crosses the middle of each device. The source and drain contacts of each finger therefore stop 0.18 um short of the rail, and each finger's drain is joined across the rail on Metal2. The sources go on Metal1 to the inner ring of their own device. The PMOS's N+ ring reaches the VDDQ rail through six Via1 and Via2 stacks and the NMOS's N+ ring through two, and the NMOS's P+ ring reaches the top VSS rail through four Metal2 jumpers. The gate fingers of each device hang from a poly bus below its Activ, contacted beside the Activ. The outer P+ ring of the PMOS is two columns of P+ Activ joined to the substrate ties of the VSS rails, which are widened under the PMOS to 0.64 um, and the outer N+ ring of the NMOS lies in a ring of NWell from x = 8.83 to 16.50 um. Outside ThickGateOx the rings keep the template's wells: the PMOS's NWell from x = 2.04 um, the NMOS's ring of NWell 2.22 um from the right edge and 0.57 um from top and bottom.
+
+A and Y run on Metal2 at y = 2.17 and 4.33 um across the rings to their pins in the free strip right of the NMOS. The A pin is on Metal1 at y = 2.045 to 2.295 um and the Y pin at y = 4.225 to 4.475 um, both from x = 16.70 to 18.48 um, where three Metal2 tracks cross each. The cell crosses the VDD rail on Metal2 at x = 2.48 um (a VDDQ strap on the PMOS's N+ ring), 4.20 and 5.86 um (PMOS drains) and 12.25 and 13.91 um (NMOS drains).
+
 Supply-off states
 -----------------
 
@@ -718,7 +817,32 @@ Both edges of LSDN_X1 are fast and nearly equal, because NUP and NDN switch Y wi
 
 LSBIAS_X1 has no logic and no arc. Its Liberty holds the pin VBIAS as an output with no function and its leakage, 78.5 nW at the typical corner and 35.9 nW at the slow one. The chain's current flows from VDDQ through the diode into VDD, so the VDD figure is negative (-44.9 nW at the typical corner).
 
-GRINV_X4 drives 3.3 V nets far heavier than the shared grid, so its loads run from 4 fF to 0.8 pF. At the slow corner with a 0.02 ns input, Y rises in 1.92 ns and falls in 1.19 ns (20 to 80 percent) at 0.8 pF, and the delay grows by 1.65 ns/pF rising and 1.09 ns/pF falling, an output resistance of about 1.65 and 1.09 kOhm (1.07 and 0.78 kOhm at the typical corner). The smallest load lies just below the lightest VDDQ-domain input of the library, A of LSDN_X1 (4.75 fF at the slow corner). These figures are from the characteriser run on the schematic, cells/GRINV_X4.spice, because GRINV_X4 has no extracted netlist and no committed Liberty yet.
+.. list-table:: GRINV_X4 in the Liberty of commit 88cc174
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_3p30V_25C
+     - slow_1p08V_3p00V_125C
+   * - Y rising, at 0.02 ns and 4 fF, 0.25 ns and 50 fF, 2 ns and 0.8 pF (ps)
+     - 27, 151, 1563
+     - 38, 191, 1996
+   * - Y falling, same points (ps)
+     - 23, 104, 1140
+     - 31, 147, 1546
+   * - Y rise and fall slew at 0.02 ns and 0.8 pF (ps)
+     - 1186, 845
+     - 1858, 1229
+   * - capacitance of A (fF)
+     - 24.7
+     - 23.7
+   * - leakage from VDDQ with A low and A high (pW)
+     - 1.56, 2.76
+     - 102, 415
+   * - internal energy from VDDQ at 0.25 ns and 50 fF, Y rising and falling (fJ)
+     - 272, -9.3
+     - 187, -35.5
+
+GRINV_X4 drives 3.3 V nets far heavier than the shared grid, so its loads run from 4 fF to 0.8 pF, where a sharp input gives an output slew of about 1.2 to 1.9 ns at the slow corner. Its drive, the growth of the delay with load between 0.2 and 0.8 pF at a 0.02 ns input, is 1.60 ns/pF rising and 1.12 ns/pF falling at the slow corner (1.03 and 0.79 ns/pF at the typical corner), so the PMOS of twice the NMOS's width is still the weaker side. The smallest load lies just below the lightest VDDQ-domain input of the library, A of LSDN_X1 (4.75 fF at the slow corner). Y's power_down_function names VDDQ and VSS only, because no device of the cell uses the VDD rail (rails_only in char/cells.toml). The VDD figures of its Liberty are zero leakage and a few fJ of internal energy, the charge that the wiring's coupling to the VDD rail moves.
 
 Every cell has its own cell_footprint and is dont_use and dont_touch, so that synthesis never maps logic onto a shifter and the repair steps never size, swap or remove one. The level shifters carry is_level_shifter, level_shifter_type, input and output voltage ranges over the three corners, level_shifter_data_pin and input_signal_level on the data input. Every signal pin names its related_power_pin and related_ground_pin, and VBIAS is related to VDDQ. The fast corner has no Liberty in the first release.
 

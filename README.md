@@ -2,7 +2,7 @@
 
 ucross-level is a library of 1.2 V to 3.3 V interface cells for the IHP SG13G2 process: level-up and level-down shifters, the bias cell of the level-up shifter, 3.3 V pre-drivers in double guard rings, termination, decoupling and tap cells. The cells are double-height and sit in ordinary sg13g2_stdcell rows next to kit cells, on the site DoubleCoreSite (0.48 by 7.56 um) with VSS on both outer rails, VDD on the middle rail and VDDQ on a Metal3 rail in the upper half.
 
-The level-up shifter LSUP_X1 is a port of the protected shifter of Fig. 6 of "Level Shifters for High-Speed 1-V to 3.3-V Interfaces in a 0.13-um Cu-Interconnection/Low-k CMOS Technology". Its 1.2 V switches are guarded by 1.2 V cascodes and 3.3 V clamps whose gate bias VBIAS comes from the bias cell LSBIAS_X1. The level-down shifter LSDN_X1 is the NMOS-only circuit of Fig. 5(b) of the same paper, with a weak 1.2 V keeper that holds its middle node while VDDQ is off.
+The level-up shifter LSUP_X1 is a port of the protected shifter of Fig. 6 of "Level Shifters for High-Speed 1-V to 3.3-V Interfaces in a 0.13-um Cu-Interconnection/Low-k CMOS Technology". Its 1.2 V switches are guarded by 1.2 V cascodes and 3.3 V clamps whose gate bias VBIAS comes from the bias cell LSBIAS_X1. The level-down shifter LSDN_X1 is the NMOS-only circuit of Fig. 5(b) of the same paper, with a weak 1.2 V keeper that holds its middle node while VDDQ is off. The pre-driver GRINV_X4 is a 3.3 V inverter whose NMOS and PMOS each stand in two guard rings, as Fig. 12 of the paper recommends.
 
 ## Cells
 
@@ -11,6 +11,7 @@ The level-up shifter LSUP_X1 is a port of the protected shifter of Fig. 6 of "Le
 | LSUP_X1 | level-up shifter, X = A, A at VDD, X at VDDQ | VDD, VDDQ, VSS, VBIAS | schematic, layout, LEF, extraction, Liberty, Verilog, stress bench, benches kit and lowvdd against sg13g2_LevelUp |
 | LSDN_X1 | level-down shifter, X = A, A at VDDQ, X at VDD | VDD, VDDQ, VSS | schematic, layout, LEF, extraction, Liberty, Verilog, stress bench |
 | LSBIAS_X1 | clamp gate bias for up to 8 LSUP inputs | VDD, VDDQ, VSS, VBIAS | schematic, layout, LEF, extraction, Liberty, Verilog, bench lsbias |
+| GRINV_X4 | 3.3 V pre-driver inverter, Y = !A on VDDQ, NMOS and PMOS each in a double guard ring | VDDQ, VSS | schematic, layout, LEF, extraction, Liberty, Verilog, guard-ring deck |
 
 Every cell still to be built, and every view, bench and check still missing, is listed with its reason in signoff/pending, which CI prints.
 
@@ -39,7 +40,7 @@ The sign-off is `signoff run signoff/ucross.toml`, a tool that must be installed
 
 The other tools are KLayout, Magic, Netgen, ngspice and, for the demonstrator block, OpenROAD-flow-scripts, all as installed on the machine, with the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2. ngspice reads the project's own .spiceinit, which loads the kit's OSDI models from $PDK_ROOT/ihp-sg13g2, because the environment's PDK variable names another kit.
 
-`make` installs these Python 3.12 packages from PyPI into build/venv: uv (with pip), then with uv the list in requirements.txt, which is gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema, scikit-rf, pytest, klayout and numpy, and last ihp-gdsfactory 2.0.1 without its dependencies. The layout generators draw the kit's MOS devices through ihp-gdsfactory, which imports the first four; the template check and the LEF writer read GDS with klayout, and the benches and the characteriser use numpy.
+`make` installs these Python 3.12 packages from PyPI into build/venv: uv (with pip), then with uv the list in requirements.txt, which is gdsfactory 9.51, gplugins[sax] 2.1, pdk-schema, scikit-rf, pytest, klayout and numpy, and last ihp-gdsfactory 2.0.1 without its dependencies. The generators of LSUP_X1 and LSDN_X1 place the kit's MOS PCells through ihp-gdsfactory, which imports the first four, and those of LSBIAS_X1 and GRINV_X4 draw their devices themselves; the template check and the LEF writer read GDS with klayout, and the benches and the characteriser use numpy.
 
 ## Files
 
