@@ -1,10 +1,11 @@
 CELLS := LSUP_X1 LSBIAS_X1 LSDN_X1
+GR_CELLS := GRINV_X4
 CONFIG := signoff/ucross.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON312 := PYENV_VERSION=3.12.1 python3.12
 
-.PHONY: all venv cells lef extract lib verilog views test pytest signoff clean
+.PHONY: all venv cells lef extract lib verilog views test pytest rings signoff clean
 
 all: cells lef extract lib verilog
 
@@ -49,10 +50,14 @@ views: lef lib
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# the project's guard-ring deck on every GR cell
+rings:
+	for cell in $(GR_CELLS); do klayout -b -r layout/guard_ring.drc -rd gds=build/gds/$$cell.gds -rd cell=$$cell || exit 1; done
+
 signoff:
 	signoff run $(CONFIG)
 
-test: pytest signoff
+test: pytest rings signoff
 
 # pvt sweep of one cell's stress bench
 # A run of chosen POINTS or with other SPICE_OPTIONS writes its table to build/pvt/CELL, so that the one in

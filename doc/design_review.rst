@@ -26,7 +26,7 @@ The design review of the architecture looked for failures in ordinary operation,
      - Guard-ring start values break pSD.j1, TGO.b, NW.f1 or NW.e1, and one device above the other leaves no height.
      - medium
      - Rings outside ThickGateOx, 0.54 um ring to device, 0.86 um ring to ring, ringed devices side by side.
-     - Pending: the GR cells, the project's guard-ring deck and its planted ring gap (plan:cell:GRINV_X4, plan:check:guard_ring, plan:fault:ring_gap).
+     - The guard-ring deck's cases on a synthetic GRINV_X4 (tests/test_guard_ring.py: 0.535 um ring to device fails, 0.54 passes; 0.855 um ring to ring fails, 0.86 passes; a gap cut across a ring fails). Pending: the GR cells, the deck on the drawn GRINV_X4 and its planted ring gap (plan:cell:GRINV_X4, plan:check:guard_ring, plan:fault:ring_gap).
    * - 4
      - Two stacked diodes at 50 nA set VBIAS near 3.0 V, INT settled at 2.37 V and N3 saw 1.85 V on the first rising edge after a hold.
      - high

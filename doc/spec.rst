@@ -38,6 +38,88 @@ Every layout generator draws its cell on the template of layout/template.py, and
 
 The VDDQ NWell keep-out is rule NW.b1 of the SG13G2 Layout Rules (1.80 um between NWells of different nets) plus the overhang of a kit cell's NWell, and rule NW.f (substrate ties under the VSS rails). The ThickGateOx keep-out lets two abutted cells keep TGO.e and every cell keep TGO.b to a kit cell's Activ. In LSUP_X1 the A input crosses the VDD rail in GatPoly at x = 1.25 um, so its NWell tie ends at x = 1.18 um, Gat.d from the poly, in a VDD NWell that ends at 1.43 um.
 
+Guard rings
+-----------
+
+Every device of a GR cell is an sg13_hv device under ThickGateOx inside two guard rings, as Fig. 12 of "Level Shifters for High-Speed 1-V to 3.3-V Interfaces in a 0.13-um Cu-Interconnection/Low-k CMOS Technology" recommends. An NMOS sits in a P+ ring tied to VSS, which lies in an N+ ring in NWell tied to VDDQ. A PMOS sits in its VDDQ NWell inside an N+ ring tied to VDDQ, which lies in a P+ ring tied to VSS. The VDD rail crosses every ring, so the ring's Metal1 stops 0.18 um short of the rail on both sides and its Activ runs on under the rail without contacts, carrying the ring's net across. The N+ rings reach the VDDQ rail through Via1, Metal2 and Via2 stacks, and the inner P+ ring of an NMOS reaches the top VSS rail through Metal2 jumpers. An outer ring may be joined to other ties of its type, such as the substrate ties of both VSS rails, widened under a PMOS column and joined by two vertical segments.
+
+The project's guard-ring deck checks these rules on every device of a cell:
+
+.. code-block:: none
+
+   klayout -b -r layout/guard_ring.drc -rd gds=build/gds/GRINV_X4.gds -rd cell=GRINV_X4
+
+``make rings`` runs it on every cell of GR_CELLS, reading build/gds/CELL.gds and stopping at the first cell that fails, and ``make test`` runs it after pytest and before the sign-off.
+
+The deck takes a device to be Activ crossed by GatPoly, an NMOS to be a device outside pSD and a PMOS a device under pSD inside NWell. Ring Activ is any other Activ outside ThickGateOx, P+ under pSD and N+ outside it. A device lies in a closed ring when it sits in a hole of the merged ring Activ of one type and a band of the ring width round that hole is wholly ring Activ of that type. The smallest such hole is the inner ring, and the smallest hole of the other type round the inner ring's hole is the outer ring. A ring may be wider than the band, and several devices may share one inner ring. The width, Metal1, contact and tie rows are judged on that band, so that a ring joined to other ties is not held to the shape of the whole tie.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Value
+     - Reported as
+   * - Gate oxide
+     - every device wholly under ThickGateOx
+     - thin_device
+   * - Device
+     - every device an NMOS or a PMOS
+     - device_type
+   * - Rings of an NMOS
+     - inner P+ ring, outer N+ ring
+     - inner_ring, outer_ring
+   * - Rings of a PMOS
+     - inner N+ ring in the PMOS's own NWell, outer P+ ring
+     - inner_ring, pmos_nwell, outer_ring
+   * - Ring Activ width
+     - at least 0.40 um all the way round
+     - ring_width
+   * - Inner ring Activ to device Activ
+     - at least 0.54 um
+     - ring_device_space
+   * - Inner ring Activ to outer ring Activ
+     - at least 0.86 um
+     - ring_ring_space
+   * - NWell enclosure of an N+ ring
+     - at least 0.24 um, over the whole merged Activ of the ring
+     - nwell_enclosure
+   * - Ring Metal1
+     - covers the ring's Activ outside the VDD band (y = 3.38 to 4.18 um), on the ring's own net
+     - ring_metal1
+   * - Ring contacts
+     - every point of the ring's Activ outside the VDD band within 0.60 um of a contact on the ring, and no contact on the ring inside the band
+     - ring_contact
+   * - Tie
+     - P+ rings on net VSS, N+ rings on net VDDQ
+     - tie
+
+Nets are traced from the ring Activ through Cont, Metal1, Via1, Metal2, Via2 and Metal3 to the labels on Metal1 (8/25) and Metal3 (30/25). The Activ of a ring is a conductor and device Activ is not. A net with two different labels carries both names (VDD,VSS, for example) and fails the tie row.
+
+Each violation is one line of cell, rule, place and text, the place being the box of the violation in um as (left, bottom; right, top). A summary line of the violation, device and ring counts follows, and the exit status tells the outcome.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Exit status
+     - Meaning
+   * - 0
+     - no violation
+   * - 1
+     - at least one violation
+   * - 2
+     - the cell cannot be checked: no gds or cell argument, no such file, a file that KLayout cannot read, no such cell in it, or no device under ThickGateOx. The reason is printed on standard error.
+   * - 3
+     - an error inside the deck
+
+With -b and -r, KLayout 0.30.8 exits with the status that the script passes to Ruby's exit, and with 1 after an exception that the script does not catch. On the synthetic GRINV_X4 of tests/test_guard_ring.py the deck's own work, from the start of the script to its exit, took 0.4 to 0.6 s in six runs. A whole klayout run took 2.7 to 3.9 s, most of it KLayout's start-up, as an empty script took 2.5 to 4.0 s on the same shared machine.
+
+The deck has these limits:
+
+- The spacings checked are those of an inner ring to its devices and to its outer ring. Every other spacing is left to the kit's deck.
+- When a device's inner ring is missing, its outer ring is taken to be the smallest hole of the outer type that still leaves room for an inner ring, 1.80 um all round the device. A ring of the wrong type close round the device is then reported only as the missing inner ring, and an outer ring nearer than 1.80 um is reported missing as well.
+- Metal1 and contacts are checked on the band round the hole only, not on a wider part of the ring.
+- The 0.60 um reach is measured to a 64-sided polygon drawn round the circle, so a point up to about 2 nm beyond it can pass. In a trial with the two contacts of the reach test a ring edge 0.6011 um from both passed and one 0.6021 um from both failed. The test cases at 0.5991 um (passes) and 0.6040 um (fails) stay clear of that.
+
 Corners
 -------
 

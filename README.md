@@ -27,9 +27,11 @@ Every cell still to be built, and every view, bench and check still missing, is 
 Two commands do the whole set-up on a fresh machine, from the repository's root:
 
     make          # every cell's views rebuilt from source: GDS, LEF, extracted netlists
-    make test     # the tests, then the whole sign-off
+    make test     # the tests, the guard-ring deck, then the whole sign-off
 
 `make` creates a virtual environment in build/venv with `python3.12 -m venv` (pyenv's Python 3.12.1), installs the packages into it with uv, builds each cell's GDS in build/gds, checks it against the cell template, writes its LEF to build/lef and its extracted netlist to build/extracted, characterises the extracted netlists into the Liberty of the typical and slow corners in build/lib, and writes the Verilog models of the committed typical Liberty to build/verilog. `make views` copies the rebuilt LEF and Liberty over the committed files in lef/ and lib/ and writes the Verilog of the new typical Liberty into verilog/. `.ci/run` is the CI job: it installs make, patch, rsync and git where they are missing, stops with a message where PDK_ROOT, the kit, Python 3.12 with its venv module or one of the EDA tools below is missing, runs both commands and prints signoff/pending.
+
+`make rings` runs the project's guard-ring deck, layout/guard_ring.drc, on every GR cell named in GR_CELLS, reading its GDS from build/gds and stopping at the first cell that fails.
 
 `make pvt` runs the stress bench of one cell (CELL, LSUP_X1 by default) at the 75 points of the PVT sweep, one `signoff sim` run a point on every core, and writes README.md and results.csv into the cell's own folder, studies/pvt/lsup_x1 or, for `make pvt CELL=LSDN_X1`, studies/pvt/lsdn_x1. Each table holds lv_max_v against the locked stress row, and the bench's junction, supply-off current and X-at-rail figures against the project's own rows. It is too long for CI: with two points at once the sweep of LSUP_X1 at commit f37b416 took 42 minutes and that of LSDN_X1 at commit fa4eb4b 12 minutes. `make pvt POINTS="ss_1p32V_3p60V_m40C tt_1p20V_3p30V_25C" JOBS=2` runs chosen points and writes its table to build/pvt/lsup_x1. For a tolerance study, `make pvt SPICE_OPTIONS="method=trap reltol=1e-4"` runs the bench with those ngspice options in place of its default, which sets the integration method, so the text must name a method too. Its configuration is written to build/pvt/lsup_x1_options.toml and its table to build/pvt/lsup_x1.
 
@@ -46,7 +48,7 @@ The other tools are KLayout, Magic, Netgen, ngspice and, for the demonstrator bl
 | Folder | Contents |
 |---|---|
 | cells/ | schematics, written by hand |
-| layout/ | the template module, one layout generator a cell, the LEF writer, the template check |
+| layout/ | the template module, one layout generator a cell, the LEF writer, the template check, the guard-ring deck |
 | lef/ | committed LEF of each cell and of the site, made by layout/lef.py |
 | char/ | the characteriser, its cell descriptions and the Verilog generator |
 | lib/ | committed Liberty of the typical and slow corners, made by char/characterise.py |
