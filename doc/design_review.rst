@@ -26,7 +26,7 @@ The design review of the architecture looked for failures in ordinary operation,
      - Guard-ring start values break pSD.j1, TGO.b, NW.f1 or NW.e1, and one device above the other leaves no height.
      - medium
      - Rings outside ThickGateOx, 0.54 um ring to device, 0.86 um ring to ring, ringed devices side by side.
-     - Pending: the GR cells, the project's guard-ring deck and its planted ring gap (plan:cell:GRINV_X4, plan:check:guard_ring, plan:fault:ring_gap).
+     - GRINV_X4 drawn with these values (Specification, GRINV_X4), clean in signoff drc and lvs. The guard-ring deck (``make rings``) passes on it, and its cases on a synthetic GRINV_X4 (tests/test_guard_ring.py: 0.535 um ring to device fails, 0.54 passes; 0.855 um ring to ring fails, 0.86 passes; a gap cut across a ring fails). The fault ring_gap opens the NMOS's inner ring of GRINV_X4 under the VDD rail and must fail the deck. Pending: GRNAND2_X2 and GRBUF_X8 (plan:cell:GRNAND2_X2, plan:cell:GRBUF_X8).
    * - 4
      - Two stacked diodes at 50 nA set VBIAS near 3.0 V, INT settled at 2.37 V and N3 saw 1.85 V on the first rising edge after a hold.
      - high
