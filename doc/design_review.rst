@@ -136,6 +136,6 @@ The design review of the architecture looked for failures in ordinary operation,
      - Second-review case 2: stress and INT were never checked at high supply. At VDD 1.32 V and -40 C the diode-referenced bias raised INT above 2.0 V and N3 over the limit.
      - high
      - As finding 11. The case held for the first bias: 1.7357 V at ss, -40 C, 1.32 V and 3.6 V in the run of commit 883f306 named under finding 11.
-     - As finding 11. The fast corner is a locked corner, and the sweep covers every pair of VDD and VDDQ at -40 C.
+     - As finding 11. The fast corner is a locked corner, and the sweep covers every pair of VDD and VDDQ at -40 C. In ``signoff run signoff/ucross.toml`` in CI at commit 9548c9d the stress rows and the locked rows of bench lsbias held at fast_1p32V_3p60V_m40C with the limits of the other corners: lv_max_v 1.4308 V for LSUP_X1 and 1.4130 V for LSDN_X1, the highest of the three corners for both, i_static_na 69.1 nA and droop_v 0.104 V.
 
 The review's minor points are taken as follows. Pins sit on x = 0.48 k um and the block will set its own Metal2 tracks. The benches do not rely on gmin, which does not reach the OSDI models.

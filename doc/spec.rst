@@ -684,11 +684,13 @@ GRINV_X4 is the library's 3.3 V pre-driver, an inverter of sg13_hv devices on VD
      - 8.0/0.45, 3 of 2.665 um drawn
      - pull-up of Y
 
+The layout is 39 sites wide, 18.72 by 7.56 um (141.5 um2), and is drawn by layout/grinv_x4.py. The two ringed devices stand side by side, the PMOS on the left and the NMOS on the right, each spanning the height of the cell. The generator draws both devices itself, because the kit's PCells run Metal1 and contacts along the whole finger, and the VDD rail crosses the middle of each device. The source and drain contacts of each finger therefore stop 0.18 um short of the rail, and each finger's drain is joined across the rail on Metal2. The sources go on Metal1 to the inner ring of their own device. The PMOS's N+ ring reaches the VDDQ rail through six Via1 and Via2 stacks and the NMOS's N+ ring through two, and the NMOS's P+ ring reaches the top VSS rail through four Metal2 jumpers. The gate fingers of each device hang from a poly bus below its Activ, contacted beside the Activ. The outer P+ ring of the PMOS is two columns of P+ Activ joined to the substrate ties of the VSS rails, which are widened under the PMOS to 0.64 um, and the outer N+ ring of the NMOS lies in a ring of NWell from x = 8.83 to 16.50 um. The wells keep the template's distances: the PMOS's NWell starts at x = 2.04 um, and the NMOS's ring of NWell ends 2.22 um from the right edge and keeps 0.57 um from the bottom and 0.575 um from the top.
+
 In GRINV_X4 the rings stand 0.54 um from the device Activ across the fingers. Along the fingers the NMOS keeps 0.64 um, so that the P+ ring's pSD keeps pSD.j1 from the gates, and the PMOS keeps 0.70 um for pSD.i1 and the N+ ring's space to that pSD.
 
-The layout is 39 sites wide, 18.72 by 7.56 um (141.5 um2), and is drawn by layout/grinv_x4.py. The two ringed devices stand side by side, the PMOS on the left and the NMOS on the right, each spanning the height of the cell. The generator draws both devices itself, because the kit's PCells run Metal1 and contacts along the whole finger, and the VDD rail crosses the middle of each device. The source and drain contacts of each finger therefore stop 0.18 um short of the rail, and each finger's drain is joined across the rail on Metal2. The sources go on Metal1 to the inner ring of their own device. The PMOS's N+ ring reaches the VDDQ rail through six Via1 and Via2 stacks and the NMOS's N+ ring through two, and the NMOS's P+ ring reaches the top VSS rail through four Metal2 jumpers. The gate fingers of each device hang from a poly bus below its Activ, contacted beside the Activ. The outer P+ ring of the PMOS is two columns of P+ Activ joined to the substrate ties of the VSS rails, which are widened under the PMOS to 0.64 um, and the outer N+ ring of the NMOS lies in a ring of NWell from x = 8.83 to 16.50 um. Outside ThickGateOx the rings keep the template's wells: the PMOS's NWell from x = 2.04 um, the NMOS's ring of NWell 2.22 um from the right edge and 0.57 um from top and bottom.
-
 A and Y run on Metal2 at y = 2.17 and 4.33 um across the rings to their pins in the free strip right of the NMOS. The A pin is on Metal1 at y = 2.045 to 2.295 um and the Y pin at y = 4.225 to 4.475 um, both from x = 16.70 to 18.48 um, where three Metal2 tracks cross each. The cell crosses the VDD rail on Metal2 at x = 2.48 um (a VDDQ strap on the PMOS's N+ ring), 4.20 and 5.86 um (PMOS drains) and 12.25 and 13.91 um (NMOS drains).
+
+GRINV_X4 holds no 1.2 V device, so it has no stress bench. The guard-ring deck passes on it, and signoff's drawn, logic, liberty and arcs checks judge it like every other cell.
 
 Supply-off states
 -----------------
