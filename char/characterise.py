@@ -592,6 +592,9 @@ def characterise(runner, corners, names, jobs):
         unknown = sorted(set(cell.pins) - set(cell.ports))
         if unknown:
             raise CharError(f"{name} has no port {', '.join(unknown)} in its netlist")
+        strange = sorted(set(cell.rails_only) - set(cell.supplies))
+        if strange:
+            raise CharError(f"rails_only of {name} names {', '.join(strange)}, which is no supply of its netlist")
     for cell in (runner.cells[name] for name in names):
         if cell.fixture and cell.fixture not in runner.cells:
             raise CharError(f"{cell.name} names fixture {cell.fixture}, which is not described")

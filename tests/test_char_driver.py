@@ -289,6 +289,37 @@ def test_rails_only_that_is_no_list_of_names_fails(tmp_path, value):
         read_text(tmp_path, rails_only_text(value))
 
 
+class Reached(Exception):
+    pass
+
+
+class FakeRunner:
+    """Holds the cells and netlists that characterise checks first, and stops at the first run."""
+
+    def __init__(self, cells, netlists):
+        self.cells = cells
+        self.netlists = netlists
+
+    def static(self, cell, corner):
+        raise Reached(cell.name)
+
+
+@pytest.mark.parametrize("rail, known", [("VDD", True), ("VDDD", False)])
+def test_rails_only_must_name_a_supply_of_the_netlist(tmp_path, rail, known):
+    _, _, cells = read_text(tmp_path, rails_only_text(f'["{rail}"]'))
+    (tmp_path / "INV_FAKE.spice").write_text(
+        "* inverter for the test\n.subckt INV_FAKE A Y VDD VDDQ VSS\n"
+        "XMN Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\nXMP Y A VDDQ VDDQ sg13_hv_pmos w=2u l=0.45u\n"
+        ".ends INV_FAKE\n")
+    runner = FakeRunner(cells, tmp_path)
+    if known:
+        with pytest.raises(Reached):
+            characterise.characterise(runner, [CORNER], ["INV_FAKE"], 1)
+    else:
+        with pytest.raises(CharError, match="rails_only of INV_FAKE names VDDD"):
+            characterise.characterise(runner, [CORNER], ["INV_FAKE"], 1)
+
+
 def test_negative_zero_is_written_as_zero():
     assert liberty.number(-0.0) == "0"
     assert liberty.number(-1e-30) == "-1e-30"
