@@ -125,7 +125,7 @@ Each violation is one line of cell, rule, place and text, the place being the bo
    * - 3
      - an error inside the deck
 
-With -b and -r, KLayout 0.30.8 exits with the status that the script passes to Ruby's exit, and with 1 after an exception that the script does not catch. On the synthetic GRINV_X4 of tests/test_guard_ring.py the deck's own work, from the start of the script to its exit, took 0.4 to 0.6 s in six runs. A whole klayout run took 2.7 to 3.9 s, most of it KLayout's start-up, as an empty script took 2.5 to 4.0 s on the same shared machine.
+With -b and -r, KLayout 0.30.8 exits with the status that the script passes to Ruby's exit, and with 1 after an exception that the script does not catch. On the synthetic GRINV_X4 of tests/test_guard_ring.py, at commit 7d5e099, the deck's own work, from the start of the script to its exit, took 0.4 to 0.6 s in six runs. A whole klayout run took 2.7 to 3.9 s, most of it KLayout's start-up, as an empty script took 2.5 to 4.0 s on the same shared machine.
 
 The deck has these limits:
 

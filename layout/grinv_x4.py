@@ -10,7 +10,6 @@ from template import (
     NWELL,
     PSD,
     RING_NWELL_ENCLOSURE,
-    RING_PSD_ENCLOSURE,
     RING_SPACE,
     RING_TO_DEVICE,
     RING_WIDTH,

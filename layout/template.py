@@ -69,7 +69,7 @@ RING_TO_DEVICE = 0.54
 RING_NWELL_ENCLOSURE = 0.24
 RING_PSD_ENCLOSURE = 0.10
 # Metal1 keeps M1.b from the VDD rail where a ring passes under it
-VDD_BAND = (VDD_RAIL_Y - RAIL_WIDTH / 2 - 0.18, VDD_RAIL_Y + RAIL_WIDTH / 2 + 0.18)
+VDD_BAND = (round(VDD_RAIL_Y - RAIL_WIDTH / 2 - 0.18, 3), round(VDD_RAIL_Y + RAIL_WIDTH / 2 + 0.18, 3))
 
 GRID = 0.005
 

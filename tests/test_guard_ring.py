@@ -14,6 +14,7 @@ from template import (  # noqa: E402
     BOUNDARY,
     CELL_HEIGHT,
     CONT,
+    CONT_PITCH,
     GATPOLY,
     METAL1,
     METAL1_TEXT,
@@ -22,20 +23,24 @@ from template import (  # noqa: E402
     METAL3_TEXT,
     NWELL,
     PSD,
+    RING_NWELL_ENCLOSURE,
+    RING_PSD_ENCLOSURE,
+    RING_WIDTH,
     THICKGATEOX,
+    VDD_BAND,
+    VDDQ_RAIL_Y,
     VIA1,
     VIA2,
+    rail_contacts,
 )
 
 DECK = ROOT / "layout" / "guard_ring.drc"
 NAME = "GRINV_X4"
 WIDTH = 18.72
-RING = 0.40
-VDD_BAND = (3.38, 4.18)
+RING = RING_WIDTH
 CONT_HALF = 0.08
 VIA_HALF = 0.095
-CONT_PITCH = 0.48
-RAIL_CONTACTS = [round(0.24 + CONT_PITCH * k, 3) for k in range(round((WIDTH - 0.24) // CONT_PITCH) + 1)]
+RAIL_CONTACTS = [round(x, 3) for x in rail_contacts(0, WIDTH)]
 
 # outlines (x0, y0, x1, y1) in um, as in the GRINV_X4 being drawn
 GEOMETRY = {
@@ -53,9 +58,6 @@ GEOMETRY = {
 GATE_LENGTH = 0.45
 GATE_ENDCAP = 0.18
 THICKGATEOX_MARGIN = 0.27
-PSD_MARGIN = 0.10
-NWELL_ENCLOSURE = 0.24
-VDDQ_STACK_Y = 5.67
 JUMPERS_X = (11.50, 13.80)
 
 
@@ -183,7 +185,7 @@ def pmos_column(geometry):
     shapes.update(ring_wiring("pmos_inner", inner))
     shapes["pmos_nwell"] = box(NWELL, *geometry["pmos_nwell"])
     for side, x in (("left", inner[0] + RING / 2), ("right", inner[2] - RING / 2)):
-        shapes.update(via_stack(f"pmos_inner_vddq.{side}", x, VDDQ_STACK_Y))
+        shapes.update(via_stack(f"pmos_inner_vddq.{side}", x, VDDQ_RAIL_Y))
 
     # the outer P+ ring is the rail ties, widened under the column, and two vertical segments
     shapes.update({
@@ -191,13 +193,13 @@ def pmos_column(geometry):
         "pmos_outer.top": box(ACTIV, x0, hy1, x1, CELL_HEIGHT + 0.15),
         "pmos_outer_m1.bottom": box(METAL1, x0, -0.22, x1, hy0),
         "pmos_outer_m1.top": box(METAL1, x0, hy1, x1, CELL_HEIGHT + 0.22),
-        "pmos_outer.psd_bottom": box(PSD, x0 - PSD_MARGIN, -0.30, x1 + PSD_MARGIN, hy0 + PSD_MARGIN),
-        "pmos_outer.psd_top": box(PSD, x0 - PSD_MARGIN, hy1 - PSD_MARGIN, x1 + PSD_MARGIN, CELL_HEIGHT + 0.30),
+        "pmos_outer.psd_bottom": box(PSD, x0 - RING_PSD_ENCLOSURE, -0.30, x1 + RING_PSD_ENCLOSURE, hy0 + RING_PSD_ENCLOSURE),
+        "pmos_outer.psd_top": box(PSD, x0 - RING_PSD_ENCLOSURE, hy1 - RING_PSD_ENCLOSURE, x1 + RING_PSD_ENCLOSURE, CELL_HEIGHT + 0.30),
     })
     for side, left in (("left", x0), ("right", hx1)):
         strip = (left, hy0, left + RING, hy1)
         shapes[f"pmos_outer.{side}"] = box(ACTIV, *strip)
-        shapes[f"pmos_outer.psd_{side}"] = box(PSD, *grow(strip, PSD_MARGIN))
+        shapes[f"pmos_outer.psd_{side}"] = box(PSD, *grow(strip, RING_PSD_ENCLOSURE))
         for part, piece in off_band(*strip).items():
             key = f"pmos_outer_m1.{side}{part}"
             shapes[key] = box(METAL1, *piece)
@@ -211,13 +213,13 @@ def nmos_column(geometry):
     well = geometry["nmos_nwell"]
     shapes = device("nmos", geometry["nmos"], geometry["nmos_gates"], psd=False)
     shapes.update(ring("nmos_inner", ACTIV, inner))
-    shapes.update(ring("nmos_inner.psd", PSD, grow(inner, PSD_MARGIN), RING + 2 * PSD_MARGIN))
+    shapes.update(ring("nmos_inner.psd", PSD, grow(inner, RING_PSD_ENCLOSURE), RING + 2 * RING_PSD_ENCLOSURE))
     shapes.update(ring_wiring("nmos_inner", inner))
     shapes.update(ring("nmos_outer", ACTIV, outer))
     shapes.update(ring_wiring("nmos_outer", outer))
-    shapes.update(ring("nmos_nwell", NWELL, well, RING + 2 * NWELL_ENCLOSURE))
+    shapes.update(ring("nmos_nwell", NWELL, well, RING + 2 * RING_NWELL_ENCLOSURE))
     for side, x in (("left", outer[0] + RING / 2), ("right", outer[2] - RING / 2)):
-        shapes.update(via_stack(f"nmos_outer_vddq.{side}", x, VDDQ_STACK_Y))
+        shapes.update(via_stack(f"nmos_outer_vddq.{side}", x, VDDQ_RAIL_Y))
     for index, x in enumerate(JUMPERS_X):
         shapes.update(jumper(f"nmos_jumper{index}", x, inner[3] - RING / 2))
     return shapes
@@ -414,7 +416,7 @@ def test_p_ring_on_vddq(tmp_path):
     shapes = {}
     for index, x in enumerate(JUMPERS_X):
         shapes[f"nmos_jumper{index}.via_rail"] = None
-        shapes[f"nmos_jumper{index}.via2"] = square(VIA2, x, VDDQ_STACK_Y, VIA_HALF)
+        shapes[f"nmos_jumper{index}.via2"] = square(VIA2, x, VDDQ_RAIL_Y, VIA_HALF)
     result = run(tmp_path, shapes=shapes)
     assert_flags(result, "tie", "inner P+ ring of NMOS", "is on net VDDQ, not VSS")
 
