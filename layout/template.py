@@ -109,24 +109,17 @@ class Cell:
 
     def contact_row(self, x0, x1, y, pitch=CONT_PITCH):
         """Contacts centred on y from x0 to x1, the first and last inside both ends."""
-        half = CONT_SIZE / 2
-        count = int((x1 - x0 - CONT_SIZE) / pitch + 1e-9) + 1
-        span = (count - 1) * pitch
-        start = (x0 + x1) / 2 - span / 2
-        centres = [start + k * pitch for k in range(count)]
+        centres = contact_centres(x0, x1, pitch)
         for x in centres:
             self.contact(x, y)
-        return centres[0] - half, centres[-1] + half
+        return centres[0] - CONT_SIZE / 2, centres[-1] + CONT_SIZE / 2
 
     def contact_column(self, y0, y1, x, pitch=CONT_PITCH):
         """Contacts centred on x from y0 to y1, the first and last inside both ends."""
-        half = CONT_SIZE / 2
-        count = int((y1 - y0 - CONT_SIZE) / pitch + 1e-9) + 1
-        span = (count - 1) * pitch
-        start = (y0 + y1) / 2 - span / 2
-        for k in range(count):
-            self.contact(x, start + k * pitch)
-        return start - half, start + span + half
+        centres = contact_centres(y0, y1, pitch)
+        for y in centres:
+            self.contact(x, y)
+        return centres[0] - CONT_SIZE / 2, centres[-1] + CONT_SIZE / 2
 
     def metal_over(self, x0, x1, y, width=METAL_STRAP):
         """Metal1 along a contact row, with the end-cap enclosure."""
@@ -244,6 +237,14 @@ class Cell:
 
     def write(self, path):
         self.component.write_gds(str(path))
+
+
+def contact_centres(start, end, pitch):
+    """Centres of the contacts that fit from start to end at pitch, the group centred."""
+    count = int((end - start - CONT_SIZE) / pitch + 1e-9) + 1
+    span = (count - 1) * pitch
+    first = (start + end) / 2 - span / 2
+    return [first + k * pitch for k in range(count)]
 
 
 def outside_band(y0, y1):
