@@ -1,7 +1,7 @@
 ucross-level specification
 ==========================
 
-ucross-level cells are double-height cells for IHP SG13G2 that sit in sg13g2_stdcell rows. A cell spans one row pair, with VSS on both outer rails, VDD on the middle rail and VDDQ on a Metal3 rail in the upper half, so that it abuts kit cells in either flip and other library cells in any order.
+ucross-level cells are double-height cells for IHP SG13G2 that sit in sg13g2_stdcell rows. A cell spans one row pair, with VSS on both outer rails, VDD on the middle rail and VDDQ on a Metal3 rail in the upper half, so that it abuts kit cells in either flip and other library cells in any order, except that LSBIAS_X1 fails the kit's DRC when placed directly above LSUP_X1, LSBIAS_X1 or GRINV_X4 (LSBIAS_X1 section).
 
 Cell template
 -------------
@@ -316,7 +316,7 @@ LSBIAS_X1
 
 LSBIAS_X1 holds the clamp gates of up to eight LSUP_X1 inputs on one VBIAS net and must share VDD with every LSUP it feeds, because VBIAS is referred to VDD and must fall with it. A chain of eighteen sg13_hv_pmos of 0.15/9 um in series, with their gates on VDD, feeds VBIAS from VDDQ. Three sg13_hv_pmos of 0.15/8.5 um in series, with their gates on VDD and their NWell on VBIAS, form one diode from VBIAS to VDD. At the chain's current of 19 to 89 nA over the PVT sweep the diode works near its zero temperature coefficient point, so VBIAS - VDD changes by about 0.1 V from -40 C to 125 C. Two sg13_hv_nmos decaps hold VBIAS, XMCD with its source and drain on VDD and XMCS with its source and drain on VSS. One LSBIAS_X1 serves at most eight LSUP_X1 inputs, which all sit on its VDD.
 
-The layout is 125 sites wide, 60.00 by 7.56 um (453.6 um2), and is drawn by layout/lsbias_x1.py without the kit's PCells. The decaps take the left 26 um. One VBIAS gate, 5 um long, runs across XMCS and XMCD, with their source and drain rows above and below it. XMCS is strapped to both VSS rails and XMCD to the VDD rail over the gate, and the gate is contacted beside XMCD, below the VDD rail. The chain is one Activ strip 0.15 um wide, folded into six rows under three gate columns of 9 um, in a VDDQ NWell in the upper half. The diode is one row under three gate columns of 8.5 um in its own NWell on VBIAS in the lower half. Each NWell has a tie at both ends, so that no P+ Activ lies more than 20 um from one (LU.a). The 21 PMOS gates hang from one poly bus that is contacted under the VDD rail. VBIAS leaves the chain on Metal2 across the VDD rail at x = 27.96 um, and the VBIAS pin is on Metal1 at y = 1.05 to 1.31 um, from x = 26.15 to 28.61 um.
+The layout is 125 sites wide, 60.00 by 7.56 um (453.6 um2), and is drawn by layout/lsbias_x1.py without the kit's PCells. The decaps take the left 26 um. One VBIAS gate, 5 um long, runs across XMCS and XMCD, with their source and drain rows above and below it. XMCS is strapped to both VSS rails and XMCD to the VDD rail over the gate, and the gate is contacted beside XMCD, below the VDD rail. The chain is one Activ strip 0.15 um wide, folded into six rows under three gate columns of 9 um, in a VDDQ NWell in the upper half. The diode is one row under three gate columns of 8.5 um in its own NWell on VBIAS in the lower half. That NWell lies 0.405 um from the bottom edge, so LSBIAS_X1 placed directly above LSUP_X1, LSBIAS_X1 or GRINV_X4 fails the kit's DRC (NW.b1, and NBL.d above LSUP_X1 or LSBIAS_X1). Each NWell has a tie at both ends, so that no P+ Activ lies more than 20 um from one (LU.a). The 21 PMOS gates hang from one poly bus that is contacted under the VDD rail. VBIAS leaves the chain on Metal2 across the VDD rail at x = 27.96 um, and the VBIAS pin is on Metal1 at y = 1.05 to 1.31 um, from x = 26.15 to 28.61 um.
 
 .. list-table:: Devices of cells/LSBIAS_X1.spice
    :header-rows: 1
