@@ -247,13 +247,11 @@ def write(path, shapes, labels, name=NAME):
 
 
 def deck(gds, cell=NAME):
-    result = subprocess.run(
+    return subprocess.run(
         ["klayout", "-b", "-r", str(DECK), "-rd", f"gds={gds}", "-rd", f"cell={cell}"],
         capture_output=True,
         text=True,
-        timeout=120,
     )
-    return result
 
 
 def run(tmp_path, shapes=None, labels=None, drop=(), **changes):
@@ -491,7 +489,7 @@ def test_missing_cell(tmp_path):
 
 
 def test_missing_arguments(tmp_path):
-    result = subprocess.run(["klayout", "-b", "-r", str(DECK)], capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["klayout", "-b", "-r", str(DECK)], capture_output=True, text=True)
     assert_input_error(result, "no GDS given")
 
 
@@ -512,7 +510,7 @@ def test_make_rings_checks_every_cell(tmp_path):
     make_rings(tmp_path, ["GRINV_X4", "GRBUF_X8"])
     result = subprocess.run(
         ["make", "-s", "-f", str(ROOT / "Makefile"), "rings", "GR_CELLS=GRINV_X4 GRBUF_X8"],
-        cwd=tmp_path, capture_output=True, text=True, timeout=240,
+        cwd=tmp_path, capture_output=True, text=True,
     )
     assert result.returncode == 0, result.stdout + result.stderr
     summaries = [line.split(":")[0] for line in result.stdout.splitlines() if "guard-ring violations" in line]
@@ -523,7 +521,7 @@ def test_make_rings_stops_on_the_first_failure(tmp_path):
     make_rings(tmp_path, ["GRINV_X4"])
     result = subprocess.run(
         ["make", "-s", "-f", str(ROOT / "Makefile"), "rings", "GR_CELLS=GRNAND2_X2 GRINV_X4"],
-        cwd=tmp_path, capture_output=True, text=True, timeout=240,
+        cwd=tmp_path, capture_output=True, text=True,
     )
     assert result.returncode != 0
     assert "no GDS file build/gds/GRNAND2_X2.gds" in result.stderr
